@@ -1,0 +1,193 @@
+# Geometry helpers: parameter checks, shape lists, contacts and painting.
+#
+# A shape is {type x0 y0 x1 y1} in nm, x0 < x1 and y0 < y1, with a Magic type
+# name (ndiff, poly, ndc, li, mcon, m1, v1, m2, ...). A label is
+# {text type x0 y0 x1 y1}. Nothing touches Magic until lemgen::paint.
+
+namespace eval lemgen {
+
+    # ---- parameter checks ---------------------------------------------------
+
+    # Merge user parameters over defaults; an unknown name is an error.
+    proc params {prim defaults given} {
+        if {[llength $given] % 2} {
+            error "lemgen $prim: parameters must be name value pairs, got '$given'"
+        }
+        set p $defaults
+        dict for {k v} $given {
+            if {![dict exists $defaults $k]} {
+                error "lemgen $prim: unknown parameter '$k' (allowed: [join [dict keys $defaults] {, }])"
+            }
+            dict set p $k $v
+        }
+        return $p
+    }
+
+    # A length in nm: a whole number on the grid, not below min (a rule key or
+    # a number with a reason).
+    proc need_length {prim name value min {why ""}} {
+        if {![string is entier -strict $value]} {
+            error "lemgen $prim: parameter $name = '$value' is not a whole number of nanometres"
+        }
+        set g [rule grid]
+        if {$value % $g != 0} {
+            error "lemgen $prim: parameter $name = $value nm is off the $g nm manufacturing grid ([rulename grid])"
+        }
+        if {$value < $min} {
+            error "lemgen $prim: parameter $name = $value nm is below the minimum $min nm$why"
+        }
+        return $value
+    }
+
+    # A count: a whole number, not below min (and not above max if given).
+    proc need_count {prim name value min {max ""}} {
+        if {![string is entier -strict $value]} {
+            error "lemgen $prim: parameter $name = '$value' is not a whole number"
+        }
+        if {$value < $min} {
+            error "lemgen $prim: parameter $name = $value is below the minimum $min"
+        }
+        if {$max ne "" && $value > $max} {
+            error "lemgen $prim: parameter $name = $value is above the maximum $max"
+        }
+        return $value
+    }
+
+    proc need_choice {prim name value choices} {
+        if {$value ni $choices} {
+            error "lemgen $prim: parameter $name = '$value' is not one of: [join $choices {, }]"
+        }
+        return $value
+    }
+
+    # Round a length up to the grid.
+    proc ongrid {v} {
+        set g [rule grid]
+        return [expr {(($v + $g - 1) / $g) * $g}]
+    }
+
+    # ---- shape lists ----------------------------------------------------------
+
+    proc rect {var type x0 y0 x1 y1} {
+        upvar 1 $var s
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "lemgen: empty $type rectangle {$x0 $y0 $x1 $y1}"
+        }
+        foreach v [list $x0 $y0 $x1 $y1] {
+            if {$v % [rule grid] != 0} {
+                error "lemgen: $type rectangle {$x0 $y0 $x1 $y1} is off the grid"
+            }
+        }
+        lappend s [list $type $x0 $y0 $x1 $y1]
+    }
+
+    # Bounding box of the shapes (of the given types, or all).
+    proc bbox {shapes {types {}}} {
+        set bb {}
+        foreach sh $shapes {
+            lassign $sh t x0 y0 x1 y1
+            if {[llength $types] && $t ni $types} continue
+            if {$bb eq {}} {
+                set bb [list $x0 $y0 $x1 $y1]
+            } else {
+                lassign $bb a b c d
+                set bb [list [expr {min($a,$x0)}] [expr {min($b,$y0)}] \
+                            [expr {max($c,$x1)}] [expr {max($d,$y1)}]]
+            }
+        }
+        return $bb
+    }
+
+    # Move shapes (or labels: the type field is skipped by position).
+    proc move {shapes dx dy {first 1}} {
+        set out {}
+        foreach sh $shapes {
+            set head [lrange $sh 0 [expr {$first - 1}]]
+            lassign [lrange $sh $first end] x0 y0 x1 y1
+            lappend out [concat $head [list [expr {$x0+$dx}] [expr {$y0+$dy}] \
+                                          [expr {$x1+$dx}] [expr {$y1+$dy}]]]
+        }
+        return $out
+    }
+
+    # Mirror shapes about y = 0.
+    proc flipy {shapes {first 1}} {
+        set out {}
+        foreach sh $shapes {
+            set head [lrange $sh 0 [expr {$first - 1}]]
+            lassign [lrange $sh $first end] x0 y0 x1 y1
+            lappend out [concat $head [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]]
+        }
+        return $out
+    }
+
+    # ---- contacts ---------------------------------------------------------------
+    # Magic's kit deck draws licon and mcon as the cut area and generates the
+    # cuts; via1 is drawn as the cut grown by its met1 enclosure (via.4a).
+
+    # A via1 strip: cut region {x0 y0 x1 y1} becomes the Magic v1 area.
+    proc via1 {var x0 y0 x1 y1} {
+        upvar 1 $var s
+        set e [rule m1_via_enc]
+        rect s v1 [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
+    }
+
+    # ---- painting (Magic only) --------------------------------------------------
+
+    # Paint order: wells and diffusion first, then poly (poly over diffusion
+    # makes the transistor), contacts, and the metals bottom up.
+    variable order {nwell
+        ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
+        poly
+        ndc pdc mvndc mvpdc psc nsc mvpsc mvnsc pc
+        li mcon m1 v1 m2}
+
+    proc rank {type} {
+        variable order
+        set i [lsearch -exact $order $type]
+        if {$i < 0} { error "lemgen: no paint order for type '$type'" }
+        return $i
+    }
+
+    proc nm2int {v} {
+        set g [rule grid]
+        if {$v % $g} { error "lemgen: $v nm is off the grid" }
+        return [expr {$v / $g}]
+    }
+
+    # Run a body with Magic's units set to internal (5 nm) units, restoring
+    # the caller's setting afterwards.
+    proc ininternal {body} {
+        set saved [magic::units]
+        magic::units internal
+        set rc [catch {uplevel 1 $body} res opts]
+        magic::units $saved
+        return -options $opts $res
+    }
+
+    proc paint {shapes} {
+        set sorted [lsort -command {apply {{a b} {
+            expr {[lemgen::rank [lindex $a 0]] - [lemgen::rank [lindex $b 0]]}}}} $shapes]
+        ininternal {
+            foreach sh $sorted {
+                lassign $sh t x0 y0 x1 y1
+                magic::box values [nm2int $x0] [nm2int $y0] [nm2int $x1] [nm2int $y1]
+                magic::paint $t
+            }
+        }
+    }
+
+    # Labels: {text type x0 y0 x1 y1}; each becomes a port in the given order.
+    proc labels {labels} {
+        set i 1
+        ininternal {
+            foreach lb $labels {
+                lassign $lb text t x0 y0 x1 y1
+                magic::box values [nm2int $x0] [nm2int $y0] [nm2int $x1] [nm2int $y1]
+                magic::label $text c $t
+                magic::port make $i
+                incr i
+            }
+        }
+    }
+}

@@ -1,0 +1,31 @@
+# The sample build (layout/prims.tcl): one bad or garbled row stops it with a
+# message naming the file, line and parameter, exit status 1, nothing written.
+
+proc runbuild {dir} {
+    set out [file join $::root build test_build_out]
+    file delete -force $out
+    set env(LEMGEN_SAMPLES) $dir
+    set ::env(LEMGEN_SAMPLES) $dir
+    set ::env(LEMGEN_OUT) $out
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc layout/prims.tcl </dev/null 2>@1} msg opts]
+    unset ::env(LEMGEN_SAMPLES) ::env(LEMGEN_OUT)
+    set status 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    regexp -line {lemgen build failed: (.*)$} $msg -> why
+    if {![info exists why]} { set why "" }
+    return [list $status [file exists $out] $why]
+}
+foreach {case want} {
+    bad_width  {1 0 {*bad_width/mos.txt:6: lemgen mos: parameter w = 415 nm is below the minimum 420 nm*}}
+    garbled    {1 0 {*garbled/mos.txt:5: expected 7 fields*}}
+    duplicate  {1 0 {*duplicate/mos.txt:6: sample name twice is used twice*}}
+    noheader   {1 0 {*noheader/mos.txt:3: no '# name ...' header*}}
+    missing    {1 0 {*couldn't open*}}
+} {
+    test build-$case "sample table case $case stops the build and writes nothing" -body {
+        runbuild [file join $::testdir cases samples_bad $case]
+    } -match glob -result $want
+}

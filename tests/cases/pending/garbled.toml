@@ -1,0 +1,3 @@
+# Not TOML: an unclosed table header.
+[[spec
+name = "noise"

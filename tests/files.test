@@ -1,0 +1,68 @@
+# The project's files that must agree: the sign-off cell list and the sample
+# table; the pending list and the configurations (tools/pending_check.py),
+# with its own cases.
+
+test files-cells "signoff/prims.toml lists exactly the sample cells" -body {
+    set want {}
+    foreach {n row} [apply {{path} {
+        set f [open $path]; set rows {}; set n 0
+        while {[gets $f line] >= 0} {
+            incr n
+            if {[regexp {^\s*(#|$)} $line]} continue
+            lappend rows $n [lindex $line 0]
+        }
+        close $f; return $rows}} tests/cases/prims/mos.txt] {
+        lappend want prim_mos_$row
+    }
+    set f [open signoff/prims.toml]; set t [read $f]; close $f
+    regexp {cells = \[([^\]]*)\]} $t -> body
+    set have [regexp -all -inline {prim_[A-Za-z0-9_]+} $body]
+    list [lsort $have] [llength $want]
+} -result [list [lsort [apply {{} {
+    set f [open tests/cases/prims/mos.txt]; set out {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        lappend out prim_mos_[lindex $line 0]
+    }
+    close $f; return $out}}]] 18]
+
+proc pcheck {args} {
+    set rc [catch {exec python3 tools/pending_check.py {*}$args 2>@1} msg opts]
+    set status 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $status $msg]
+}
+set pc tests/cases/pending
+test files-pending-project "every stretch row of prims, ldo and ls is built or pending" -body {
+    lindex [pcheck signoff/pending signoff/prims.toml signoff/ldo.toml signoff/ls.toml] 0
+} -result 0
+test files-pending-missing "a stretch row with no bench and no pending row fails" -body {
+    pcheck $pc/pending_empty $pc/stretch.toml
+} -match glob -result {1 *stretch:spec:noise: stretch row with no bench or layout and no pending row*}
+test files-pending-listed "the same row on the pending list passes" -body {
+    lindex [pcheck $pc/pending_listed $pc/stretch.toml] 0
+} -result 0
+test files-pending-bench "a stretch row whose bench is declared passes without a row" -body {
+    lindex [pcheck $pc/pending_empty $pc/stretch_bench.toml] 0
+} -result 0
+test files-pending-unknown "a pending row naming a row the configuration lacks fails" -body {
+    pcheck $pc/pending_unknown $pc/stretch.toml
+} -match glob -result {1 *stretch:spec:nosuchrow: pending row names no spec row*}
+test files-pending-unknown-fault "a pending row naming a fault the configuration lacks fails" -body {
+    pcheck $pc/pending_unknown_fault $pc/stretch.toml
+} -match glob -result {1 *stretch:faults:nocut: pending row names no fault*}
+test files-pending-garbled "a configuration that is not TOML cannot be read: exit 2" -body {
+    pcheck $pc/pending_empty $pc/garbled.toml
+} -match glob -result {2 *cannot read*}
+test files-pending-short "a pending row with a reason under three words cannot be read" -body {
+    pcheck $pc/pending_short $pc/stretch.toml
+} -match glob -result {2 *three words*}
+test files-pending-nofile "a missing configuration cannot be read" -body {
+    pcheck $pc/pending_empty $pc/no_such.toml
+} -match glob -result {2 *cannot read*}
+test files-pending-usage "no configuration given is a usage error" -body {
+    lindex [pcheck $pc/pending_empty] 0
+} -result 2

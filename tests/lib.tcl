@@ -1,0 +1,41 @@
+# Helpers shared by the tests.
+
+lappend auto_path [file join $::root lemgen]
+package require lemgen
+
+set ::magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Run a Tcl script in headless Magic with the kit's magicrc and lemgen on the
+# path; returns {exit-status output}.
+proc magicrun {script} {
+    set tmp [tcltest::makeFile "lappend auto_path [list [file join $::root lemgen]]\n$script\n" \
+                 magicrun_[clock clicks].tcl [tcltest::temporaryDirectory]]
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc $tmp </dev/null 2>@1} out opts]
+    set status 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+    }
+    file delete $tmp
+    return [list $status $out]
+}
+
+# The error message of a script, or "no error".
+proc errof {script} {
+    if {[catch {uplevel 1 $script} msg]} { return $msg }
+    return "no error"
+}
+
+# Read a SPICE file: list of device lines {name nets... model params} of X
+# instances, continuation lines joined.
+proc spicedevs {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set text [string map [list "\n+" " "] $text]
+    set devs {}
+    foreach line [split $text \n] {
+        if {[string match -nocase x* $line]} { lappend devs $line }
+    }
+    return $devs
+}
