@@ -77,3 +77,10 @@ studies:
 	cd build/studies && for f in $(notdir $(STUDIES)); do \
 	  echo "== $$f"; ngspice -b $$f > $${f%.sp}.out 2>&1 || { tail -n 20 $${f%.sp}.out; exit 1; }; \
 	  grep -E '^(ratio|i_|out|OUT|I\(|case|[a-z0-9_]+ *=)' $${f%.sp}.out | head -n 40; done
+
+# ---- a wider size sweep: a score, not a gate (not run by CI) ------------------
+.PHONY: sweep
+sweep:
+	$(MAGIC) layout/sweep.tcl </dev/null > build/sweep.log 2>&1 || { tail -n 20 build/sweep.log; exit 1; }
+	grep '^lemgen: sweep' build/sweep.log
+	signoff run build/sweep/prims-sweep.toml --only drc,lvs

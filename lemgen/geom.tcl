@@ -60,6 +60,12 @@ namespace eval lemgen {
         return $value
     }
 
+    # Round a coordinate down to the grid (toward minus infinity).
+    proc floorgrid {v} {
+        set g [rule grid]
+        return [expr {int(floor(double($v) / $g)) * $g}]
+    }
+
     # Round a length up to the grid.
     proc ongrid {v} {
         set g [rule grid]

@@ -9,7 +9,8 @@
 #   dummies   dummy gates at each end of the strip (default 1)
 #   gate      side of the gate strap: bottom (default) or top; the source and
 #             drain straps lie on the other side
-#   strap     height of the metal-2 source and drain straps (default 400)
+#   strap     height of the metal-2 source and drain straps (default 400);
+#             each finger's via column fills it
 #   name      instance name in the netlist (default M1)
 #
 # Layout, gate strap at the bottom (x across the fingers, y along the width):
@@ -115,7 +116,7 @@ namespace eval lemgen::mos {
                 set x0 [expr {$left + $gs}]
                 if {$r < $ng} {
                     # centre the contact in a wider inner region
-                    set x0 [expr {$left + (($sd - $c) / 2 / 5) * 5}]
+                    set x0 [expr {$left + [lemgen::floorgrid [expr {($sd - $c) / 2}]]}]
                 }
             }
             lappend cx [list $x0 [expr {$x0 + $c}]]
@@ -127,7 +128,7 @@ namespace eval lemgen::mos {
         set pcx0 $g0; set pcx1 $g1
         if {$pcx1 - $pcx0 < $c} {
             set mid [expr {($pcx0 + $pcx1) / 2}]
-            set pcx0 [expr {(($mid - $c / 2) / 5) * 5}]
+            set pcx0 [lemgen::floorgrid [expr {$mid - $c / 2}]]
             set pcx1 [expr {$pcx0 + $c}]
         }
         set pcy1 [expr {-$sp}]
@@ -185,7 +186,7 @@ namespace eval lemgen::mos {
             set x1 [expr {[lindex $gx $gb] + $l}]
             if {$x1 - $x0 < $c} {
                 set mid [expr {($x0 + $x1) / 2}]
-                set x0 [expr {(($mid - $c / 2) / 5) * 5}]
+                set x0 [lemgen::floorgrid [expr {$mid - $c / 2}]]
                 set x1 [expr {$x0 + $c}]
             }
             lemgen::rect S poly [expr {$x0 - $pe}] [expr {$dpy0 - $pe1}] [expr {$x1 + $pe}] [expr {$dpy1 + $pe1}]
@@ -219,14 +220,15 @@ namespace eval lemgen::mos {
             lemgen::rect S mcon $x0 $cy0 $x1 $cy1
             set mx0 [expr {$x0 - $me}]
             set mx1 [expr {$x1 + $me}]
+            # the via column fills the strap's height (Magic places as many
+            # cuts as fit), so a taller strap carries more current
+            set m2e [$R m2_via_enc]
             if {$net eq "S"} {
-                set vy [expr {($ys0 + $ys1) / 2}]
+                set vy0 [expr {$ys0 + $m2e}]; set vy1 [expr {$ys1 - $m2e}]
             } else {
-                set vy [expr {($yd0 + $yd1) / 2}]
+                set vy0 [expr {$yd0 + $m2e}]; set vy1 [expr {$yd1 - $m2e}]
             }
-            set vy0 [expr {(($vy - $vs / 2) / 5) * 5}]
-            set vy1 [expr {$vy0 + $vs}]
-            set vx0 [expr {((($x0 + $x1) / 2 - $vs / 2) / 5) * 5}]
+            set vx0 [lemgen::floorgrid [expr {($x0 + $x1) / 2 - $vs / 2}]]
             set vx1 [expr {$vx0 + $vs}]
             lemgen::rect S m1 $mx0 [expr {$cy0 - $me1}] $mx1 [expr {$vy1 + $ve1}]
             lemgen::rect S m1 [expr {$vx0 - [$R m1_via_enc]}] [expr {$vy0 - $ve1}] \

@@ -5,14 +5,14 @@
 #   kind    ptap (p+ tap in the substrate), ntap (n+ tap in an nwell),
 #           ptap_hv, ntap_hv (the same inside hvi, for 5 V devices)
 #   width   width of the ring (default and minimum: a licon with the tap
-#           enclosure of licon.7 on both sides)
+#           enclosure of licon.7 on both sides, 410 nm)
 #
 # The ring is tap diffusion, a licon strip along each side, li1, mcon and a
 # metal-1 ring; an ntap ring also draws the nwell that encloses it and all
 # that lies inside. Its metal-1 is the terminal B.
 
 namespace eval lemgen::ring {
-    variable defaults {box {0 0 0 0} kind ptap width 410}
+    variable defaults {box {0 0 0 0} kind ptap width {}}
 
     proc minwidth {} {
         return [expr {[lemgen::rule licon_size] + 2 * [lemgen::rule licon_tap_enc1]}]
@@ -28,6 +28,7 @@ namespace eval lemgen::ring {
         variable defaults
         if {[llength $args] == 1} { set args [lindex $args 0] }
         set p [lemgen::params ring $defaults $args]
+        if {[dict get $p width] eq ""} { dict set p width [minwidth] }
         dict with p {}
         if {![dict exists $::lemgen::ringkinds $kind]} {
             error "lemgen ring: unknown ring kind '$kind' (allowed: [join [dict keys $::lemgen::ringkinds] {, }])"
@@ -63,7 +64,7 @@ namespace eval lemgen::ring {
         lassign $box a0 b0 a1 b1
         set rw $width
         set c [lemgen::rule licon_size]
-        set o [expr {(($rw - $c) / 2 / 5) * 5}]
+        set o [lemgen::floorgrid [expr {($rw - $c) / 2}]]
         set gap [expr {max([lemgen::rule licon_space], [lemgen::rule mcon_space])}]
         set S {}
         # four sides of tap, li1 and met1

@@ -37,7 +37,8 @@ proc tcltest::test {name args} {
 }
 namespace eval tcltest { namespace export test }
 namespace import tcltest::*
-tcltest::configure -verbose {e}
+file mkdir [file join $::root build tests]
+tcltest::configure -verbose {e} -tmpdir [file join $::root build tests]
 
 source [file join $::testdir lib.tcl]
 foreach f [lsort [glob -directory $::testdir *.test]] {

@@ -4,7 +4,6 @@
 proc runbuild {dir} {
     set out [file join $::root build test_build_out]
     file delete -force $out
-    set env(LEMGEN_SAMPLES) $dir
     set ::env(LEMGEN_SAMPLES) $dir
     set ::env(LEMGEN_OUT) $out
     set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc layout/prims.tcl </dev/null 2>@1} msg opts]

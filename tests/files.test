@@ -2,29 +2,23 @@
 # table; the pending list and the configurations (tools/pending_check.py),
 # with its own cases.
 
-test files-cells "signoff/prims.toml lists exactly the sample cells" -body {
-    set want {}
-    foreach {n row} [apply {{path} {
-        set f [open $path]; set rows {}; set n 0
-        while {[gets $f line] >= 0} {
-            incr n
-            if {[regexp {^\s*(#|$)} $line]} continue
-            lappend rows $n [lindex $line 0]
-        }
-        close $f; return $rows}} tests/cases/prims/mos.txt] {
-        lappend want prim_mos_$row
-    }
-    set f [open signoff/prims.toml]; set t [read $f]; close $f
-    regexp {cells = \[([^\]]*)\]} $t -> body
-    set have [regexp -all -inline {prim_[A-Za-z0-9_]+} $body]
-    list [lsort $have] [llength $want]
-} -result [list [lsort [apply {{} {
-    set f [open tests/cases/prims/mos.txt]; set out {}
+# sample cells from the table (first field of every row that is not a comment)
+proc samplecells {path} {
+    set f [open $path]; set out {}
     while {[gets $f line] >= 0} {
         if {[regexp {^\s*(#|$)} $line]} continue
         lappend out prim_mos_[lindex $line 0]
     }
-    close $f; return $out}}]] 18]
+    close $f
+    return [lsort $out]
+}
+test files-cells "signoff/prims.toml lists exactly the 19 sample cells of the table" -body {
+    set f [open signoff/prims.toml]; set t [read $f]; close $f
+    regexp {cells = \[([^\]]*)\]} $t -> body
+    set have [lsort [regexp -all -inline {prim_[A-Za-z0-9_]+} $body]]
+    set want [samplecells tests/cases/prims/mos.txt]
+    list [expr {$have eq $want}] [llength $want]
+} -result {1 19}
 
 proc pcheck {args} {
     set rc [catch {exec python3 tools/pending_check.py {*}$args 2>@1} msg opts]

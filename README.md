@@ -15,7 +15,7 @@ shifter.
 
 | part | state |
 |---|---|
-| `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 18 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
+| `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 19 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
 | `ccpair`, `mirror`, `resarray`, `caparray` | not built yet |
 | `ldo`, `ls` | not built yet |
 

@@ -11,7 +11,7 @@ architecture document, section 11.
 | id | finding | handled by | state |
 |---|---|---|---|
 | R1 | the loop probe cannot sit in the loop | pin `VSNS`; bench `stb` with Tian's probe between VOUT and VSNS (step 6b); rows `ldo:spec:pm`, `ldo:spec:pm_no_load` pending | open, step 6b |
-| R2 | end dummies tied to the bulk fail LVS | `lemgen::mos` ties each dummy's poly and outer diffusion to the net of the diffusion it abuts. Tests `extract-dummies-*` (tests/extract.test) read `signoff extract`'s netlists of two samples with two dummies a side and find every dummy with drain, gate and source on S or D; `signoff run signoff/prims.toml` passes LVS on all 18 `mos` samples, where dummies are dropped only when shorted | handled |
+| R2 | end dummies tied to the bulk fail LVS | `lemgen::mos` ties each dummy's poly and outer diffusion to the net of the diffusion it abuts. Tests `extract-dummies-*` (tests/extract.test) read `signoff extract`'s netlists of two samples with two dummies a side and find every dummy with drain, gate and source on S or D; `signoff run signoff/prims.toml` passes LVS on all 19 `mos` samples, where dummies are dropped only when shorted | handled |
 | R3 | no load is unstable and nothing gating sees it | locked row `pm_no_load` (pending `ldo:spec:pm_no_load`); the sketch covers no load (step 6b) | open, step 6b |
 | R4 | Cc 10 pF has no Rz window over corners | the sketch carries node A's capacitance, the gate's and Rz's corners (step 6b) | open, step 6b |
 | R5 | the MIM beside the circuit breaks the area stretch | MIM over the OTA and pass array (step 9a); stretch row `area` pending | open, step 9 |
