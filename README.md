@@ -69,5 +69,5 @@ its bulk and writes `DIR/mag/CELL.mag` and `DIR/netlist/CELL.spice`.
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` |
 | `sizing/studies/` | small ngspice decks behind the design review record |
-| `docs/` | `review.md`, the review table |
+| `docs/`, `doc/` | `review.md`, the review table; `design_review.rst`, the design review record of later reviews |
 | `build/` | everything generated (not committed) |

@@ -24,12 +24,12 @@ architecture document, section 11.
 
 ## Second review of the plan
 
-Found by reading the plan and the specification; each was then simulated in the
-shortest form that shows it, at tt 27 C (`make studies`, decks in
-`sizing/studies/`). Neither block is built yet, so each case is a project row of
-its block's configuration, pending until the block exists.
+The cases, what the shortest simulation of each showed, and the rule each puts
+on its part are in the design review record (section "Second review of the
+plan"). Both blocks are unbuilt, so each case is a project row of its block's
+configuration, on the pending list.
 
-| case | what was seen (run: `make studies`) | rule for the part | row |
-|---|---|---|---|
-| 1. With EN low and VDDL absent nothing holds the regulator off | a plain cross-coupled shifter with EN = VDDL = 0 has two valid states: a 100 us VIN ramp to 4.3 V brings OUT up high (enabled); 1 fF more on OUT brings it up low; both states hold for 2 ms. A weak long NMOS from OUT to GND with its gate at VIN (W 0.42 um, L 8 um) brings it up low, but cannot reset a latch that is already high when VDDL is lost, and costs 22.7 uA at 4.3 V | `ls` has a defined off state without VDDL, both at power-up and when EN and VDDL fall together while enabled; the weak pull-down alone does not meet the second | `ls:spec:off_no_vddl`, `ls:spec:off_vddl_lost` (bench `off`), `ldo:spec:vout_off_no_vddl` |
-| 2. The regulator is never checked over the VDDL range that sets its bias | a res_high_po resistor into a diode-connected nfet_g5v0d10v5 (10 uA) from VDDL gives 8.07, 9.99 and 11.94 uA at 1.62, 1.80 and 1.98 V: 1.48 to 1 (the case estimated 1.44); the same from VIN gives 1.61 to 1 over 3.0 to 4.3 V | every binding `ldo` row is also held at VDDL 1.62 and 1.98 V with the locked limits; the stability sketch includes both VDDL ends | `ldo:spec:dropout_vddl`, `line_reg_vddl`, `load_reg_vddl`, `pm_vddl`, `iq_vddl`, `vout_vddl` |
+| case | rows | state |
+|---|---|---|
+| 1. With EN low and VDDL absent nothing holds the regulator off | `ls:spec:off_no_vddl`, `ls:spec:off_vddl_lost`, `ldo:spec:vout_off_no_vddl` | held in simulation; open, step 7 |
+| 2. The regulator is never checked over the VDDL range that sets its bias | `ldo:spec:dropout_vddl`, `line_reg_vddl`, `load_reg_vddl`, `pm_vddl`, `iq_vddl`, `vout_vddl` | held in simulation; open, steps 6b and 6c |
