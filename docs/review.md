@@ -19,7 +19,7 @@ architecture document, section 11.
 | R7 | good regulation refused as a misprinted figure | `as_printed` on benches `line` and `load`, with a hand calculation (step 6c) | open, step 6c |
 | R8 | the primitive run could never pass | locked rows `res_value` and `cap_value` (pending `prims:spec:res_value`, `prims:spec:cap_value`) with benches `res` and `cap` | open, step 3 |
 | R9 | CI reads files nothing has built | `make build` draws every sample and its netlist before the tests; `make test` depends on `make build`; .ci/run runs set-up, build, tests, then the three sign-off runs; the dummy test makes its extracted netlists with `signoff extract`. The LEF views and the compiled Verilog-A model join `make build` in step 10 | handled for what exists now |
-| R10 | the CI budget was stated and not counted | .ci/run prints the time of each step and the whole run with the core count; the closing note of each step that changes the flow gives the whole CI run's time. Counted now: `make build` under 1 s, the tests about 8 s, `signoff run signoff/prims.toml` about 25 s with its planted fault; ldo and ls have no runs yet. The ngspice budget (about 4,300 runs) is counted at step 6c | handled for the core; timed again at 6c and each layout step |
+| R10 | the CI budget was stated and not counted | .ci/run prints the time at each step and of the whole run with the core count. Whole CI runs of commit efc1822 on clean clones with an empty HOME: 52 s on 8 cores (set-up with the cace download 24 s, build 1 s, tests 7 s, `signoff run` of prims with its planted fault 15 s, ls 1 s, ldo 4 s) and 63 s pinned to 2 cores (prims 27 s). ldo and ls have no simulations yet; the ngspice budget (about 4,300 runs) is counted again at step 6c and at each layout step | handled for the core; timed again at 6c and each layout step |
 | R11 | steps 6 and 9 did not fit an issue | steps 6a to 6c and 9a to 9c in the build order | handled in the plan |
 
 ## Second review of the plan
