@@ -282,14 +282,27 @@ namespace eval lemgen::mos {
             ".ends $cell" ""] \n]
     }
 
-    # Check, then paint into the edit cell at (x, y) nm. Returns a dict:
+    # Check, then paint into the edit cell with the lower left corner at
+    # `at {x y}` nm (default 0 0). Returns a dict:
     # bbox, terminals {name {layer x0 y0 x1 y1}}, netline, shapes.
     proc draw {args} {
         set x 0; set y 0
         if {[llength $args] == 1} { set args [lindex $args 0] }
-        if {[dict exists $args at]} {
-            lassign [dict get $args at] x y
+        if {[llength $args] % 2 == 0 && [dict exists $args at]} {
+            set at [dict get $args at]
             dict unset args at
+            if {[llength $at] != 2} {
+                error "lemgen mos: parameter at = '$at' is not {x y}"
+            }
+            lassign $at x y
+            foreach n {x y} v [list $x $y] {
+                if {![string is entier -strict $v]} {
+                    error "lemgen mos: parameter at $n = '$v' is not a whole number of nanometres"
+                }
+                if {$v % [lemgen::rule grid]} {
+                    error "lemgen mos: parameter at $n = $v nm is off the [lemgen::rule grid] nm manufacturing grid ([lemgen::rulename grid])"
+                }
+            }
         }
         set g [shapes $args]
         set S [lemgen::move [dict get $g shapes] $x $y 1]

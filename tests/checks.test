@@ -102,3 +102,15 @@ test checks-hole-order "the ring hole takes the greatest clearance, in either or
     set m {m1 800 1100 1900 1900}
     list [lemgen::ring::hole [list $d $m] ptap] [lemgen::ring::hole [list $m $d] ptap]
 } -result {{660 730 2270 2270} {660 730 2270 2270}}
+
+# ---- placement of a draw: checked before anything is painted -----------------
+# (lemgen::mos::draw needs Magic only once the checks pass, so these run here)
+test checks-at-offgrid "a placement off the grid fails before painting" -body {
+    errof {lemgen::mos::draw {kind nfet_01v8 w 420 l 150 nf 1 at {5003 0}}}
+} -match glob -result {*parameter at x = 5003 nm is off the 5 nm manufacturing grid*}
+test checks-at-garbled "a placement that is not two numbers fails" -body {
+    errof {lemgen::mos::draw {kind nfet_01v8 w 420 l 150 nf 1 at {5000}}}
+} -match glob -result {*parameter at = '5000' is not {x y}*}
+test checks-draw-odd "a draw with a parameter list of odd length fails with the parameters' message" -body {
+    errof {lemgen::mos::draw {kind nfet_01v8 w}}
+} -match glob -result {*parameters must be name value pairs*}
