@@ -39,6 +39,18 @@ namespace eval lemgen {
         return $value
     }
 
+    # A coordinate in nm: a whole number on the grid, any sign.
+    proc need_coord {prim name value} {
+        if {![string is entier -strict $value]} {
+            error "lemgen $prim: parameter $name = '$value' is not a whole number of nanometres"
+        }
+        set g [rule grid]
+        if {$value % $g != 0} {
+            error "lemgen $prim: parameter $name = $value nm is off the $g nm manufacturing grid ([rulename grid])"
+        }
+        return $value
+    }
+
     # A count: a whole number, not below min (and not above max if given).
     proc need_count {prim name value min {max ""}} {
         if {![string is entier -strict $value]} {

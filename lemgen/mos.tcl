@@ -295,14 +295,8 @@ namespace eval lemgen::mos {
                 error "lemgen mos: parameter at = '$at' is not {x y}"
             }
             lassign $at x y
-            foreach n {x y} v [list $x $y] {
-                if {![string is entier -strict $v]} {
-                    error "lemgen mos: parameter at $n = '$v' is not a whole number of nanometres"
-                }
-                if {$v % [lemgen::rule grid]} {
-                    error "lemgen mos: parameter at $n = $v nm is off the [lemgen::rule grid] nm manufacturing grid ([lemgen::rulename grid])"
-                }
-            }
+            lemgen::need_coord mos "at x" $x
+            lemgen::need_coord mos "at y" $y
         }
         set g [shapes $args]
         set S [lemgen::move [dict get $g shapes] $x $y 1]

@@ -37,12 +37,7 @@ namespace eval lemgen::ring {
             error "lemgen ring: parameter box = '$box' is not {x0 y0 x1 y1}"
         }
         foreach n {x0 y0 x1 y1} v $box {
-            if {![string is entier -strict $v]} {
-                error "lemgen ring: parameter box $n = '$v' is not a whole number of nanometres"
-            }
-            if {$v % [lemgen::rule grid]} {
-                error "lemgen ring: parameter box $n = $v nm is off the [lemgen::rule grid] nm manufacturing grid ([lemgen::rulename grid])"
-            }
+            lemgen::need_coord ring "box $n" $v
         }
         lassign $box x0 y0 x1 y1
         set h [minhole]
