@@ -23,22 +23,6 @@ namespace eval lemgen {
         return $p
     }
 
-    # A length in nm: a whole number on the grid, not below min (a rule key or
-    # a number with a reason).
-    proc need_length {prim name value min {why ""}} {
-        if {![string is entier -strict $value]} {
-            error "lemgen $prim: parameter $name = '$value' is not a whole number of nanometres"
-        }
-        set g [rule grid]
-        if {$value % $g != 0} {
-            error "lemgen $prim: parameter $name = $value nm is off the $g nm manufacturing grid ([rulename grid])"
-        }
-        if {$value < $min} {
-            error "lemgen $prim: parameter $name = $value nm is below the minimum $min nm$why"
-        }
-        return $value
-    }
-
     # A coordinate in nm: a whole number on the grid, any sign.
     proc need_coord {prim name value} {
         if {![string is entier -strict $value]} {
@@ -47,6 +31,16 @@ namespace eval lemgen {
         set g [rule grid]
         if {$value % $g != 0} {
             error "lemgen $prim: parameter $name = $value nm is off the $g nm manufacturing grid ([rulename grid])"
+        }
+        return $value
+    }
+
+    # A length in nm: a whole number on the grid, not below min (a rule key or
+    # a number with a reason).
+    proc need_length {prim name value min {why ""}} {
+        need_coord $prim $name $value
+        if {$value < $min} {
+            error "lemgen $prim: parameter $name = $value nm is below the minimum $min nm$why"
         }
         return $value
     }
