@@ -1,4 +1,5 @@
-# Draw every primitive sample listed in tests/cases/prims/ into build/:
+# Draw every primitive sample listed in tests/cases/prims/ (mos.txt,
+# ccpair.txt, mirror.txt) into build/:
 #   build/mag/prim_<prim>_<name>.mag and build/netlist/prim_<prim>_<name>.spice
 # Run from the project root in headless Magic with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/prims.tcl </dev/null
@@ -46,21 +47,23 @@ set status [catch {
     package require lemgen
     set dir [env_or LEMGEN_SAMPLES tests/cases/prims]
     set out [file normalize [env_or LEMGEN_OUT build]]
-    set path [file join $dir mos.txt]
     set todo {}
     set seen {}
-    foreach {n row} [read_samples $path] {
-        set cell prim_mos_[dict get $row name]
-        if {$cell in $seen} { error "$path:$n: sample name [dict get $row name] is used twice" }
-        lappend seen $cell
-        dict unset row name
-        if {[catch {lemgen::sample::plan $cell $row} err]} {
-            error "$path:$n: $err"
+    foreach prim {mos ccpair mirror} {
+        set path [file join $dir $prim.txt]
+        foreach {n row} [read_samples $path] {
+            set cell prim_${prim}_[dict get $row name]
+            if {$cell in $seen} { error "$path:$n: sample name [dict get $row name] is used twice" }
+            lappend seen $cell
+            dict unset row name
+            if {[catch {lemgen::sample::plan $cell $row $prim} err]} {
+                error "$path:$n: $err"
+            }
+            lappend todo $prim $cell $row
         }
-        lappend todo $cell $row
     }
-    foreach {cell row} $todo {
-        lemgen::sample::mos $cell $out $row
+    foreach {prim cell row} $todo {
+        lemgen::sample::draw $prim $cell $out $row
         puts "lemgen: drew $cell"
     }
 } err]

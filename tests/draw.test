@@ -6,14 +6,21 @@ package require lemgen
 set out [file join [pwd] build/test_draw]
 file delete -force $out
 set cases {
-    w_under     {kind nfet_01v8 w 415 l 150 nf 1}
-    l_offgrid   {kind pfet_g5v0d10v5 w 1000 l 502 nf 2}
-    nf0         {kind nfet_g5v0d10v5 w 1000 l 500 nf 0}
-    dummies_neg {kind pfet_01v8 w 1000 l 150 nf 2 dummies -1}
-    nokit       {kind nokit w 1000 l 150 nf 2}
+    w_under     mos    {kind nfet_01v8 w 415 l 150 nf 1}
+    l_offgrid   mos    {kind pfet_g5v0d10v5 w 1000 l 502 nf 2}
+    nf0         mos    {kind nfet_g5v0d10v5 w 1000 l 500 nf 0}
+    dummies_neg mos    {kind pfet_01v8 w 1000 l 150 nf 2 dummies -1}
+    nokit       mos    {kind nokit w 1000 l 150 nf 2}
+    cc_nf0      ccpair {kind nfet_g5v0d10v5 w 1000 l 500 nf 0}
+    cc_nf3      ccpair {kind pfet_g5v0d10v5 w 1000 l 500 nf 3}
+    cc_nokit    ccpair {kind nokit w 1000 l 500 nf 2}
+    mir_n0      mirror {kind nfet_g5v0d10v5 w 1000 l 1000 n 0}
+    mir_n17     mirror {kind pfet_01v8 w 1000 l 150 n 17}
+    mir_nf3     mirror {kind nfet_01v8 w 1000 l 150 n 2 nf 3}
+    mir_nokit   mirror {kind nokit w 1000 l 1000 n 2}
 }
-foreach {name p} $cases {
-    set rc [catch {lemgen::sample::mos prim_bad_$name $out $p} msg]
+foreach {name prim p} $cases {
+    set rc [catch {lemgen::sample::draw $prim prim_bad_$name $out $p} msg]
     puts "CASE $name rc=$rc cell=[magic::cellname list exists prim_bad_$name] mag=[file exists $out/mag/prim_bad_$name.mag] net=[file exists $out/netlist/prim_bad_$name.spice] msg=$msg"
 }
 # straight into a cell: a failed draw leaves it empty
@@ -25,6 +32,10 @@ puts "CANVAS rc=$rc"
 set d [lemgen::mos::draw {kind nfet_01v8 w 1000 l 150 nf 2 at {5000 0}}]
 puts "TERMS [lsort [dict keys [dict get $d terminals]]] [dict get $d terminals G]"
 puts "NETLINE [dict get $d netline]"
+set d [lemgen::ccpair::draw {kind nfet_01v8 w 420 l 150 nf 2 at {0 20000}}]
+puts "CCTERMS [lsort [dict keys [dict get $d terminals]]]"
+set d [lemgen::mirror::draw {kind pfet_01v8 w 420 l 150 n 2 at {0 40000}}]
+puts "MIRTERMS [lsort [dict keys [dict get $d terminals]]]"
 exit 0
 }
 set r [magicrun $script]
@@ -40,6 +51,13 @@ foreach {name want} {
     nf0         {*parameter nf = 0 is below the minimum 1*}
     dummies_neg {*parameter dummies = -1 is below the minimum 0*}
     nokit       {*unknown device kind 'nokit'*}
+    cc_nf0      {*parameter nf = 0 is below the minimum 2*}
+    cc_nf3      {*parameter nf = 3 is odd*}
+    cc_nokit    {*unknown device kind 'nokit'*}
+    mir_n0      {*parameter n = 0 is below the minimum 1*}
+    mir_n17     {*parameter n = 17 is above the maximum 16*}
+    mir_nf3     {*parameter nf = 3 is odd*}
+    mir_nokit   {*unknown device kind 'nokit'*}
 } {
     test draw-bad-$name "$name: fails with its message, creates no cell, writes no file" -body {
         caseline $name
@@ -57,3 +75,11 @@ test draw-netline "the draw's netline states total W and nf" -body {
     regexp -line {^NETLINE (.*)$} $out -> t
     set t
 } -result {XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 m=1}
+test draw-ccpair-terminals "a good ccpair draw returns DA DB GA GB S" -body {
+    regexp -line {^CCTERMS (.*)$} $out -> t
+    set t
+} -result {DA DB GA GB S}
+test draw-mirror-terminals "a good mirror draw returns D1 D2 S" -body {
+    regexp -line {^MIRTERMS (.*)$} $out -> t
+    set t
+} -result {D1 D2 S}

@@ -1,24 +1,24 @@
 # The project's files that must agree: the sign-off cell list and the sample
-# table; the pending list and the configurations (tools/pending_check.py),
+# tables; the pending list and the configurations (tools/pending_check.py),
 # with its own cases.
 
-# sample cells from the table (first field of every row that is not a comment)
-proc samplecells {path} {
-    set f [open $path]; set out {}
-    while {[gets $f line] >= 0} {
-        if {[regexp {^\s*(#|$)} $line]} continue
-        lappend out prim_mos_[lindex $line 0]
+# sample cells from the tables (first field of every row that is not a comment)
+proc samplecells {} {
+    set out {}
+    foreach prim {mos ccpair mirror} {
+        foreach row [sampletable tests/cases/prims/$prim.txt] {
+            lappend out prim_${prim}_[dict get $row name]
+        }
     }
-    close $f
     return [lsort $out]
 }
-test files-cells "signoff/prims.toml lists exactly the 19 sample cells of the table" -body {
+test files-cells "signoff/prims.toml lists exactly the 37 sample cells of the tables" -body {
     set f [open signoff/prims.toml]; set t [read $f]; close $f
     regexp {cells = \[([^\]]*)\]} $t -> body
     set have [lsort [regexp -all -inline {prim_[A-Za-z0-9_]+} $body]]
-    set want [samplecells tests/cases/prims/mos.txt]
+    set want [samplecells]
     list [expr {$have eq $want}] [llength $want]
-} -result {1 19}
+} -result {1 37}
 
 proc pcheck {args} {
     set rc [catch {exec python3 tools/pending_check.py {*}$args 2>@1} msg opts]

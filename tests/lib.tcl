@@ -39,3 +39,21 @@ proc spicedevs {path} {
     }
     return $devs
 }
+
+# Rows of a sample table (tests/cases/prims/*.txt) as dicts named by its
+# '# name ...' header.
+proc sampletable {path} {
+    set f [open $path]
+    set cols {}
+    set rows {}
+    while {[gets $f line] >= 0} {
+        set line [string trim $line]
+        if {[regexp {^#\s*name\s} $line]} { set cols [lrange $line 1 end]; continue }
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set row {}
+        foreach c $cols v $line { dict set row $c $v }
+        lappend rows $row
+    }
+    close $f
+    return $rows
+}

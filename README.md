@@ -1,14 +1,15 @@
 # lemgen
 
 lemgen is a library of Magic Tcl procs that draw SKY130 layout primitives: a
-multi-finger MOS device with dummies, a tap guard ring, and (in later steps) a
-common-centroid pair, a ratioed mirror, an interdigitated `res_high_po` array and
-a MiM capacitor array. It is proven on two blocks: a 1.8 V low-dropout regulator
+multi-finger MOS device with dummies, a common-centroid pair, a ratioed current
+mirror, a tap guard ring, and (in a later step) an interdigitated `res_high_po`
+array and a MiM capacitor array. It is proven on two blocks: a 1.8 V low-dropout regulator
 fed by one Li-ion cell (3.0 to 4.3 V, 0 to 20 mA into 1 uF) and its enable level
 shifter.
 
 - **Layout designers** take the primitives: `package require lemgen` in headless
-  Magic, then `lemgen::mos::draw`, `lemgen::ring::draw` and the like.
+  Magic, then `lemgen::mos::draw`, `lemgen::ccpair::draw`, `lemgen::mirror::draw`,
+  `lemgen::ring::draw` and the like.
 - **Product teams** take the blocks (`ldo`, `ls`) once they are signed off.
 
 ## What is built now
@@ -16,7 +17,8 @@ shifter.
 | part | state |
 |---|---|
 | `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 19 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
-| `ccpair`, `mirror`, `resarray`, `caparray` | not built yet |
+| `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
+| `resarray`, `caparray` | not built yet |
 | `ldo`, `ls` | not built yet |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
@@ -32,7 +34,9 @@ Everything not built or not met is a row of `signoff/pending`, which CI prints.
   specification over corners and mismatch, and the planted faults. Only its last
   line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything
   that failed is on the pending list.
-- tclsh 8.6 with tcltest, Python 3.11 or newer, GNU make.
+- tclsh 8.6 with tcltest, Python 3.11 or newer, GNU make, and a Python with
+  KLayout's `klayout.db` module (`$PYTHON_EXE`, default `/opt/eda/bin/python`)
+  for the centroid check.
 
 ## The two commands
 
@@ -52,12 +56,32 @@ design review record), `make clean`.
     % dict get $d terminals      ;# D, G, S with their layer and box, in nm
     % dict get $d netline        ;# XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=4 m=1
 
+    % set p [lemgen::ccpair::draw {kind nfet_g5v0d10v5 w 5000 l 1000 nf 4 at {0 20000}}]
+    % dict get $p netline        ;# XMA DA GA S B ... W=20 nf=4 m=1, XMB DB GB S B ...
+    % set m [lemgen::mirror::draw {kind pfet_g5v0d10v5 w 2000 l 1000 n 4 at {0 40000}}]
+    % dict keys [dict get $m terminals]   ;# D1 D2 S
+
 Lengths are integer nanometres on the 5 nm grid; `w` is the width of one
 finger. Every parameter is checked before anything is drawn: a value off the
 grid, below the kit's minimum, an unknown kind or a count out of range is a Tcl
 error naming the parameter, its value and the limit, and nothing is drawn.
-`lemgen::sample::mos CELL DIR PARAMS` draws a device inside the tap ring that is
-its bulk and writes `DIR/mag/CELL.mag` and `DIR/netlist/CELL.spice`.
+`lemgen::sample::draw PRIM CELL DIR PARAMS` draws a `mos`, `ccpair` or `mirror`
+inside the tap ring that is its bulk and writes `DIR/mag/CELL.mag` and
+`DIR/netlist/CELL.spice`.
+
+| primitive | parameters (lengths in nm) | ports |
+|---|---|---|
+| `mos` | `kind w l nf dummies gate strap name` | D G S |
+| `ccpair` | `kind w l nf dummies pattern strap names`; `nf` is each device's finger count and must be even | DA DB GA GB S |
+| `mirror` | `kind w l n nf dummies strap names`; ratio 1:`n` (1 to 16) in units of `nf` fingers (even) | D1 (reference drain and gate) D2 S |
+
+`ccpair` places A and B in two strips, ABBA over BAAB by default (`pattern` takes
+two rows of A and B instead). Their centroids coincide, and A and B have the same
+wiring: the straps of each strip lie outside, the gate contacts of both strips face
+each other, and every net crosses between the strips on a met1 jumper at each end,
+in opposite orders at the two ends. `mirror` places its fingers as a palindrome,
+so the reference sits at the centroid of the outputs for every ratio. Both keep to
+met1 and met2, and their dummies are tied to the drain or source they abut.
 
 ## Folders
 
@@ -66,8 +90,8 @@ its bulk and writes `DIR/mag/CELL.mag` and `DIR/netlist/CELL.spice`.
 | `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `mos.tcl`, `ring.tcl`, `sample.tcl` |
 | `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
-| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` |
+| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check); `faults/` holds planted faults as patches; `misses` lists known failing cases |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C) |
 | `sizing/studies/` | small ngspice decks behind the design review record |
 | `docs/`, `doc/` | `review.md`, the review table; `design_review.rst`, the design review record of later reviews |
 | `build/` | everything generated (not committed) |

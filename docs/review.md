@@ -11,7 +11,7 @@ architecture document, section 11.
 | id | finding | handled by | state |
 |---|---|---|---|
 | R1 | the loop probe cannot sit in the loop | pin `VSNS`; bench `stb` with Tian's probe between VOUT and VSNS (step 6b); rows `ldo:spec:pm`, `ldo:spec:pm_no_load` pending | open, step 6b |
-| R2 | end dummies tied to the bulk fail LVS | `lemgen::mos` ties each dummy's poly and outer diffusion to the net of the diffusion it abuts. Tests `extract-dummies-*` (tests/extract.test) read `signoff extract`'s netlists of two samples with two dummies a side and find every dummy with drain, gate and source on S or D; `signoff run signoff/prims.toml` passes LVS on all 19 `mos` samples, where dummies are dropped only when shorted | handled |
+| R2 | end dummies tied to the bulk fail LVS | `lemgen::mos`, `ccpair` and `mirror` share one strip routine that ties each dummy's poly and outer diffusion to the net of the diffusion it abuts (a drain net, DA, DB or D2, where the pattern puts a drain at the strip end). Tests `extract-dummies-*` (tests/extract.test) read `signoff extract`'s netlists of two `mos` samples with two dummies a side and find every dummy with drain, gate and source on S or D; `signoff run signoff/prims.toml` passes LVS on all 37 samples (19 `mos`, 9 `ccpair`, 9 `mirror`), where dummies are dropped only when shorted | handled |
 | R3 | no load is unstable and nothing gating sees it | locked row `pm_no_load` (pending `ldo:spec:pm_no_load`); the sketch covers no load (step 6b) | open, step 6b |
 | R4 | Cc 10 pF has no Rz window over corners | the sketch carries node A's capacitance, the gate's and Rz's corners (step 6b) | open, step 6b |
 | R5 | the MIM beside the circuit breaks the area stretch | MIM over the OTA and pass array (step 9a); stretch row `area` pending | open, step 9 |
@@ -33,3 +33,17 @@ configuration, on the pending list.
 |---|---|---|
 | 1. With EN low and VDDL absent nothing holds the regulator off | `ls:spec:off_no_vddl`, `ls:spec:off_vddl_lost`, `ldo:spec:vout_off_no_vddl` | held in simulation; open, step 7 |
 | 2. The regulator is never checked over the VDDL range that sets its bias | `ldo:spec:dropout_vddl`, `line_reg_vddl`, `load_reg_vddl`, `pm_vddl`, `iq_vddl`, `vout_vddl` | held in simulation; open, steps 6b and 6c |
+
+## Matched primitives (build step 2)
+
+The checks that the issue for `ccpair` and `mirror` asked for, each run by
+`make test` or by `signoff run signoff/prims.toml` in CI.
+
+| what is held | how | state |
+|---|---|---|
+| every `ccpair` and `mirror` sample is clean in DRC and LVS | `signoff run signoff/prims.toml`: 9 samples of each over the four device kinds, 2 to 8 fingers a device, ratios 1 to 16 | handled |
+| A and B of a `ccpair` have one centroid | `tools/centroid.py` reads the GDS that Magic writes, finds the gates of GA and GB by connectivity from their labels, and compares the area-weighted centroids (limit 5 nm). Tests `centroid-sample-*` find 0.00 nm on every sample. The cases in `tests/cases/centroid/` move one A finger of n5v_nf2 by 10 and 15 nm; by hand A's centroid then moves 5.0 and 7.5 nm, and the tool reads 5.00 (pass, at the limit) and 7.50 (fail) | handled |
+| A and B of a `ccpair` see the same wiring | tests `symmetry-*` compare each coupling capacitance of DA and GA in `signoff extract`'s netlist with its counterpart for DB and GB; every sample agrees within 1 %, and made-up values 1.1 % apart fail with either device the larger | handled |
+| a `mirror` copies n times its reference | `tools/mirror_ratio.tcl` runs ngspice at tt 27 C on `signoff extract`'s netlist with D2 held at V(D1). Tests `mirror-ratio-*` find exactly n (to four digits) on every sample; 1:4 mirrors of kit devices with the output 1.9 % wide or narrow pass and 2.6 % wide or narrow fail; a reference that is not diode-connected fails on V(D1) outside the supply | handled |
+| bad input draws nothing | tests `matched-*` and `draw-bad-*`: n 0 and 17, fingers per device 0 and 1, odd counts, the made-up kind `nokit`, and patterns that are not two centred rows | handled |
+| wider sizes | `make sweep` (a score, not a gate): 205 `mos`, 43 `ccpair` and 38 `mirror` sizes all pass DRC and LVS | run once outside CI |
