@@ -137,7 +137,7 @@ test centroid-order "GB GA gives the distance of GA GB" -body {
 # cannot run
 foreach {case arguments want} [list \
     missing [list [centroid_gds missing] GA GB]             {*no such file} \
-    garbled [list [file join $centroid_cases garbled.gds] GA GB] {*not a GDS file} \
+    garbled [list [file join $centroid_cases garbled.txt] GA GB] {*not a GDS file} \
     nolabel [list [centroid_gds shift0] GA GX]              {*no label GX} \
     nogate  [list [centroid_gds ring] GA GB]                {*no gate*} \
     noargs  {}                                               {*required*} \
