@@ -40,11 +40,12 @@ $(VENV)/.stamp:
 # ---- build -------------------------------------------------------------------
 build: build/prims.stamp
 
-build/prims.stamp: $(LEMGEN) layout/prims.tcl $(SAMPLES)
-	rm -rf build/mag build/netlist
+build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
+	rm -rf build/mag build/netlist build/bench
 	mkdir -p build
 	$(MAGIC) layout/prims.tcl </dev/null > build/prims.log 2>&1 || { tail -n 20 build/prims.log; exit 1; }
 	grep '^lemgen: drew' build/prims.log | wc -l | xargs echo "make: samples drawn:"
+	tclsh layout/benches.tcl build
 	touch $@
 
 # ---- tests -------------------------------------------------------------------

@@ -49,7 +49,7 @@ set status [catch {
     set out [file normalize [env_or LEMGEN_OUT build]]
     set todo {}
     set seen {}
-    foreach prim {mos ccpair mirror} {
+    foreach prim {mos ccpair mirror resarray caparray} {
         set path [file join $dir $prim.txt]
         foreach {n row} [read_samples $path] {
             set cell prim_${prim}_[dict get $row name]

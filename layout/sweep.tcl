@@ -5,7 +5,10 @@
 # at the bottom or the top; every 5th ccpair of widths 420 425 3005 nm,
 # lengths at the minimum, 5 nm above it and 2005 nm, 2, 4 and 6 fingers a
 # device, 1 or 2 dummies; every 5th mirror of widths 420 555 nm, the same
-# lengths, ratios 1, 3, 8 and 16, 2 or 4 fingers a unit. Draws into
+# lengths, ratios 1, 3, 8 and 16, 2 or 4 fingers a unit; every 3rd resarray
+# of the five kit widths, lengths 510 515 2005 10000 nm, one to four
+# resistors, 1 or 2 dummies; every 3rd caparray of units 2 to 7.5 um, 1x1 to
+# 3x2, with and without dummies. Draws into
 # build/sweep/ and writes build/sweep/prims-sweep.toml for
 # `signoff run ... --only drc,lvs`.
 
@@ -64,6 +67,34 @@ set status [catch {
                             [list kind $kind w $w l $l n $n nf $nf]
                         lappend cells "\"prim_sweep_mir_$i\""
                     }
+                }
+            }
+        }
+    }
+    set i 0
+    foreach w {350 690 1410 2850 5730} {
+        foreach l {510 515 2005 10000} {
+            foreach counts {{1} {2 2} {3 1} {1 2 3 4} {6 6}} {
+                foreach d {1 2} {
+                    incr i
+                    if {$i % 3} continue
+                    lemgen::sample::draw resarray prim_sweep_res_$i $out \
+                        [list w $w l $l counts $counts dummies $d]
+                    lappend cells "\"prim_sweep_res_$i\""
+                }
+            }
+        }
+    }
+    set i 0
+    foreach w {2000 2005 3000 7500} {
+        foreach l {2000 2005 4500} {
+            foreach {rows cols} {1 1 1 3 2 2 3 2} {
+                foreach d {0 1} {
+                    incr i
+                    if {$i % 3} continue
+                    lemgen::sample::draw caparray prim_sweep_cap_$i $out \
+                        [list w $w l $l rows $rows cols $cols dummies $d]
+                    lappend cells "\"prim_sweep_cap_$i\""
                 }
             }
         }

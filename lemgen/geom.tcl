@@ -184,9 +184,9 @@ namespace eval lemgen {
     # makes the transistor), contacts, and the metals bottom up.
     variable order {nwell
         ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
-        poly
-        ndc pdc mvndc mvpdc psc nsc mvpsc mvnsc pc
-        li mcon m1 v1 m2}
+        poly xhrpoly
+        ndc pdc mvndc mvpdc psc nsc mvpsc mvnsc pc xpc
+        li mcon m1 v1 m2 m3 mimcap mimcc via3 m4}
 
     proc rank {type} {
         variable order
@@ -225,7 +225,8 @@ namespace eval lemgen {
 
     # Draw a primitive into the edit cell: check, then paint with the lower
     # left corner at `at {x y}` nm (default 0 0). Returns a dict: bbox,
-    # terminals {name {layer x0 y0 x1 y1}}, netline, shapes, params.
+    # terminals {name {layer x0 y0 x1 y1}}, ties (met1 that the caller must
+    # join to the bulk), netline, shapes, params.
     proc place {prim given} {
         set x 0; set y 0
         if {[llength $given] % 2 == 0 && [dict exists $given at]} {
@@ -244,7 +245,9 @@ namespace eval lemgen {
         paint $S
         set terms [dict create]
         foreach lb $L { dict set terms [lindex $lb 0] [lrange $lb 1 end] }
-        return [dict create bbox [bbox $S] terminals $terms \
+        set ties {}
+        if {[dict exists $g ties]} { set ties [move [dict get $g ties] $x $y 1] }
+        return [dict create bbox [bbox $S] terminals $terms ties $ties \
                     netline [${prim}::netline [dict get $g params]] shapes $S \
                     params [dict get $g params]]
     }

@@ -109,6 +109,7 @@ namespace eval lemgen::ring {
             {ndiff pdiff mvndiff mvpdiff} $dtap \
             {ndc pdc mvndc mvpdc} [expr {max($dtap, [lemgen::rule licon_space])}] \
             {poly} [lemgen::rule poly_tap_space] \
+            {xhrpoly xpc} [lemgen::rule res_diff_space] \
             {pc} $pct \
             {li} [lemgen::rule li_space] \
             {m1 mcon v1} [lemgen::rule m1_space]]

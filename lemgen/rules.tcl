@@ -85,6 +85,27 @@ namespace eval lemgen {
     defrule m2_via_enc1      85 nm  met2.5 "enclosure of via by met2 on two opposite sides"
     defrule m2_area       67600 nm2 met2.6 "area of met2"
 
+    # -- precision poly resistor (res_high_po) ---------------------------------
+    defrule res_width       350 nm  poly.1a  "width of a poly resistor body, along it as well as across (P+ poly.1a)"
+    defrule xpc_length     2160 nm  licon.1c "length of the contact end of a poly resistor (licon.1c + li.5)"
+    defrule xpc_mcon_enc     80 nm  li.5     "enclosure of mcon by the li1 of a poly resistor contact"
+    defrule res_space       480 nm  npc.2    "spacing of poly resistors, so that the npc Magic grows 95 nm round each contact keeps npc.2"
+    defrule res_diff_space  480 nm  poly.9   "spacing of a poly resistor to diffusion or tap"
+
+    # -- metal 3, via3, metal 4 and the MiM capacitor ---------------------------
+    defrule m3_width        300 nm  met3.1 "width of met3"
+    defrule m3_space        300 nm  met3.2 "spacing of met3 to met3"
+    defrule via3_size       200 nm  via3.1 "width of via3"
+    defrule m3_via3_enc      60 nm  via3.4 "enclosure of via3 by met3"
+    defrule m4_via3_enc      65 nm  met4.3 "enclosure of via3 by met4"
+    defrule m4_width        300 nm  met4.1 "width of met4"
+    defrule m4_space        300 nm  met4.2 "spacing of met4 to met4"
+    defrule capm_width     1000 nm  capm.1 "width of the MiM top plate (capm)"
+    defrule capm_space      840 nm  capm.2a "spacing of capm to capm"
+    defrule m3_capm_enc     140 nm  capm.3 "enclosure of capm by met3"
+    defrule capm_via3_enc   140 nm  capm.4 "enclosure of via3 by capm"
+    defrule capm_via3_space 140 nm  capm.5 "spacing of capm to via3"
+
     # Value of a rule in nanometres (or nm2).
     proc rule {key} {
         variable rules

@@ -1,12 +1,22 @@
 # sample: a primitive drawn alone as a cell of its own, for sign-off.
 #
-# lemgen::sample::draw PRIM CELL DIR PARAMS draws a mos, ccpair or mirror
-# inside the tap ring that is its bulk, labels its ports on metal (B on the
-# ring last), saves DIR/mag/CELL.mag and writes DIR/netlist/CELL.spice.
+# lemgen::sample::draw PRIM CELL DIR PARAMS draws a primitive inside the tap
+# ring that is its bulk (none for a MiM array), labels its ports on metal (B
+# on the ring last), saves DIR/mag/CELL.mag and writes DIR/netlist/CELL.spice.
 # Nothing is saved if a check fails.
 
 namespace eval lemgen::sample {
-    variable prims {mos ccpair mirror}
+    variable prims {mos ccpair mirror resarray caparray}
+
+    # The tap ring of a primitive: its devices' bulk, the substrate under a
+    # resistor array, none round a MiM array (no diffusion to tap).
+    proc ringkind {prim p} {
+        switch $prim {
+            resarray { return ptap }
+            caparray { return "" }
+            default  { return [lemgen::bulkring [dict get $p kind]] }
+        }
+    }
 
     # Everything a sample needs, checked and computed, before any drawing.
     proc plan {cell params {prim mos}} {
@@ -17,11 +27,35 @@ namespace eval lemgen::sample {
         }
         set g [lemgen::${prim}::shapes $params]
         set p [dict get $g params]
-        set rk [lemgen::bulkring [dict get $p kind]]
-        set hole [lemgen::ring::hole [dict get $g shapes] $rk]
-        set r [lemgen::ring::shapes [list box $hole kind $rk]]
-        lemgen::ring::latchup [dict get $g shapes] $hole
+        set rk [ringkind $prim $p]
+        set r [dict create shapes {} labels {}]
+        if {$rk ne ""} {
+            set hole [lemgen::ring::hole [dict get $g shapes] $rk]
+            set r [lemgen::ring::shapes [list box $hole kind $rk]]
+            lemgen::ring::latchup [dict get $g shapes] $hole
+            if {[dict exists $g ties]} {
+                dict lappend r shapes {*}[tiebars [dict get $g ties] $hole]
+            }
+        }
         return [dict create g $g r $r text [lemgen::${prim}::netlist $cell $params]]
+    }
+
+    # A met1 bar from each tie across to the nearer side of the ring, at the
+    # middle of the tie's height.
+    proc tiebars {ties hole} {
+        lassign $hole hx0 hy0 hx1 hy1
+        set h [expr {[lemgen::rule via_size] + 2 * [lemgen::rule m1_via_enc]}]
+        set bars {}
+        foreach tie $ties {
+            lassign $tie type x0 y0 x1 y1
+            set y [lemgen::floorgrid [expr {($y0 + $y1 - $h) / 2}]]
+            if {$x0 - $hx0 < $hx1 - $x1} {
+                lappend bars [list m1 $hx0 $y $x1 [expr {$y + $h}]]
+            } else {
+                lappend bars [list m1 $x0 $y $hx1 [expr {$y + $h}]]
+            }
+        }
+        return $bars
     }
 
     proc draw {prim cell dir params} {

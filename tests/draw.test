@@ -18,6 +18,11 @@ set cases {
     mir_n17     mirror {kind pfet_01v8 w 1000 l 150 n 17}
     mir_nf3     mirror {kind nfet_01v8 w 1000 l 150 n 2 nf 3}
     mir_nokit   mirror {kind nokit w 1000 l 1000 n 2}
+    res_w355    resarray {w 355 l 10000 counts {4 4}}
+    res_zero    resarray {w 350 l 10000 counts {4 0}}
+    res_k5      resarray {w 350 l 10000 counts {1 1 1 1 1}}
+    cap_0x1     caparray {w 5000 l 5000 rows 0 cols 1}
+    cap_w1995   caparray {w 1995 l 5000 rows 1 cols 1}
 }
 foreach {name prim p} $cases {
     set rc [catch {lemgen::sample::draw $prim prim_bad_$name $out $p} msg]
@@ -36,6 +41,10 @@ set d [lemgen::ccpair::draw {kind nfet_01v8 w 420 l 150 nf 2 at {0 20000}}]
 puts "CCTERMS [lsort [dict keys [dict get $d terminals]]]"
 set d [lemgen::mirror::draw {kind pfet_01v8 w 420 l 150 n 2 at {0 40000}}]
 puts "MIRTERMS [lsort [dict keys [dict get $d terminals]]]"
+set d [lemgen::resarray::draw {w 350 l 2000 counts {2 1} at {0 60000}}]
+puts "RESTERMS [lsort [dict keys [dict get $d terminals]]]"
+set d [lemgen::caparray::draw {w 2000 l 2000 rows 1 cols 2 at {0 80000}}]
+puts "CAPTERMS [lsort [dict keys [dict get $d terminals]]]"
 exit 0
 }
 set r [magicrun $script]
@@ -58,6 +67,11 @@ foreach {name want} {
     mir_n17     {*parameter n = 17 is above the maximum 16*}
     mir_nf3     {*parameter nf = 3 is odd*}
     mir_nokit   {*unknown device kind 'nokit'*}
+    res_w355    {*parameter w = '355' is not a kit width of res_high_po (allowed: 350, 690, 1410, 2850, 5730 nm)}
+    res_zero    {*parameter counts (resistor 2) = 0 is below the minimum 1}
+    res_k5      {*parameter counts = '1 1 1 1 1' names 5 resistors (allowed: 1 to 4)}
+    cap_0x1     {*parameter rows = 0 is below the minimum 1}
+    cap_w1995   {*parameter w = 1995 nm is below the minimum 2000 nm (the kit's smallest cap_mim_m3_1)}
 } {
     test draw-bad-$name "$name: fails with its message, creates no cell, writes no file" -body {
         caseline $name
@@ -83,3 +97,11 @@ test draw-mirror-terminals "a good mirror draw returns D1 D2 S" -body {
     regexp -line {^MIRTERMS (.*)$} $out -> t
     set t
 } -result {D1 D2 S}
+test draw-resarray-terminals "a good resarray draw returns both ends of each resistor" -body {
+    regexp -line {^RESTERMS (.*)$} $out -> t
+    set t
+} -result {R1A R1B R2A R2B}
+test draw-caparray-terminals "a good caparray draw returns CBOT CTOP" -body {
+    regexp -line {^CAPTERMS (.*)$} $out -> t
+    set t
+} -result {CBOT CTOP}

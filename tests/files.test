@@ -5,20 +5,20 @@
 # sample cells from the tables (first field of every row that is not a comment)
 proc samplecells {} {
     set out {}
-    foreach prim {mos ccpair mirror} {
+    foreach prim {mos ccpair mirror resarray caparray} {
         foreach row [sampletable tests/cases/prims/$prim.txt] {
             lappend out prim_${prim}_[dict get $row name]
         }
     }
     return [lsort $out]
 }
-test files-cells "signoff/prims.toml lists exactly the 37 sample cells of the tables" -body {
+test files-cells "signoff/prims.toml lists exactly the 51 sample cells of the tables" -body {
     set f [open signoff/prims.toml]; set t [read $f]; close $f
     regexp {cells = \[([^\]]*)\]} $t -> body
     set have [lsort [regexp -all -inline {prim_[A-Za-z0-9_]+} $body]]
     set want [samplecells]
     list [expr {$have eq $want}] [llength $want]
-} -result {1 37}
+} -result {1 51}
 
 proc pcheck {args} {
     set rc [catch {exec python3 tools/pending_check.py {*}$args 2>@1} msg opts]

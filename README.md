@@ -2,8 +2,8 @@
 
 lemgen is a library of Magic Tcl procs that draw SKY130 layout primitives: a
 multi-finger MOS device with dummies, a common-centroid pair, a ratioed current
-mirror, a tap guard ring, and (in a later step) an interdigitated `res_high_po`
-array and a MiM capacitor array. It is proven on two blocks: a 1.8 V low-dropout regulator
+mirror, a tap guard ring, an interdigitated `res_high_po` array and a MiM
+capacitor array. It is proven on two blocks: a 1.8 V low-dropout regulator
 fed by one Li-ion cell (3.0 to 4.3 V, 0 to 20 mA into 1 uF) and its enable level
 shifter.
 
@@ -18,7 +18,7 @@ shifter.
 |---|---|
 | `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 19 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
-| `resarray`, `caparray` | not built yet |
+| `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | `ldo`, `ls` | not built yet |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
@@ -61,12 +61,17 @@ design review record), `make clean`.
     % set m [lemgen::mirror::draw {kind pfet_g5v0d10v5 w 2000 l 1000 n 4 at {0 40000}}]
     % dict keys [dict get $m terminals]   ;# D1 D2 S
 
+    % set r [lemgen::resarray::draw {w 350 l 10000 counts {12 12} at {0 60000}}]
+    % dict get $r ties           ;# met1 of the dummy segments, to be tied to the substrate
+    % set c [lemgen::caparray::draw {w 5000 l 5000 rows 4 cols 4 dummies 1 at {0 90000}}]
+
 Lengths are integer nanometres on the 5 nm grid; `w` is the width of one
 finger. Every parameter is checked before anything is drawn: a value off the
 grid, below the kit's minimum, an unknown kind or a count out of range is a Tcl
 error naming the parameter, its value and the limit, and nothing is drawn.
-`lemgen::sample::draw PRIM CELL DIR PARAMS` draws a `mos`, `ccpair` or `mirror`
-inside the tap ring that is its bulk and writes `DIR/mag/CELL.mag` and
+`lemgen::sample::draw PRIM CELL DIR PARAMS` draws any of the five inside the
+tap ring that is its bulk (a p+ ring round a `resarray`, with its dummies tied
+to it; none round a `caparray`) and writes `DIR/mag/CELL.mag` and
 `DIR/netlist/CELL.spice`.
 
 | primitive | parameters (lengths in nm) | ports |
@@ -74,6 +79,15 @@ inside the tap ring that is its bulk and writes `DIR/mag/CELL.mag` and
 | `mos` | `kind w l nf dummies gate strap name` | D G S |
 | `ccpair` | `kind w l nf dummies pattern strap names`; `nf` is each device's finger count and must be even | DA DB GA GB S |
 | `mirror` | `kind w l n nf dummies strap names`; ratio 1:`n` (1 to 16) in units of `nf` fingers (even) | D1 (reference drain and gate) D2 S |
+| `resarray` | `w l counts order dummies`; `w` a kit width (350, 690, 1410, 2850, 5730), `l` one segment's length as the model takes it (at least 510), `counts` the segments of each of 1 to 4 resistors, `order` the resistor of each segment (default: interleaved in proportion) | R1A R1B ... R4A R4B, B |
+| `caparray` | `w l rows cols dummies`; one unit of `cap_mim_m3_1`, at least 2000 x 2000; `dummies 1` adds a ring of dummy units tied to the bottom plate | CTOP (met4) CBOT (met3) |
+
+`resarray` stands its segments side by side and joins each resistor's segments
+in series on met2 tracks of its own above and below the row, so every resistor
+has the same kind of strap at every joint. `caparray` reaches each top plate
+through a strip one via3 wide rather than covering it with met4, because
+Magic's extraction counts met4 over met3 as plate capacitance even through the
+MiM layer (a full cover added 5 % to a 5 um unit).
 
 `ccpair` places A and B in two strips, ABBA over BAAB by default (`pattern` takes
 two rows of A and B instead). Their centroids coincide, and A and B have the same
@@ -87,10 +101,10 @@ met1 and met2, and their dummies are tied to the drain or source they abut.
 
 | folder | holds |
 |---|---|
-| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `mos.tcl`, `ring.tcl`, `sample.tcl` |
-| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples |
+| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `sample.tcl` |
+| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
-| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check); `faults/` holds planted faults as patches; `misses` lists known failing cases |
+| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C) |
 | `sizing/studies/` | small ngspice decks behind the design review record |
 | `docs/`, `doc/` | `review.md`, the review table; `design_review.rst`, the design review record of later reviews |
