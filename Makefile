@@ -1,34 +1,31 @@
-# lemgen: set-up, build, tests and sign-off.
-#   make         set-up, build, sign-off of every block (each step timed)
-#   make test    all tests; the last line is "N passed, N failed"
-#   make build   sample layouts and netlists into build/
-#   make signoff every `signoff run` (prims, ls, ldo)
-# Nothing here writes outside the project folder but the kit's tools' caches.
-
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 SHELL    := /bin/bash
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 VENV     := .venv
 CACE_VERSION ?= 2.13.0
 
 LEMGEN   := $(wildcard lemgen/*.tcl)
 SAMPLES  := $(wildcard tests/cases/prims/*.txt)
 
-# Run a step and print its wall time.
+# layouts with MOS gates; the resarray and caparray samples have none
+CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_
+
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
 
-.PHONY: all setup build test signoff signoff-prims signoff-ls signoff-ldo clean
+.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep
 
 all:
 	@$(call timed,$(MAKE) --no-print-directory setup,setup)
 	@$(call timed,$(MAKE) --no-print-directory build,build)
+	@$(call timed,$(MAKE) --no-print-directory check-layout,check-layout)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
 
-# ---- set-up: cace in a project-local virtual environment ---------------------
+# set-up
 setup: $(VENV)/.stamp
 
 $(VENV)/.stamp:
@@ -37,7 +34,7 @@ $(VENV)/.stamp:
 	$(VENV)/bin/cace --help >/dev/null
 	touch $@
 
-# ---- build -------------------------------------------------------------------
+# build
 build: build/prims.stamp
 
 build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
@@ -48,11 +45,27 @@ build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	tclsh layout/benches.tcl build
 	touch $@
 
-# ---- tests -------------------------------------------------------------------
+# tests
 test: build
 	tclsh tests/all.tcl
 
-# ---- sign-off ----------------------------------------------------------------
+# layout checker
+check-layout: build
+	rm -rf build/gds
+	$(MAGIC) checker/gds.tcl </dev/null > build/gds.log 2>&1 || { tail -n 20 build/gds.log; exit 1; }
+	@fail=0; n=0; \
+	for prefix in $(CHECKED); do \
+	  for f in build/gds/$$prefix*.gds; do \
+	    n=$$((n + 1)); cell=$$(basename "$$f" .gds); \
+	    $(PYTHON_EXE) checker/check_layout.py "$$f" > "build/gds/$$cell.check" 2>&1; rc=$$?; \
+	    echo "$$cell: $$(tail -n 1 "build/gds/$$cell.check")"; \
+	    [ $$rc -eq 0 ] || { cat "build/gds/$$cell.check"; fail=1; }; \
+	  done; \
+	done; \
+	echo "make: check-layout: $$n layouts checked, $$([ $$fail -eq 0 ] && echo 'no finding' || echo 'FAILED')"; \
+	exit $$fail
+
+# sign-off
 signoff: signoff-prims signoff-ls signoff-ldo
 
 signoff-prims: build
@@ -67,9 +80,8 @@ signoff-ldo: build
 clean:
 	rm -rf build
 
-# ---- design studies (design review record): small ngspice decks, tt 27 C ------
+# design studies of the review record
 STUDIES := $(wildcard sizing/studies/*.sp)
-.PHONY: studies
 studies:
 	mkdir -p build/studies
 	cp sizing/studies/spiceinit build/studies/.spiceinit
@@ -79,8 +91,7 @@ studies:
 	  echo "== $$f"; ngspice -b $$f > $${f%.sp}.out 2>&1 || { tail -n 20 $${f%.sp}.out; exit 1; }; \
 	  grep -E '^(ratio|i_|out|OUT|I\(|case|[a-z0-9_]+ *=)' $${f%.sp}.out | head -n 40; done
 
-# ---- a wider size sweep: a score, not a gate (not run by CI) ------------------
-.PHONY: sweep
+# size sweep, a score and not a gate
 sweep:
 	$(MAGIC) layout/sweep.tcl </dev/null > build/sweep.log 2>&1 || { tail -n 20 build/sweep.log; exit 1; }
 	grep '^lemgen: sweep' build/sweep.log

@@ -1,9 +1,114 @@
 Design review record
 ====================
 
-The plan's own review round (findings R1 to R11) is the lemgen design review
-document; the project's review table names the test or run that handles each
-finding. This record holds the cases of later reviews that held for the plan.
+Each finding of the reviews is listed with the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A finding is handled when a test of ``make test``, ``make check-layout`` or a
+``signoff run`` in CI covers it now; otherwise the build step that will cover
+it is named (architecture document, section 11) and its rows stand on
+``signoff/pending``.
+
+Severity:
+
+* high: a block would fail in use, or a run could never be signed off, with
+  no check that shows it;
+* medium: a check or figure would be wrong or missing, but the failure would
+  show elsewhere;
+* low: the plan's organisation or budget.
+
+Review of the plan
+------------------
+
+Findings R1 to R11 of the lemgen design review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The loop probe cannot sit in the loop.
+     - high
+     - Pin ``VSNS``; bench ``stb`` puts Tian's probe between VOUT and VSNS.
+     - Open, step 6b: rows ``ldo:spec:pm`` and ``pm_no_load``.
+   * - R2
+     - End dummies tied to the bulk fail LVS.
+     - high
+     - ``mos``, ``ccpair`` and ``mirror`` share one strip routine that ties
+       each dummy's poly and outer diffusion to the net of the diffusion it
+       abuts.
+     - Tests ``extract-dummies-*`` (two ``mos`` samples with two dummies a
+       side: every dummy has drain, gate and source on S or D);
+       ``signoff run signoff/prims.toml`` passes LVS on all 51 samples;
+       the layout checker's rule ``dummy missing``.
+   * - R3
+     - No load is unstable and nothing gating sees it.
+     - high
+     - Locked row ``pm_no_load``; the stability sketch covers no load.
+     - Open, step 6b: row ``ldo:spec:pm_no_load``.
+   * - R4
+     - Cc 10 pF has no Rz window over corners.
+     - high
+     - The sketch carries node A's capacitance, the gate's and Rz's corners.
+     - Open, step 6b.
+   * - R5
+     - The MiM beside the circuit breaks the area stretch.
+     - medium
+     - The MiM lies over the OTA and pass array.
+     - Open, step 9a: stretch row ``ldo:spec:area``.
+   * - R6
+     - Control headroom, not the pass device, sets dropout.
+     - high
+     - Every VIN-to-GND branch works at 2.0 V at ss and sf -40 C.
+     - Open, step 6a: row ``ldo:spec:dropout``.
+   * - R7
+     - Good regulation is refused as a misprinted figure.
+     - medium
+     - ``as_printed`` on benches ``line`` and ``load``, with a hand
+       calculation.
+     - Open, step 6c.
+   * - R8
+     - The primitive run could never pass, and LVS does not compare resistor
+       bodies.
+     - high
+     - Locked rows ``res_value`` and ``cap_value``, met by benches ``res``
+       and ``cap``, which ``layout/benches.tcl`` writes from the generated
+       netlists: each resistor of the 7 ``resarray`` samples and each of the
+       7 ``caparray`` samples, extracted, over the kit's devices that its
+       netlist states.
+     - ``signoff run signoff/prims.toml`` of 2026-12-24: ``res_value`` 1.000
+       on all 15 resistors and ``cap_value`` 1.007 to 1.087 (worst
+       ``min_d`` at ff -40 C) over the 15 corners; the run ends SIGNOFF PASS.
+       Wire resistance is not extracted in this run, so ``res_value``
+       compares the extracted segments alone.
+   * - R9
+     - CI reads files nothing has built.
+     - medium
+     - ``make build`` draws every sample, its netlist and the passive
+       benches before the tests; tests make extracted netlists with
+       ``signoff extract``. LEF views and the compiled Verilog-A model join
+       ``make build`` in step 10.
+     - ``.ci/run`` on a clean clone (set-up, build, check-layout, tests,
+       three sign-off runs).
+   * - R10
+     - The CI budget was stated and not counted.
+     - medium
+     - ``.ci/run`` prints the time of each step and of the whole run with the
+       core count.
+     - CI of commit dfa8a16 on a clean clone with an empty HOME: 72 s on 8
+       cores (set-up with the cace download 19 s, build 1 s, tests 27 s, prims
+       sign-off 21 s, ls and ldo 4 s). CI of commit
+       efc1822 pinned to 2 cores: 63 s. Timed again at step 6c and at each
+       layout step.
+   * - R11
+     - Steps 6 and 9 did not fit an issue.
+     - low
+     - Steps 6a to 6c and 9a to 9c in the build order.
+     - Handled in the plan.
 
 Second review of the plan
 -------------------------
@@ -36,3 +141,175 @@ configuration, on the pending list until the block exists.
    the locked limits, and the stability sketch covers both ends. Rows: ``ldo``
    ``dropout_vddl``, ``line_reg_vddl``, ``load_reg_vddl``, ``pm_vddl``,
    ``iq_vddl``, ``vout_vddl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. Nothing holds the regulator off without VDDL.
+     - high
+     - A defined off state of the shifter at power-up and when VDDL is lost.
+     - Open, step 7: rows ``ls:spec:off_no_vddl``, ``ls:spec:off_vddl_lost``
+       and ``ldo:spec:vout_off_no_vddl``.
+   * - 2. The regulator is not checked over the VDDL range.
+     - medium
+     - Every binding row also at VDDL 1.62 and 1.98 V.
+     - Open, steps 6b and 6c: rows ``ldo:spec:*_vddl``.
+
+Primitives
+----------
+
+Checks of the six primitives, each run by ``make test`` or by
+``signoff run signoff/prims.toml`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 67
+
+   * - What is held
+     - Severity
+     - Covered by
+   * - Every sample is clean in DRC and LVS.
+     - high
+     - ``signoff run signoff/prims.toml``: 19 ``mos``, 9 ``ccpair`` and 9
+       ``mirror`` samples over the four device kinds (2 to 8 fingers a
+       device, ratios 1 to 16), 7 ``resarray`` samples (widths 0.35, 1.41 and
+       5.73 um, one to four resistors, 1 to 24 segments, the divider-like
+       pair ``div`` with R1 and R2 alternating and ``pair_cc`` in the order
+       12212112) and 7 ``caparray`` samples (1x1, 1x2 of 2 um units with and
+       without dummies, 2x2, 3x4, a 4x4 with dummies, 2x1 of 10 um units).
+   * - A and B of a ``ccpair`` have one centroid.
+     - high
+     - ``tools/centroid.py`` reads the GDS that Magic writes, finds the gates
+       of GA and GB by connectivity from their labels, and compares the
+       area-weighted centroids (limit 5 nm). Tests ``centroid-sample-*``
+       find 0.00 nm on every sample. The cases in ``tests/cases/centroid/``
+       move one A finger of n5v_nf2 by 10 and 15 nm; the hand calculation
+       moves A's centroid by 5.0 and 7.5 nm, and the tool reads 5.00 (pass,
+       at the limit) and 7.50 (fail).
+   * - A and B of a ``ccpair`` see the same wiring.
+     - medium
+     - Tests ``symmetry-*`` compare each coupling capacitance of DA and GA in
+       ``signoff extract``'s netlist with its counterpart for DB and GB;
+       every sample agrees within 1 %, and made-up values 1.1 % apart fail
+       with either device the larger.
+   * - A ``mirror`` copies n times its reference.
+     - high
+     - ``tools/mirror_ratio.tcl`` runs ngspice at tt 27 C on ``signoff
+       extract``'s netlist with D2 held at V(D1). Tests ``mirror-ratio-*``
+       find exactly n (to four digits) on every sample; 1:4 mirrors of kit
+       devices with the output 1.9 % wide or narrow pass and 2.6 % wide or
+       narrow fail; a reference that is not diode-connected fails on V(D1)
+       outside the supply.
+   * - The passive benches read the right figures.
+     - high
+     - Tests ``passive-hand-*`` run ``signoff sim`` at tt 27 C. ``res``: 325
+       ohm/sq times the stated squares gives 111,429 ohm for each resistor of
+       ``div`` and the bench reads 130,953 ohm (1.175), 29,714 and 35,691
+       ohm (1.201) for ``pair_cc``; the kit's model adds a head resistance
+       and narrows the body, and the window of 25 % fails a factor of 2.
+       ``cap``: 2 fF/um2 times area plus 0.19 fF/um times perimeter gives
+       53.80, 215.20, 621.60 and 19.04 fF for ``u1x1``, ``a2x2``, ``a3x4``
+       and ``min``; the bench reads 53.80, 216.02, 625.85 and 19.25 fF
+       (within 1.1 %, window 10 %).
+   * - The passive netlists state the drawn devices.
+     - medium
+     - Tests ``passive-net-*``: ``div`` has 24 segments, 12 a resistor,
+       685.71 squares in all, and ``three`` 6 segments (3, 2, 1), 68.57
+       squares, both equal to the hand count; ``a3x4`` has 12 units of
+       4 x 6 um, top plate first.
+   * - Bad input draws nothing.
+     - medium
+     - Tests ``matched-*``, ``passive-res-*``, ``passive-cap-*`` and
+       ``draw-bad-*``: n 0 and 17, fingers per device 0 and 1, odd counts,
+       the made-up kind ``nokit``, patterns that are not two centred rows,
+       widths 5 nm off a kit width (345, 355, 1405 nm), zero segments, 0 and
+       5 resistors, a length 5 nm short of 510 nm, an order that does not
+       match the counts, a 0 x 1 array, a unit of 1995 nm. The bench writer
+       fails on a missing, garbled or swapped netlist and writes no deck.
+   * - Wider sizes (a score, not a gate).
+     - medium
+     - ``make sweep``, run outside CI: 205 ``mos``, 43 ``ccpair``, 38
+       ``mirror``, 66 ``resarray`` and 32 ``caparray`` sizes. Its run of
+       2026-12-24 found met1.3a on the 7 ``resarray`` sizes of 5.73 um with
+       two dummies a side, at the thin tie between two dummy plates wider
+       than 3 um. The dummies of each end are now one met1 plate, the sample
+       ``wide_d2`` keeps that case in the sign-off list, and the second run
+       passes DRC and LVS on all 384 cells.
+
+Layout checker
+--------------
+
+``checker/check_layout.py`` reads a GDS, flattens its top cell and finds
+every MOS gate (poly over diff) with its kind from the implant that covers
+most of it. A gate must lie in a hole of a closed tap ring of its own kind
+(p+ tap outside nwell for an n gate, n+ tap inside nwell for a p gate). A
+diffusion strip with two or more signal gates must end in a dummy at each
+side: a gate with diffusion on both sides whose poly and both diffusion
+pieces are on one net, in KLayout's extraction from diff up to met5. A
+diode-connected end finger is therefore a signal gate. ``make check-layout``
+runs it on the 37 samples with MOS gates; the ``resarray`` and ``caparray``
+samples hold none, and the checker refuses such a layout (exit 2).
+
+The cases are Magic Tcl recipes in ``tests/cases/checker/`` that plan a
+``mos`` sample with lemgen, edit its shapes and write a GDS; tests
+``checker-*`` hold each to its exit status, its last line and its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Expected
+     - Test
+   * - A 1 um gap in the ring; one 5 nm grid step of tap cut across the
+       ring's width; the ring deleted.
+     - high
+     - ``ring open`` on every gate, exit 1.
+     - ``checker-case-gap1u``, ``gap5nm``, ``noring``
+   * - 1 um of tap cut with one 5 nm step left along the inner edge.
+     - high
+     - Clean: the ring is still closed.
+     - ``checker-case-notch``
+   * - A thin-oxide and a thick-oxide n device in an n+ ring; an n device in
+       an n+ ring beside a p device in a p+ ring.
+     - high
+     - ``ring open``, naming the wrong kind of ring.
+     - ``checker-case-wrongkind``, ``wrongkind_hv``, ``swapped``
+   * - The left dummy removed, the right dummy removed (also on a strip that
+       runs upward), a dummy's tie cut and its poly joined to the gate bar.
+     - high
+     - ``dummy missing`` at the end gate that the recipe names, exit 1.
+     - ``checker-case-noleft``, ``noright``, ``vertical``, ``joined`` and
+       ``checker-where-*``
+   * - Clean layouts: an n and a p device each in its own ring, one signal
+       gate with no dummies, a gate touching the ring's inner edge, diffusion
+       270 nm from the ring, two dummies a side with the outer one removed.
+     - medium
+     - No finding, exit 0.
+     - ``checker-case-pair``, ``single``, ``edge``, ``near``, ``noouter``
+   * - Every MOS sample of the sign-off list.
+     - high
+     - No finding, exit 0.
+     - ``checker-sample-*``, ``make check-layout``
+   * - Counts against the hand count: ``n5v_nf16`` 16 signal gates and 2
+       dummies in 1 ring and 1 strip; ``p5v_nf16_d2`` 20 gates; a ``ccpair``
+       with 2 strips of 4 gates; ``mirror_n5v_1`` 6 gates.
+     - medium
+     - The last line and the ``--list`` line of each strip.
+     - ``checker-count-*``
+   * - A missing file, a garbled file, a layout with no gate (``caparray``,
+       ``resarray``), a gate under both implants, no cell, two top cells, an
+       absent named cell, no arguments.
+     - medium
+     - Exit 2, naming the cause.
+     - ``checker-cannot-*``
+
+Not covered: the checker does not hold a p gate's nwell to be the nwell of
+its ring, so a p device in an nwell island of its own, inside an n+ ring in
+another nwell, passes; and a ring's oxide is not compared with the device's.

@@ -1,12 +1,5 @@
-# Draw every primitive sample listed in tests/cases/prims/ (mos.txt,
-# ccpair.txt, mirror.txt) into build/:
-#   build/mag/prim_<prim>_<name>.mag and build/netlist/prim_<prim>_<name>.spice
-# Run from the project root in headless Magic with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/prims.tcl </dev/null
-# Environment (for tests): LEMGEN_SAMPLES, the folder of sample tables
-# (default tests/cases/prims); LEMGEN_OUT, the output folder (default build).
-# Every sample is checked before the first is drawn: one bad row stops the
-# build with its message, exit status 1, and nothing is written.
+# usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/prims.tcl </dev/null
+# LEMGEN_SAMPLES and LEMGEN_OUT override tests/cases/prims and build
 
 lappend auto_path [file join [pwd] lemgen]
 
@@ -15,8 +8,7 @@ proc env_or {name default} {
     return $default
 }
 
-# Read a sample table: lines starting with # are comments; the columns are
-# named by the comment line that starts with "# name".
+# sample table, columns named by its '# name' line
 proc read_samples {path} {
     set f [open $path]
     set cols {}

@@ -1,16 +1,4 @@
-# A wider sweep of sizes than the sign-off samples, for a score, not a gate
-# (make sweep). A fixed list: every 7th mos combination of the four kinds,
-# widths 420 425 555 780 3005 nm, lengths at the minimum, 5 nm and 135 nm
-# above it and 2005 nm, 1, 2 and 5 fingers, 0 to 2 dummies a side, gate strap
-# at the bottom or the top; every 5th ccpair of widths 420 425 3005 nm,
-# lengths at the minimum, 5 nm above it and 2005 nm, 2, 4 and 6 fingers a
-# device, 1 or 2 dummies; every 5th mirror of widths 420 555 nm, the same
-# lengths, ratios 1, 3, 8 and 16, 2 or 4 fingers a unit; every 3rd resarray
-# of the five kit widths, lengths 510 515 2005 10000 nm, one to four
-# resistors, 1 or 2 dummies; every 3rd caparray of units 2 to 7.5 um, 1x1 to
-# 3x2, with and without dummies. Draws into
-# build/sweep/ and writes build/sweep/prims-sweep.toml for
-# `signoff run ... --only drc,lvs`.
+# size sweep for a score, not a gate (make sweep)
 
 lappend auto_path [file join [pwd] lemgen]
 set status [catch {

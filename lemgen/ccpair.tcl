@@ -1,12 +1,3 @@
-# ccpair: common-centroid differential pair of two equal devices A and B with
-# a common source, in two strips whose gates face each other.
-#
-# The upper strip has its straps above it, the lower strip below it; between
-# them each strip contacts one device's gates next to the diffusion and the
-# other's one level further out, on li1 bars. Each net is carried from strip
-# to strip by a met1 jumper at both ends, in opposite orders at the two ends,
-# so that A and B have the same wire lengths and via counts.
-
 namespace eval lemgen::ccpair {
     variable defaults {kind nfet_g5v0d10v5 w 1000 l 500 nf 2 dummies 1 pattern {} strap 400 names {MA MB}}
 
@@ -14,8 +5,7 @@ namespace eval lemgen::ccpair {
     variable leftorder  {S GA GB DA DB}
     variable rightorder {S GB GA DB DA}
 
-    # Two rows of nf fingers, each with nf/2 of A and of B, the lower the
-    # complement of the upper: A B B A A B B A ...
+    # ABBA rows, lower the complement
     proc autopattern {nf} {
         set top ""
         for {set i 0} {$i < $nf} {incr i} {
@@ -24,8 +14,7 @@ namespace eval lemgen::ccpair {
         return [list $top [string map {A B B A} $top]]
     }
 
-    # A pattern: two rows of A and B of one length, nf of each device, as
-    # many A as B in each row, and A's finger positions adding up to B's.
+    # pattern check
     proc need_pattern {nf pattern} {
         set msg "lemgen ccpair: parameter pattern = '$pattern'"
         if {[llength $pattern] != 2} {
@@ -167,8 +156,8 @@ namespace eval lemgen::ccpair {
             dict lappend jx $net [list $x0 [expr {$x0 + $jw}]]
         }
 
-        # straps and bars reach both jumpers of their net; a via or an mcon
-        # at each, and the jumper between the two strips
+        # jumpers at both ends, in opposite orders, so A and B see equal
+        # wire lengths and via counts
         set m2e1 [$R m2_via_enc1]
         set m2e  [$R m2_via_enc]
         set ve1  [$R m1_via_enc1]

@@ -1,14 +1,8 @@
-# Geometry helpers: parameter checks, shape lists, contacts and painting.
-#
-# A shape is {type x0 y0 x1 y1} in nm, x0 < x1 and y0 < y1, with a Magic type
-# name (ndiff, poly, ndc, li, mcon, m1, v1, m2, ...). A label is
-# {text type x0 y0 x1 y1}. Nothing touches Magic until lemgen::paint.
-
 namespace eval lemgen {
 
-    # ---- parameter checks ---------------------------------------------------
+    # parameter checks
 
-    # Merge user parameters over defaults; an unknown name is an error.
+    # parameters over defaults
     proc params {prim defaults given} {
         if {[llength $given] % 2} {
             error "lemgen $prim: parameters must be name value pairs, got '$given'"
@@ -23,7 +17,7 @@ namespace eval lemgen {
         return $p
     }
 
-    # A coordinate in nm: a whole number on the grid, any sign.
+    # coordinate on the grid
     proc need_coord {prim name value} {
         if {![string is entier -strict $value]} {
             error "lemgen $prim: parameter $name = '$value' is not a whole number of nanometres"
@@ -35,8 +29,7 @@ namespace eval lemgen {
         return $value
     }
 
-    # A length in nm: a whole number on the grid, not below min (a rule key or
-    # a number with a reason).
+    # length on the grid, not below min
     proc need_length {prim name value min {why ""}} {
         need_coord $prim $name $value
         if {$value < $min} {
@@ -45,7 +38,7 @@ namespace eval lemgen {
         return $value
     }
 
-    # A count: a whole number, not below min (and not above max if given).
+    # count within limits
     proc need_count {prim name value min {max ""}} {
         if {![string is entier -strict $value]} {
             error "lemgen $prim: parameter $name = '$value' is not a whole number"
@@ -66,7 +59,7 @@ namespace eval lemgen {
         return $value
     }
 
-    # Device kind, finger width and gate length of a MOS primitive.
+    # device kind, width and length
     proc need_device {prim kind w l} {
         kind $kind
         need_length $prim w $w [minwidth $kind] " ([rulename gate_width])"
@@ -77,14 +70,14 @@ namespace eval lemgen {
         }
     }
 
-    # Height of a metal-2 strap: one via with its met2 enclosure.
+    # metal-2 strap height
     proc need_strap {prim strap} {
         set smin [expr {[rule via_size] + 2 * [rule m2_via_enc]}]
         need_length $prim strap $strap $smin \
             " ([rulename via_size] + 2 x [rulename m2_via_enc])"
     }
 
-    # Instance names of a primitive with two devices.
+    # two instance names
     proc need_names {prim names} {
         if {[llength $names] != 2} {
             error "lemgen $prim: parameter names = '$names' is not two instance names"
@@ -100,19 +93,18 @@ namespace eval lemgen {
         return $value
     }
 
-    # Round a coordinate down to the grid (toward minus infinity).
+    # grid rounding
     proc floorgrid {v} {
         set g [rule grid]
         return [expr {int(floor(double($v) / $g)) * $g}]
     }
 
-    # Round a length up to the grid.
     proc ongrid {v} {
         set g [rule grid]
         return [expr {(($v + $g - 1) / $g) * $g}]
     }
 
-    # ---- shape lists ----------------------------------------------------------
+    # shape lists
 
     proc rect {var type x0 y0 x1 y1} {
         upvar 1 $var s
@@ -127,7 +119,7 @@ namespace eval lemgen {
         lappend s [list $type $x0 $y0 $x1 $y1]
     }
 
-    # Bounding box of the shapes (of the given types, or all).
+    # bounding box
     proc bbox {shapes {types {}}} {
         set bb {}
         foreach sh $shapes {
@@ -144,7 +136,7 @@ namespace eval lemgen {
         return $bb
     }
 
-    # Move shapes (or labels: the type field is skipped by position).
+    # move shapes or labels
     proc move {shapes dx dy {first 1}} {
         set out {}
         foreach sh $shapes {
@@ -156,7 +148,7 @@ namespace eval lemgen {
         return $out
     }
 
-    # Mirror shapes about y = 0.
+    # mirror about y = 0
     proc flipy {shapes {first 1}} {
         set out {}
         foreach sh $shapes {
@@ -167,21 +159,21 @@ namespace eval lemgen {
         return $out
     }
 
-    # ---- contacts ---------------------------------------------------------------
+    # contacts
     # Magic's kit deck draws licon and mcon as the cut area and generates the
     # cuts; via1 is drawn as the cut grown by its met1 enclosure (via.4a).
 
-    # A via1 strip: cut region {x0 y0 x1 y1} becomes the Magic v1 area.
+    # via1 strip
     proc via1 {var x0 y0 x1 y1} {
         upvar 1 $var s
         set e [rule m1_via_enc]
         rect s v1 [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
     }
 
-    # ---- painting (Magic only) --------------------------------------------------
+    # painting (Magic only)
 
-    # Paint order: wells and diffusion first, then poly (poly over diffusion
-    # makes the transistor), contacts, and the metals bottom up.
+    # Paint wells and diffusion before poly, because poly painted over
+    # diffusion is what makes Magic's transistor.
     variable order {nwell
         ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
         poly xhrpoly
@@ -201,8 +193,8 @@ namespace eval lemgen {
         return [expr {$v / $g}]
     }
 
-    # Run a body with Magic's units set to internal (5 nm) units, restoring
-    # the caller's setting afterwards.
+    # Under the kit's magicrc (scalegrid 1 2) one internal unit is 5 nm; the
+    # caller's units setting is restored afterwards.
     proc ininternal {body} {
         set saved [magic::units]
         magic::units internal
@@ -223,10 +215,7 @@ namespace eval lemgen {
         }
     }
 
-    # Draw a primitive into the edit cell: check, then paint with the lower
-    # left corner at `at {x y}` nm (default 0 0). Returns a dict: bbox,
-    # terminals {name {layer x0 y0 x1 y1}}, ties (met1 that the caller must
-    # join to the bulk), netline, shapes, params.
+    # checked placement into the edit cell
     proc place {prim given} {
         set x 0; set y 0
         if {[llength $given] % 2 == 0 && [dict exists $given at]} {
@@ -252,28 +241,27 @@ namespace eval lemgen {
                     params [dict get $g params]]
     }
 
-    # Shapes and labels moved so that their bounding box starts at 0 0.
+    # move to the origin
     proc atorigin {shapes labels} {
         lassign [bbox $shapes] x0 y0
         return [list [move $shapes [expr {-$x0}] [expr {-$y0}] 1] \
                      [move $labels [expr {-$x0}] [expr {-$y0}] 2]]
     }
 
-    # nm to a micrometre string for SPICE: 1260 -> 1.26
+    # nm to um for SPICE
     proc um {nm} {
         set s [format %.3f [expr {$nm / 1000.0}]]
         set s [string trimright $s 0]
         return [string trimright $s .]
     }
 
-    # One kit device as the models take it: W is the total width of all
-    # fingers, nf the finger count.
+    # kit device line; W is the total of all fingers
     proc devline {name nets kind l wtotal nf} {
         set model [dict get [kind $kind] model]
         return "X$name [join $nets { }] $model L=[um $l] W=[um $wtotal] nf=$nf m=1"
     }
 
-    # A primitive's subcircuit, as each primitive's netlist proc writes it.
+    # subcircuit text
     proc subckt {prim cell ports what lines} {
         return [join [list \
             "* $cell: lemgen $what, generated by lemgen::${prim}::netlist" \
@@ -282,7 +270,7 @@ namespace eval lemgen {
             ".ends $cell" ""] \n]
     }
 
-    # Labels: {text type x0 y0 x1 y1}; each becomes a port in the given order.
+    # port labels, in order
     proc labels {labels} {
         set i 1
         ininternal {

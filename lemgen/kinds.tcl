@@ -1,14 +1,3 @@
-# Device kinds that lemgen draws, and the Magic types that make them.
-#
-#   model    the kit's SPICE subcircuit name
-#   pol      n or p
-#   hv       1 for thick-oxide (5 V, inside hvi) devices
-#   diff     Magic diffusion type; poly over it makes the transistor
-#   dcont    Magic diffusion-contact type
-#   tap      Magic tap type of the ring that is this device's bulk
-#   tcont    Magic tap-contact type
-#   well     nwell for p devices, "" for n devices in the p substrate
-
 namespace eval lemgen {
     variable kinds [dict create \
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 pol n hv 0 \
@@ -21,8 +10,7 @@ namespace eval lemgen {
                    diff mvpdiff dcont mvpdc tap mvnsd tcont mvnsc well nwell} \
     ]
 
-    # Ring kinds: tap polarity and oxide. ptap rings sit in the substrate,
-    # ntap rings in an nwell drawn around them.
+    # ring kinds
     variable ringkinds [dict create \
         ptap    {tap psd   tcont psc   hv 0 well {}} \
         ntap    {tap nsd   tcont nsc   hv 0 well nwell} \
@@ -38,7 +26,7 @@ namespace eval lemgen {
         return [dict get $kinds $name]
     }
 
-    # The ring kind that is the bulk of a device kind.
+    # bulk ring of a device kind
     proc bulkring {name} {
         set k [kind $name]
         set r [expr {[dict get $k pol] eq "n" ? "ptap" : "ntap"}]
@@ -46,7 +34,7 @@ namespace eval lemgen {
         return $r
     }
 
-    # Smallest gate length and finger width the kit allows for a device kind.
+    # smallest gate length
     proc minlength {name} {
         set k [kind $name]
         if {[dict get $k hv]} { return [rule hv_gate_length] }

@@ -1,17 +1,7 @@
-# mirror: a 1:n current mirror in one strip, a diode-connected reference R
-# and n output units O of the same size, with the reference at the centroid
-# of the outputs. The gates share one bar, joined to the reference drain
-# strap by a met1 jumper at the left end.
-#
-# Fingers are placed in pairs around a drain. The finger order is a
-# palindrome, so both devices' centroids lie at the strip's centre; when the
-# reference and the outputs both have an odd pair count, one output pair is
-# split into single fingers at the two strip ends, whose drains lie there.
-
 namespace eval lemgen::mirror {
     variable defaults {kind nfet_g5v0d10v5 w 1000 l 1000 n 1 nf 2 dummies 1 strap 400 names {MREF MOUT}}
 
-    # Finger order: list of R and O, n * nf outputs and nf reference fingers.
+    # finger order, a palindrome
     proc order {n nf} {
         set rp [expr {$nf / 2}]
         set op [expr {$n * $nf / 2}]
@@ -87,8 +77,7 @@ namespace eval lemgen::mirror {
         return [dict create params $p shapes $S labels $labels]
     }
 
-    # Reference and output lines: the output is n units of the reference's
-    # size, so its W and nf are n times the reference's.
+    # reference and output lines
     proc netline {p} {
         dict with p {}
         lassign $names ref out

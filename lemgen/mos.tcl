@@ -1,31 +1,3 @@
-# mos: a multi-finger MOS device with dummy gates, shared diffusion, source and
-# drain straps on metal 2, a gate strap on poly, li1 and metal 1.
-#
-# Parameters (lengths in nm):
-#   kind      nfet_01v8 pfet_01v8 nfet_g5v0d10v5 pfet_g5v0d10v5
-#   w         width of one finger
-#   l         gate length
-#   nf        number of fingers (signal gates)
-#   dummies   dummy gates at each end of the strip (default 1)
-#   gate      side of the gate strap: bottom (default) or top; the source and
-#             drain straps lie on the other side
-#   strap     height of the metal-2 source and drain straps (default 400);
-#             each finger's via column fills it
-#   name      instance name in the netlist (default M1)
-#
-# Layout, gate strap at the bottom (x across the fingers, y along the width):
-#
-#          D strap (met2) ==========================
-#          S strap (met2) ==========================
-#   dummy    |    |    |    |    |    |    dummy      met1 strips, one a region
-#   poly+pc  |    |    |    |    |    |    poly+pc    (outer regions: li only)
-#   [diff | d | S | g | D | g | S | ... | d | diff]   y = 0 .. w
-#                 gate poly bar, poly contacts, li1, met1 (G)
-#
-# Diffusion regions alternate S, D, S, ... from the first signal gate. Each
-# dummy's poly and the diffusion beyond it are joined on li1 to the region it
-# abuts, so a dummy has drain, gate and source on one net (design review R2).
-
 namespace eval lemgen::mos {
     variable defaults {kind nfet_01v8 w 420 l 150 nf 1 dummies 1 gate bottom strap 400 name M1}
 
@@ -43,7 +15,6 @@ namespace eval lemgen::mos {
         return $p
     }
 
-    # Geometry: returns dict with shapes, labels (terminal boxes), params.
     proc shapes {args} {
         if {[llength $args] == 1} { set args [lindex $args 0] }
         set p [check $args]
@@ -97,9 +68,6 @@ namespace eval lemgen::mos {
         return [lemgen::subckt mos $cell {D G S B} "mos [dict get $p kind]" [netline $p]]
     }
 
-    # Check, then paint into the edit cell with the lower left corner at
-    # `at {x y}` nm (default 0 0). Returns a dict:
-    # bbox, terminals {name {layer x0 y0 x1 y1}}, netline, shapes.
     proc draw {args} {
         if {[llength $args] == 1} { set args [lindex $args 0] }
         return [lemgen::place mos $args]

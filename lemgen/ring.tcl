@@ -1,16 +1,3 @@
-# ring: a closed tap guard ring around a box.
-#
-# Parameters (lengths in nm):
-#   box     {x0 y0 x1 y1}: the inner edge of the ring (the hole)
-#   kind    ptap (p+ tap in the substrate), ntap (n+ tap in an nwell),
-#           ptap_hv, ntap_hv (the same inside hvi, for 5 V devices)
-#   width   width of the ring (default and minimum: a licon with the tap
-#           enclosure of licon.7 on both sides, 410 nm)
-#
-# The ring is tap diffusion, a licon strip along each side, li1, mcon and a
-# metal-1 ring; an ntap ring also draws the nwell that encloses it and all
-# that lies inside. Its metal-1 is the terminal B.
-
 namespace eval lemgen::ring {
     variable defaults {box {0 0 0 0} kind ptap width {}}
 
@@ -18,7 +5,7 @@ namespace eval lemgen::ring {
         return [expr {[lemgen::rule licon_size] + 2 * [lemgen::rule licon_tap_enc1]}]
     }
 
-    # Smallest hole: each side's contact strip must hold one licon.
+    # smallest hole
     proc minhole {} {
         set gap [expr {max([lemgen::rule licon_space], [lemgen::rule mcon_space])}]
         return [expr {[lemgen::rule licon_size] + 2 * $gap}]
@@ -91,9 +78,7 @@ namespace eval lemgen::ring {
         return [dict create params $p shapes $S labels $labels]
     }
 
-    # Inner box that keeps every layer of the enclosed shapes at its rule
-    # distance from the ring: diffusion to tap, poly to tap, poly contact to
-    # tap, licon to licon, li1 to li1, met1 to met1.
+    # hole round the enclosed shapes
     proc hole {shapes kind} {
         set rk [dict get $::lemgen::ringkinds $kind]
         set hv [dict get $rk hv]
@@ -127,9 +112,7 @@ namespace eval lemgen::ring {
         return $hole
     }
 
-    # Latch-up (LU.2, LU.3): the farthest point of the diffusion inside the
-    # hole must lie within the rule's distance of the ring. Returns that
-    # distance; a larger one is an error naming the rule.
+    # latch-up distance (LU.2, LU.3)
     proc latchup {shapes hole} {
         set bb [lemgen::bbox $shapes {ndiff pdiff mvndiff mvpdiff}]
         if {$bb eq {}} { return 0 }

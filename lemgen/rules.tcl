@@ -1,11 +1,3 @@
-# lemgen rule table: every design-rule number that lemgen draws to, typed once.
-#
-# Each entry: key {value unit rule description}
-#   value  in integer nanometres (or square nanometres for areas)
-#   rule   the rule's name in the SkyWater SKY130 periphery rules
-# Values that the kit's Magic deck checks more strictly than the document are
-# noted where they differ. Procs read these through lemgen::rule only.
-
 namespace eval lemgen {
     variable rules [dict create]
 
@@ -17,27 +9,27 @@ namespace eval lemgen {
         dict set rules $key [dict create value $value unit $unit rule $rule text $text]
     }
 
-    # -- manufacturing grid --------------------------------------------------
+    # manufacturing grid
     defrule grid              5 nm  x.1     "manufacturing grid of every coordinate"
 
-    # -- nwell ---------------------------------------------------------------
+    # nwell
     defrule nwell_width     840 nm  nwell.1 "width of nwell"
     defrule nwell_pdiff_enc 180 nm  difftap.8  "enclosure of p+ diff by nwell (1.8 V)"
     defrule nwell_ntap_enc  180 nm  difftap.10 "enclosure of n+ tap by nwell (1.8 V)"
     defrule hv_nwell_pdiff_enc 330 nm difftap.17 "enclosure of p+ diff by nwell, inside hvi"
     defrule hv_nwell_ntap_enc  330 nm difftap.19 "enclosure of n+ tap by nwell, inside hvi"
 
-    # -- diffusion and tap ---------------------------------------------------
+    # diffusion and tap
     defrule diff_width      150 nm  difftap.1  "width of diff or tap"
     defrule hv_diff_width   290 nm  difftap.14 "width of diff inside hvi"
     defrule gate_width      420 nm  difftap.2  "channel width of a MOS gate (diff width under poly)"
     defrule diff_tap_space  270 nm  difftap.3  "spacing of diff to non-abutting tap"
     defrule hv_ndiff_ptap_space 370 nm difftap.15b "spacing of n+ diff inside hvi to p+ tap"
 
-    # -- latch-up (Magic's full rules; not in the periphery document) ----------
+    # latch-up (Magic's full rules; not in the periphery document)
     defrule latchup_tap_dist 15000 nm LU.2 "distance of any diff to a tap of the opposite type (LU.2, LU.3)"
 
-    # -- poly ----------------------------------------------------------------
+    # poly
     defrule poly_width      150 nm  poly.1a "width of poly; minimum gate length (1.8 V)"
     defrule hv_gate_length  500 nm  poly.13 "minimum gate length inside hvi (5 V devices)"
     defrule poly_space      210 nm  poly.2  "spacing of poly to poly"
@@ -46,7 +38,7 @@ namespace eval lemgen {
     defrule diff_ext        250 nm  poly.7  "extension of diff beyond gate poly (source/drain)"
     defrule poly_endcap     130 nm  poly.8  "extension of gate poly beyond diff (endcap)"
 
-    # -- licon (contact to diff, tap and poly) --------------------------------
+    # licon (contact to diff, tap and poly)
     defrule licon_size      170 nm  licon.1  "width of licon"
     defrule licon_space     170 nm  licon.2  "spacing of licon to licon"
     defrule licon_diff_enc   40 nm  licon.5a "enclosure of licon by diff"
@@ -59,13 +51,13 @@ namespace eval lemgen {
     defrule polycont_diff_space 190 nm licon.14 "spacing of poly licon to diff or tap"
     defrule psdm_diff_enc   125 nm  psd.5a   "enclosure of p+ diff by psdm"
 
-    # -- local interconnect --------------------------------------------------
+    # local interconnect
     defrule li_width        170 nm  li.1 "width of li1"
     defrule li_space        170 nm  li.3 "spacing of li1 to li1"
     defrule li_licon_enc1    80 nm  li.5 "enclosure of licon by li1 on two opposite sides"
     defrule li_area       56100 nm2 li.6 "area of li1"
 
-    # -- mcon and metal 1 ----------------------------------------------------
+    # mcon and metal 1
     defrule mcon_size       170 nm  ct.1  "width of mcon"
     defrule mcon_space      190 nm  ct.2  "spacing of mcon to mcon"
     defrule m1_width        140 nm  met1.1 "width of met1"
@@ -74,7 +66,7 @@ namespace eval lemgen {
     defrule m1_mcon_enc1     60 nm  met1.5 "enclosure of mcon by met1 on two opposite sides"
     defrule m1_area       83000 nm2 met1.6 "area of met1"
 
-    # -- via and metal 2 -----------------------------------------------------
+    # via and metal 2
     defrule via_size        150 nm  via.1a "width of via"
     defrule via_space       170 nm  via.2  "spacing of via to via"
     defrule m1_via_enc       55 nm  via.4a "enclosure of via by met1"
@@ -85,14 +77,14 @@ namespace eval lemgen {
     defrule m2_via_enc1      85 nm  met2.5 "enclosure of via by met2 on two opposite sides"
     defrule m2_area       67600 nm2 met2.6 "area of met2"
 
-    # -- precision poly resistor (res_high_po) ---------------------------------
+    # precision poly resistor (res_high_po)
     defrule res_width       350 nm  poly.1a  "width of a poly resistor body, along it as well as across (P+ poly.1a)"
     defrule xpc_length     2160 nm  licon.1c "length of the contact end of a poly resistor (licon.1c + li.5)"
     defrule xpc_mcon_enc     80 nm  li.5     "enclosure of mcon by the li1 of a poly resistor contact"
     defrule res_space       480 nm  npc.2    "spacing of poly resistors, so that the npc Magic grows 95 nm round each contact keeps npc.2"
     defrule res_diff_space  480 nm  poly.9   "spacing of a poly resistor to diffusion or tap"
 
-    # -- metal 3, via3, metal 4 and the MiM capacitor ---------------------------
+    # metal 3, via3, metal 4 and the MiM capacitor
     defrule m3_width        300 nm  met3.1 "width of met3"
     defrule m3_space        300 nm  met3.2 "spacing of met3 to met3"
     defrule via3_size       200 nm  via3.1 "width of via3"
@@ -106,7 +98,6 @@ namespace eval lemgen {
     defrule capm_via3_enc   140 nm  capm.4 "enclosure of via3 by capm"
     defrule capm_via3_space 140 nm  capm.5 "spacing of capm to via3"
 
-    # Value of a rule in nanometres (or nm2).
     proc rule {key} {
         variable rules
         if {![dict exists $rules $key]} {
@@ -115,7 +106,6 @@ namespace eval lemgen {
         return [dict get $rules $key value]
     }
 
-    # The periphery-rule name of a rule key, for messages.
     proc rulename {key} {
         variable rules
         if {![dict exists $rules $key]} {

@@ -1,15 +1,7 @@
-# sample: a primitive drawn alone as a cell of its own, for sign-off.
-#
-# lemgen::sample::draw PRIM CELL DIR PARAMS draws a primitive inside the tap
-# ring that is its bulk (none for a MiM array), labels its ports on metal (B
-# on the ring last), saves DIR/mag/CELL.mag and writes DIR/netlist/CELL.spice.
-# Nothing is saved if a check fails.
-
 namespace eval lemgen::sample {
     variable prims {mos ccpair mirror resarray caparray}
 
-    # The tap ring of a primitive: its devices' bulk, the substrate under a
-    # resistor array, none round a MiM array (no diffusion to tap).
+    # ring kind: none round a MiM array
     proc ringkind {prim p} {
         switch $prim {
             resarray { return ptap }
@@ -18,7 +10,7 @@ namespace eval lemgen::sample {
         }
     }
 
-    # Everything a sample needs, checked and computed, before any drawing.
+    # checked plan, before any drawing
     proc plan {cell params {prim mos}} {
         variable prims
         lemgen::need_choice sample primitive $prim $prims
@@ -40,8 +32,7 @@ namespace eval lemgen::sample {
         return [dict create g $g r $r text [lemgen::${prim}::netlist $cell $params]]
     }
 
-    # A met1 bar from each tie across to the nearer side of the ring, at the
-    # middle of the tie's height.
+    # tie bars to the nearer ring side
     proc tiebars {ties hole} {
         lassign $hole hx0 hy0 hx1 hy1
         set h [expr {[lemgen::rule via_size] + 2 * [lemgen::rule m1_via_enc]}]

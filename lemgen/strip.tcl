@@ -1,17 +1,6 @@
-# strip: one diffusion strip of gates, the geometry that mos, ccpair and mirror
-# share. Frame: diffusion from y = 0 to w, straps above it (+y), gate contacts
-# below it (-y), drawn by the caller.
-#
-# The signal fingers are a sequence of device names. Diffusion regions
-# alternate source and drain; a drain region lies between two fingers of one
-# device, and the source regions are one net. Dummy gates at each end have
-# their poly and outer diffusion joined on li1 to the region they abut
-# (design review R2).
-
 namespace eval lemgen::strip {
 
-    # Net of each region 0 .. nf for a phase: phase 0 starts with a source.
-    # Returns {} when a drain region would join two devices.
+    # region nets for one phase
     proc regions {seq phase source drains} {
         set nf [llength $seq]
         set nets {}
@@ -29,7 +18,7 @@ namespace eval lemgen::strip {
         return $nets
     }
 
-    # Region nets of the first phase that works, or an error.
+    # region nets
     proc layout_nets {prim seq source drains} {
         foreach phase {0 1} {
             set nets [regions $seq $phase $source $drains]
@@ -38,8 +27,8 @@ namespace eval lemgen::strip {
         error "lemgen $prim: finger order '[join $seq {}]' puts two devices on one drain region"
     }
 
-    # Spacing of a poly contact to the diffusion: licon.14, and for p
-    # diffusion the psdm that Magic grows around it (licon.9 + psd.5a).
+    # poly contact to diffusion: for p diffusion Magic grows psdm round the
+    # contact, so licon.9 + psd.5a sets the space, not licon.14
     proc polycont_space {kind} {
         set sp [lemgen::rule polycont_diff_space]
         if {[dict get [lemgen::kind $kind] pol] eq "p"} {
@@ -48,11 +37,7 @@ namespace eval lemgen::strip {
         return $sp
     }
 
-    # Geometry of the strip. p: kind w l seq dummies source drains straps
-    # strap; straps lists the nets of the metal-2 straps, nearest first.
-    # Returns a dict: shapes (no signal poly, no straps), gx (x of every
-    # gate, dummies included), nets (of the regions 0 .. ng), xend, and
-    # straps {net {x0 y0 x1 y1}}, to be drawn by the caller.
+    # strip geometry; the caller draws signal poly and straps
     proc shapes {p} {
         dict with p {}
         set k [lemgen::kind $kind]
@@ -116,7 +101,7 @@ namespace eval lemgen::strip {
             lemgen::rect S poly $x0 [expr {-$endcap}] [expr {$x0 + $l}] [expr {$w + $sp + $c + $pe1}]
         }
 
-        # dummy ties: poly bar, poly contact, li1 bar to the abutted region
+        # dummy ties to the abutted region (design review R2)
         set groups {}
         if {$nd > 0} {
             lappend groups [list 0 [expr {$nd - 1}] 0 $nd]
@@ -191,9 +176,7 @@ namespace eval lemgen::strip {
                     sp $sp dummies $nd signals $nf]
     }
 
-    # Gate contact of a run of signal gates, from gate index a to b, with the
-    # contact's bottom edge at y0: poly pad, poly contact and li1 over it.
-    # Returns the shapes and the contact box.
+    # gate pad over gates a to b
     proc gatepad {gx l a b y0} {
         set R lemgen::rule
         set c   [$R licon_size]
@@ -213,9 +196,7 @@ namespace eval lemgen::strip {
         return [dict create shapes $S box [list $x0 $y0 $x1 $y1]]
     }
 
-    # Gate bar across every signal gate of a strip, on the gate side: pad,
-    # contact, li1 and mcon, with each signal gate's poly from the bar to its
-    # far endcap. The caller adds the met1. Returns shapes and the contact box.
+    # gate bar across the signal gates
     proc gatebar {st l w} {
         set R lemgen::rule
         set nd [dict get $st dummies]

@@ -1,7 +1,6 @@
-# lemgen test runner (tcltest). Run from the project root: tclsh tests/all.tcl
-# Every *.test file is sourced in this one process. A test named in
-# tests/misses is a listed miss: it still runs, and its failure is reported
-# as a miss, not a failure. The last line is "N passed, N failed".
+# usage: tclsh tests/all.tcl, from the project root
+# A test named in tests/misses still runs; its failure counts as a listed
+# miss, not a failure.
 
 package require tcltest 2
 set ::testdir [file dirname [file normalize [info script]]]

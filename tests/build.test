@@ -1,6 +1,3 @@
-# The sample build (layout/prims.tcl): one bad or garbled row stops it with a
-# message naming the file, line and parameter, exit status 1, nothing written.
-
 proc runbuild {dir} {
     set out [file join $::root build test_build_out]
     file delete -force $out

@@ -1,8 +1,5 @@
-# Common centroid of the ccpair samples, measured on the GDS that Magic
-# writes (tools/centroid.py): the gate-area centroids of GA and GB must lie
-# within 5 nm of each other. The cases in tests/cases/centroid/ move one A
-# finger of n5v_nf2 by a known amount. By hand, with two equal A gates,
-# moving one of them by d moves A's centroid by d/2 and leaves B's.
+# With two equal A gates, moving one of them by d moves A's centroid by d/2
+# and leaves B's.
 
 set centroid_python /opt/eda/bin/python
 if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {

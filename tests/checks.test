@@ -1,6 +1,3 @@
-# Parameter checks of mos and ring: a case just past each limit, the limit
-# itself, and garbled input. Pure Tcl (no Magic needed).
-
 set base {kind nfet_01v8 w 420 l 150 nf 1 dummies 1}
 proc mosmsg {args} { errof [list lemgen::mos::check [dict merge $::base $args]] }
 
@@ -50,7 +47,7 @@ test checks-strap "a strap 5 nm under via plus enclosure fails" -body { mosmsg s
     -match glob -result {*parameter strap = 255 nm is below the minimum 260 nm*}
 test checks-strap-ok "a strap at via plus enclosure passes" -body { mosmsg strap 260 } -result {no error}
 
-# ---- ring --------------------------------------------------------------------
+# ring
 set rbase {box {0 0 2000 2000} kind ptap width 410}
 proc ringmsg {args} { errof [list lemgen::ring::check [dict merge $::rbase $args]] }
 test checks-ring-width "ring width 5 nm under licon.1 + 2 x licon.7 fails" -body { ringmsg width 405 } \
@@ -71,7 +68,7 @@ test checks-ring-hole-ok "a hole at the minimum passes" -body {
     ringmsg box [list 0 0 $h $h]
 } -result {no error}
 
-# ---- latch-up: the farthest diffusion point from the ring -------------------
+# latch-up: the farthest diffusion point from the ring
 test checks-latchup-wide "a 35 um by 34 um diffusion lies too far from its ring (LU.2)" -body {
     errof {lemgen::sample::plan prim_x {kind nfet_01v8 w 35000 l 150 nf 80}}
 } -match glob -result {*at or beyond the 15000 nm of LU.2*}
@@ -90,7 +87,7 @@ test checks-latchup-limit "latch-up distance at exactly 15 um fails, 5 nm less p
          [lemgen::ring::latchup {{ndiff 0 0 29990 29990}} {0 0 29990 29990}]
 } -match glob -result {*LU.2* 14995.0}
 
-# ---- picking least and greatest: both orders ----------------------------------
+# picking least and greatest: both orders
 test checks-bbox-order "bbox is the same whichever shape comes first" -body {
     set a {m1 0 0 10 10}
     set b {m1 5 -5 20 8}
@@ -103,7 +100,7 @@ test checks-hole-order "the ring hole takes the greatest clearance, in either or
     list [lemgen::ring::hole [list $d $m] ptap] [lemgen::ring::hole [list $m $d] ptap]
 } -result {{660 730 2270 2270} {660 730 2270 2270}}
 
-# ---- placement of a draw: checked before anything is painted -----------------
+# placement of a draw: checked before anything is painted
 # (lemgen::mos::draw needs Magic only once the checks pass, so these run here)
 test checks-at-offgrid "a placement off the grid fails before painting" -body {
     errof {lemgen::mos::draw {kind nfet_01v8 w 420 l 150 nf 1 at {5003 0}}}

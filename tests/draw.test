@@ -1,6 +1,3 @@
-# Drawing in headless Magic: bad input draws nothing and writes nothing;
-# a good draw returns its terminals. One Magic run holds all cases.
-
 set script {
 package require lemgen
 set out [file join [pwd] build/test_draw]

@@ -1,8 +1,5 @@
-# Dummies after extraction: `signoff extract` writes Magic's flat netlist of
-# two samples with two dummies a side. By hand: 4 dummies each; the signal
-# fingers are nf (3 and 16). Every dummy has drain, gate and source on one
-# net, the net of the diffusion it abuts (S or D); every signal finger has
-# its gate on G and its two diffusions on D and S.
+# Hand count: 4 dummies each, with drain, gate and source on S or D; nf
+# signal fingers (3 and 16) on G between D and S.
 
 set cells {prim_mos_n1v8_nf3_d2 3 1 prim_mos_p5v_nf16_d2 16 5}
 set rc [catch {exec signoff extract signoff/prims.toml prim_mos_n1v8_nf3_d2 prim_mos_p5v_nf16_d2 2>@1} msg]

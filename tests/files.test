@@ -1,7 +1,3 @@
-# The project's files that must agree: the sign-off cell list and the sample
-# tables; the pending list and the configurations (tools/pending_check.py),
-# with its own cases.
-
 # sample cells from the tables (first field of every row that is not a comment)
 proc samplecells {} {
     set out {}

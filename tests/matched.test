@@ -1,6 +1,3 @@
-# ccpair and mirror: parameter checks just past each limit, patterns and
-# finger orders, and the generated netlists against a hand count. Pure Tcl.
-
 set cbase {kind nfet_g5v0d10v5 w 1000 l 500 nf 2 dummies 1}
 proc ccmsg {args} { errof [list lemgen::ccpair::check [dict merge $::cbase $args]] }
 set mbase {kind nfet_g5v0d10v5 w 1000 l 1000 n 1 nf 2 dummies 1}

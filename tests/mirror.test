@@ -1,8 +1,4 @@
-# Mirror ratio on the extracted samples: ngspice at tt 27 C with D2 held at
-# the reference's voltage gives Iout/Iref = n within 2 %. The reference
-# current is 2.5 uA per square of the reference (W nf / L). The tool's own
-# cases are 1:4 mirrors of kit devices with the output just inside and just
-# past the limit, in both senses.
+# The reference current is 2.5 uA per square of the reference (W nf / L).
 
 proc ratiorun {args} {
     set rc [catch {exec tclsh tools/mirror_ratio.tcl {*}$args 2>@1} msg opts]

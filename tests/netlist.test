@@ -1,8 +1,5 @@
-# The generated netlists against a hand count, on two samples that
-# `make build` writes (tests/cases/prims/mos.txt):
-#   n5v_nf16:    16 fingers of 2 um, L 0.5 um   -> W = 16 x 2 = 32 um, nf = 16
-#   p1v8_l4_d2:  3 fingers of 2 um, L 4 um      -> W = 3 x 2 = 6 um, nf = 3
-# Dummies are not devices of the schematic: one instance line each.
+# Hand count: n5v_nf16 is 16 fingers of 2 um at L 0.5 um, so W = 32 um and
+# nf = 16; p1v8_l4_d2 is 3 fingers of 2 um at L 4 um, so W = 6 um and nf = 3.
 
 foreach {cell model W L nf} {
     prim_mos_n5v_nf16   sky130_fd_pr__nfet_g5v0d10v5 32 0.5 16

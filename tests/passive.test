@@ -1,7 +1,3 @@
-# resarray and caparray: parameter limits, segment orders, the generated
-# netlists against a hand count, the bench decks' writer, and the res and
-# cap benches at tt 27 C against a hand calculation.
-
 set rbase {w 350 l 10000 counts {4 4} dummies 1}
 proc resmsg {args} { errof [list lemgen::resarray::check [dict merge $::rbase $args]] }
 set cbase {w 5000 l 5000 rows 2 cols 2 dummies 0}

@@ -1,7 +1,3 @@
-# A and B of every ccpair sample see the same wiring: in the netlist that
-# `signoff extract` writes, each coupling capacitance of an A net (DA, GA)
-# equals its counterpart with A and B exchanged within 1 %.
-
 # Capacitances of a netlist as {net1 net2} -> farad, the pair sorted.
 proc caps {path} {
     set f [open $path]

@@ -1,0 +1,237 @@
+# Layout checker (checker/check_layout.py) and its GDS writer (checker/gds.tcl).
+
+set checker_python /opt/eda/bin/python
+if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+    set checker_python $::env(PYTHON_EXE)
+}
+set checker_out [file join $::root build tests checker]
+set checker_cases [file join $::testdir cases checker]
+file delete -force $checker_out
+file mkdir [file join $checker_out cases] [file join $checker_out empty]
+
+# {exit-status output} of a command
+proc checker_exec {args} {
+    set rc [catch {exec {*}$args </dev/null 2>@1} out opts]
+    set status 0
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    return [list $status $out]
+}
+
+# each GDS is checked once
+set checker_runs [dict create]
+proc checker_run {args} {
+    if {![dict exists $::checker_runs $args]} {
+        dict set ::checker_runs $args [checker_exec $::checker_python checker/check_layout.py {*}$args]
+    }
+    return [dict get $::checker_runs $args]
+}
+
+proc checker_gds {magdir gdsdir} {
+    set ::env(LEMGEN_MAG) $magdir
+    set ::env(LEMGEN_GDS) $gdsdir
+    set result [checker_exec magic -dnull -noconsole -rcfile $::magicrc checker/gds.tcl]
+    unset ::env(LEMGEN_MAG) ::env(LEMGEN_GDS)
+    return $result
+}
+
+proc checker_last {out} {
+    return [lindex [split $out \n] end]
+}
+
+# finding lines, gate and strip locations left out, each kind once
+proc checker_findings {out} {
+    set found {}
+    foreach line [split $out \n] {
+        if {[regexp {^(ring open|dummy missing): } $line]} {
+            regsub -all {at \([-0-9.]+, [-0-9.]+\) um} $line at line
+            lappend found $line
+        }
+    }
+    return [lsort -unique $found]
+}
+
+# GDS of every sample
+set checker_samples [lsort [glob -nocomplain -tails -directory build/mag *.mag]]
+set checker_written [checker_gds [file join $::root build mag] [file join $checker_out gds]]
+test checker-gds "gds.tcl writes one GDS for every .mag in build/mag" -body {
+    lassign $checker_written status out
+    set wrote [regexp -all -line {^gds: wrote \S+\.gds$} $out]
+    list $status [expr {$wrote > 0 && $wrote == [llength $checker_samples]}]
+} -result {0 1}
+test checker-gds-none "gds.tcl with no .mag file: exit 1, says so" -body {
+    lassign [checker_gds [file join $checker_out empty] [file join $checker_out nogds]] status out
+    list $status [regexp -inline -line {^gds: no \.mag file in .*$} $out]
+} -match glob -result {1 {{gds: no .mag file in */empty}}}
+test checker-gds-unwritable "gds.tcl into a folder that takes no file: exit 1, says so" -body {
+    lassign [checker_gds [file join $::root build mag] /proc] status out
+    list $status [regexp -inline -line {^gds: writing .* failed$} $out]
+} -match glob -result {1 {{gds: writing /proc/*.gds failed}}}
+
+# one Magic run for every case
+set script ""
+foreach recipe [lsort [glob -directory $checker_cases *.tcl]] {
+    set case [file rootname [file tail $recipe]]
+    if {$case eq "damage"} continue
+    append script [string map [list CASE $case RECIPE $recipe] {
+        if {[catch {source RECIPE} err]} { puts "CASE failed: $err" }
+    }]
+}
+set ::env(CHECKER_OUT) [file join $checker_out cases]
+set checker_magic [magicrun "$script\nexit 0\n"]
+unset ::env(CHECKER_OUT)
+test checker-magic "Magic draws and writes every case" -body {
+    lassign $checker_magic status out
+    list $status [regexp -all -inline -line {^\S+ failed: .*$} $out]
+} -result {0 {}}
+
+proc checker_case {case} {
+    return [file join $::checker_out cases $case.gds]
+}
+
+proc checker_end {case} {
+    if {[regexp -line "^checker case $case: end gate at (.*)\$" [lindex $::checker_magic 1] -> at]} {
+        return $at
+    }
+    return "no location from the recipe"
+}
+
+# every MOS sample of the sign-off list
+set checker_signoff {}
+set f [open signoff/prims.toml]
+foreach cell [regexp -all -inline {"prim_(?:mos|ccpair|mirror)_[A-Za-z0-9_]+"} [read $f]] {
+    lappend checker_signoff [string trim $cell \"]
+}
+close $f
+test checker-signoff-list "the sign-off list holds the MOS samples of the tables" -body {
+    set rows 0
+    foreach prim {mos ccpair mirror} {
+        incr rows [llength [sampletable tests/cases/prims/$prim.txt]]
+    }
+    list [llength $checker_signoff] [expr {[llength $checker_signoff] == $rows}]
+} -match glob -result {* 1}
+foreach cell $checker_signoff {
+    test checker-sample-$cell "$cell: no finding, exit 0" -body {
+        lassign [checker_run [file join $checker_out gds $cell.gds] --list] status out
+        set lines [split $out \n]
+        list $status [lsearch -all -inline -not -glob [lrange $lines 0 end-1] {strip at *}] [lindex $lines end]
+    } -match glob -result {0 {} {checked * gates in 1 rings, * strips: 0 findings}}
+}
+
+# hand counts: a strip holds its signal fingers and the dummies at both
+# ends; a ccpair row holds half of each device's nf fingers, and mirror n5v_1
+# two reference and two output fingers
+foreach {cell want} {
+    prim_mos_n5v_nf16 {
+        {strip at * 18 gates: dummy signal signal signal signal signal signal signal signal signal signal signal signal signal signal signal signal dummy}
+        {checked 18 gates in 1 rings, 1 strips: 0 findings}}
+    prim_mos_p5v_nf16_d2 {
+        {strip at * 20 gates: dummy dummy signal signal signal signal signal signal signal signal signal signal signal signal signal signal signal signal dummy dummy}
+        {checked 20 gates in 1 rings, 1 strips: 0 findings}}
+    prim_ccpair_n5v_nf2 {
+        {strip at * 4 gates: dummy signal signal dummy}
+        {strip at * 4 gates: dummy signal signal dummy}
+        {checked 8 gates in 1 rings, 2 strips: 0 findings}}
+    prim_mirror_n5v_1 {
+        {strip at * 6 gates: dummy signal signal signal signal dummy}
+        {checked 6 gates in 1 rings, 1 strips: 0 findings}}
+} {
+    test checker-count-$cell "$cell: gates, rings and strips as counted from its parameters" -body {
+        lassign [checker_run [file join $checker_out gds $cell.gds] --list] status out
+        list $status {*}[split $out \n]
+    } -match glob -result [list 0 {*}$want]
+}
+
+# damaged cases and clean ones
+foreach {case status last found} {
+    gap1u 1 {checked 4 gates in 0 rings, 1 strips: 4 findings}
+        {{ring open: checker_gap1u: thin-oxide n gate at: the p+ tap ring outside nwell round it is not closed}}
+    gap5nm 1 {checked 4 gates in 0 rings, 1 strips: 4 findings}
+        {{ring open: checker_gap5nm: thin-oxide n gate at: the p+ tap ring outside nwell round it is not closed}}
+    notch 0 {checked 4 gates in 1 rings, 1 strips: 0 findings} {}
+    noring 1 {checked 4 gates in 0 rings, 1 strips: 4 findings}
+        {{ring open: checker_noring: thin-oxide n gate at: no p+ tap ring outside nwell encloses it}}
+    wrongkind 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring open: checker_wrongkind: thin-oxide n gate at: the wrong kind of ring (n+ tap ring inside nwell) encloses it}}
+    wrongkind_hv 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring open: checker_wrongkind_hv: thick-oxide n gate at: the wrong kind of ring (n+ tap ring inside nwell) encloses it}}
+    swapped 1 {checked 8 gates in 2 rings, 2 strips: 8 findings}
+        {{ring open: checker_swapped: thin-oxide n gate at: the wrong kind of ring (n+ tap ring inside nwell) encloses it}
+         {ring open: checker_swapped: thin-oxide p gate at: the wrong kind of ring (p+ tap ring outside nwell) encloses it}}
+    noleft 1 {checked 4 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_noleft: strip at: first gate at is a signal gate (poly on net G, diffusion beyond it on net S)}}
+    noright 1 {checked 3 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_noright: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net S)}}
+    vertical 1 {checked 3 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_vertical: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net S)}}
+    joined 1 {checked 5 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_joined: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net D)}}
+    pair 0 {checked 8 gates in 2 rings, 2 strips: 0 findings} {}
+    single 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
+    edge 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
+    near 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
+    noouter 0 {checked 5 gates in 1 rings, 1 strips: 0 findings} {}
+} {
+    test checker-case-$case "case $case: exit $status, [expr {$status ? "its findings" : "no finding"}]" -body {
+        lassign [checker_run [checker_case $case]] code out
+        set others [expr {[llength [split $out \n]] - 1 - [regexp -all -line {^(ring open|dummy missing): } $out]}]
+        list $code $others [checker_last $out] [checker_findings $out]
+    } -result [list $status 0 $last [list {*}$found]]
+}
+
+# the end gate's location, from the recipe's own shapes
+foreach case {noleft noright joined} {
+    test checker-where-$case "case $case: the finding names the end gate's location" -body {
+        lassign [checker_run [checker_case $case]] code out
+        set at [checker_end $case]
+        list $code [string match "*gate at $at is a signal gate*" $out] $at
+    } -match glob -result {1 1 {(*) um}}
+}
+
+# cannot run
+set checker_made [checker_exec $checker_python -c {
+import sys
+import klayout.db as db
+db.Layout().write(sys.argv[1])
+layout = db.Layout()
+layout.create_cell("first")
+layout.create_cell("second")
+layout.write(sys.argv[2])
+} [checker_case empty] [checker_case two]]
+test checker-made "a layout with no cell and one with two top cells are written" -body {
+    set checker_made
+} -result {0 {}}
+foreach {case arguments want} [list \
+    missing  [list [checker_case missing]]                          {*: no such file} \
+    garbled  [list [file join $checker_cases garbled.txt]]          {*: not a GDS file} \
+    caparray [list [file join $checker_out gds prim_caparray_min.gds]] {prim_caparray_min: no MOS gate *} \
+    resarray [list [file join $checker_out gds prim_resarray_min.gds]] {prim_resarray_min: no MOS gate *} \
+    implants [list [checker_case implants]]                         {*lies under both nsdm and psdm alike*} \
+    notop    [list [checker_case single] nocell]                    {*: no cell nocell} \
+    empty    [list [checker_case empty]]                            {*: no top cell} \
+    two      [list [checker_case two]]                              {*: 2 top cells (*); name one} \
+    noargs   {}                                                      {give FILE.gds *} \
+] {
+    test checker-cannot-$case "$case: exit 2, says why" -body {
+        lassign [checker_run {*}$arguments] status out
+        list $status [expr {[regexp -line {^check_layout: cannot run: (.*)$} $out -> why] ? $why : $out}]
+    } -match glob -result [list 2 $want]
+}
+
+# under klayout -b -r
+foreach {case options status want} [list \
+    clean  [list input=[file join $checker_out gds prim_mos_n5v_nf16.gds] top=prim_mos_n5v_nf16 list=1] 0 \
+        {{strip at * 18 gates: dummy signal * signal dummy} {checked 18 gates in 1 rings, 1 strips: 0 findings}} \
+    damage [list input=[checker_case noleft]] 1 \
+        {{dummy missing: checker_noleft: *} {checked 4 gates in 1 rings, 1 strips: 1 findings}} \
+] {
+    test checker-klayout-$case "klayout -b -r, $case: exit $status" -body {
+        set defines {}
+        foreach option $options { lappend defines -rd $option }
+        lassign [checker_exec klayout -b -r checker/check_layout.py {*}$defines] code out
+        list $code {*}[split $out \n]
+    } -match glob -result [list $status {*}$want]
+}

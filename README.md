@@ -36,16 +36,18 @@ Everything not built or not met is a row of `signoff/pending`, which CI prints.
   that failed is on the pending list.
 - tclsh 8.6 with tcltest, Python 3.11 or newer, GNU make, and a Python with
   KLayout's `klayout.db` module (`$PYTHON_EXE`, default `/opt/eda/bin/python`)
-  for the centroid check.
+  for the centroid check and the layout checker.
 
 ## The two commands
 
-    make         # set-up, build, sign-off of every block; prints each step's time
+    make         # set-up, build, layout check, sign-off of every block; prints each step's time
     make test    # all tests; the last line is "N passed, N failed"
 
 Both do all the set-up they need on a fresh machine. Other targets: `make setup`,
-`make build`, `make signoff`, `make studies` (the small ngspice studies behind the
-design review record), `make clean`.
+`make build`, `make check-layout` (the layout checker on every built layout with
+MOS gates), `make signoff`, `make studies` (the small ngspice studies behind the
+design review record), `make sweep` (a wider size sweep, a score and not a
+gate), `make clean`.
 
 ## Using the primitives
 
@@ -107,5 +109,6 @@ met1 and met2, and their dummies are tied to the drain or source they abut.
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C) |
 | `sizing/studies/` | small ngspice decks behind the design review record |
-| `docs/`, `doc/` | `review.md`, the review table; `design_review.rst`, the design review record of later reviews |
+| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it |
+| `checker/` | `check_layout.py`, the layout checker (closed tap rings and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |
