@@ -35,7 +35,7 @@ $(VENV)/.stamp:
 	touch $@
 
 # build
-build: build/prims.stamp
+build: build/prims.stamp build/sizing/sized.sp
 
 build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	rm -rf build/mag build/netlist build/bench
@@ -44,6 +44,18 @@ build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	grep '^lemgen: drew' build/prims.log | wc -l | xargs echo "make: samples drawn:"
 	tclsh layout/benches.tcl build
 	touch $@
+
+build/sizing/kit_params.txt: sizing/kit_params.sp sizing/studies/spiceinit
+	rm -rf build/sizing
+	mkdir -p build/sizing
+	cp sizing/studies/spiceinit build/sizing/.spiceinit
+	cd build/sizing && ngspice -D pdk=$(PDK_ROOT) -b ../../sizing/kit_params.sp > kit_params.log 2>&1 \
+	  || { tail -n 20 kit_params.log; exit 1; }
+	grep -c . $@ | xargs echo "make: kit parameter lines:"
+
+build/sizing/sized.sp: build/sizing/kit_params.txt sizing/size_ldo.tcl sizing/targets.txt
+	tclsh sizing/size_ldo.tcl build/sizing/kit_params.txt sizing/targets.txt build/sizing > build/sizing/size_ldo.log \
+	  || { cat build/sizing/size_ldo.log; exit 1; }
 
 # tests
 test: build

@@ -19,6 +19,7 @@ shifter.
 | `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 19 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
+| sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (currents) and 11 % (gm) |
 | `ldo`, `ls` | not built yet |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
@@ -108,7 +109,7 @@ met1 and met2, and their dummies are tied to the drain or source they abut.
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C) |
-| `sizing/studies/` | small ngspice decks behind the design review record |
-| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it |
+| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `studies/`, small ngspice decks behind the design review record |
+| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut |
 | `checker/` | `check_layout.py`, the layout checker (closed tap rings and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |
