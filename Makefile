@@ -17,7 +17,7 @@ CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
 
-.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep
+.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep crossings
 
 all:
 	@$(call timed,$(MAKE) --no-print-directory setup,setup)
@@ -56,6 +56,8 @@ build/sizing/kit_params.txt: sizing/kit_params.sp sizing/studies/spiceinit
 build/sizing/sized.sp: build/sizing/kit_params.txt sizing/size_ldo.tcl sizing/targets.txt
 	tclsh sizing/size_ldo.tcl build/sizing/kit_params.txt sizing/targets.txt build/sizing > build/sizing/size_ldo.log \
 	  || { cat build/sizing/size_ldo.log; exit 1; }
+
+include xschem/Makefile.inc
 
 # tests
 test: build
@@ -102,6 +104,10 @@ studies:
 	cd build/studies && for f in $(notdir $(STUDIES)); do \
 	  echo "== $$f"; ngspice -b $$f > $${f%.sp}.out 2>&1 || { tail -n 20 $${f%.sp}.out; exit 1; }; \
 	  grep -E '^(ratio|i_|out|OUT|I\(|case|[a-z0-9_]+ *=)' $${f%.sp}.out | head -n 40; done
+
+# vout at the crossings the corner list does not name, outside CI
+crossings: build
+	tclsh tools/ldo_op.tcl crossings build/netlist/ldo.spice -dir build/crossings
 
 # size sweep, a score and not a gate
 sweep:

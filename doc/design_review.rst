@@ -63,14 +63,22 @@ Findings R1 to R11 of the lemgen design review of the plan.
    * - R6
      - Control headroom, not the pass device, sets dropout.
      - high
-     - Every VIN-to-GND branch works at 2.0 V at ss and sf -40 C.
-     - Open, step 6a: row ``ldo:spec:dropout``.
+     - The bias is a reference from VDDL mirrored into the VIN domain by
+       NMOS sinks; the pair runs in weak inversion (W/L 1600) so that its
+       VGS leaves the tail 103 mV at fs -40 C.
+     - ``tools/ldo_op.tcl headroom`` and the test ``ldo-headroom``: every
+       amplifier and bias transistor keeps 50 mV of VDS - VDSAT at VIN 2.0 V,
+       20 mA, ss, sf and fs -40 C (least 60 mV, M5 at fs -40 C); the
+       ``dropout`` row is met on the schematic at every corner (178 mV worst);
+       cases ``ldo-check-*`` hold the check itself. The layout is open, step 9.
    * - R7
      - Good regulation is refused as a misprinted figure.
      - medium
      - ``as_printed`` on benches ``line`` and ``load``, with a hand
        calculation.
-     - Open, step 6c.
+     - Tests ``ldo-line-hand`` and ``ldo-load-hand`` recompute both figures
+       from the two VOUT values each bench prints at tt 27 C (1.469 mV/V and
+       0.0125 mV/mA on 2026-12-24), so a factor of 1000 or a lost sign fails.
    * - R8
      - The primitive run could never pass, and LVS does not compare resistor
        bodies.
@@ -89,9 +97,10 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - CI reads files nothing has built.
      - medium
      - ``make build`` draws every sample, its netlist and the passive
-       benches before the tests; tests make extracted netlists with
-       ``signoff extract``. LEF views and the compiled Verilog-A model join
-       ``make build`` in step 10.
+       benches, measures the kit parameters and runs the sizing script,
+       and netlists the regulator and its benches with xschem, before the
+       tests; tests make extracted netlists with ``signoff extract``. LEF
+       views and the compiled Verilog-A model join ``make build`` in step 10.
      - ``.ci/run`` on a clean clone (set-up, build, check-layout, tests,
        three sign-off runs).
    * - R10

@@ -1,0 +1,39 @@
+* topology of the regulator, typed apart from the schematics
+* The bracketed Tcl commands take their sizes from the table in xschem/gen_ldo.tcl.
+* Every device is a kit device, and every res_high_po body is on GND.
+
+.subckt ldo_bias VDDL EN NB GND
+* EN inverted on VDDL; the reference current from VDDL through Rb into the
+* diode M8, switched by EN, and the sinks held off while EN is low
+XMIP enb EN VDDL VDDL [fet MIP]
+XMIN enb EN GND GND [fet MIN]
+XMEN rt enb VDDL VDDL [fet MEN]
+[chain RB rt NB GND]
+XM8 NB NB GND GND [fet M8]
+XMOFF NB enb GND GND [fet MOFF]
+.ends ldo_bias
+
+.subckt ldo_ota VIN GND INP INN OUT NB
+XM1 a1 INP s GND [fet M1]
+XM2 a INN s GND [fet M2]
+XM3 a1 a1 VIN VIN [fet M3]
+XM4 a a1 VIN VIN [fet M4]
+XM5 s NB GND GND [fet M5]
+XM6 OUT a VIN VIN [fet M6]
+XM7 OUT NB GND GND [fet M7]
+* Miller compensation across the second stage: Rz then Cc
+[chain RZ a c GND]
+[units CC OUT c]
+.ends ldo_ota
+
+.subckt ldo_div VSNS FB GND
+[chain R2 VSNS FB GND]
+[chain R1 FB GND GND]
+.ends ldo_div
+
+.subckt ldo VIN VOUT VSNS GND VREF EN VDDL
+xbias VDDL EN nb GND ldo_bias
+xota VIN GND VREF fb g nb ldo_ota
+xdiv VSNS fb GND ldo_div
+XMP VOUT g VIN VIN [fet MP]
+.ends ldo

@@ -1,0 +1,102 @@
+source [file join $::root tools ldo_op.tcl]
+
+set ldocases tests/cases/ldo
+set ldonet build/netlist/ldo.spice
+
+proc ldorun {args} {
+    set rc [catch {exec tclsh tools/ldo_op.tcl {*}$args 2>@1} msg opts]
+    set status 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    regsub {\nchild process exited abnormally$} $msg {} msg
+    return [list $status $msg]
+}
+
+# headroom at VIN = 2.0 V, 20 mA, ss, sf and fs -40 C
+set headroom [ldorun headroom $ldonet -dir build/ldo_op]
+test ldo-headroom "every held device keeps VDS - VDSAT of 50 mV or more at VIN 2.0 V" -body {
+    lassign $headroom status out
+    list $status [lindex [split $out \n] end]
+} -match glob -result {0 {ldo_op: * held margins, every one at 50 mV or more: pass}}
+test ldo-headroom-count "the margins cover every MOS device of ldo at three corners" -body {
+    set devs [ldo_op::devices [ldo_op::subckts $ldonet] ldo]
+    list [regexp -all -line {^margin (ss|sf|fs)_m40 } [lindex $headroom 1]] [expr {3 * [llength $devs]}]
+} -match regexp -result {^(\d+) \1$}
+
+foreach {case want} {
+    margins_pass        {0 {*3 held margins*pass}}
+    margins_under       {1 {*under 50 mV: xdut.xota.xm5 at ss_m40: 49.9 mV*FAIL}}
+    margins_under_last  {1 {*under 50 mV: xdut.xota.xm5 at fs_m40: 49.9 mV*FAIL}}
+    margins_garbled     {2 {ldo_op: line 2 is not 'margin CORNER DEVICE VOLTS': *}}
+    margins_exempt_only {2 {ldo_op: no margin line to hold}}
+    margins_missing     {2 {ldo_op: margins file */margins_missing.txt: cannot be read}}
+} {
+    test ldo-check-$case "margin check, case $case" -body {
+        ldorun check $ldocases/$case.txt
+    } -match glob -result $want
+}
+test ldo-check-limit "a limit given as 49 mV passes the 49.9 mV case" -body {
+    lindex [ldorun check $ldocases/margins_under.txt -limit 0.049] 0
+} -result 0
+
+# line and load from the two VOUT values each bench prints, tt 27 C
+proc simvalues {bench} {
+    if {[catch {exec signoff sim signoff/ldo.toml $bench --schematic --corner tt_27 2>@1} msg]} {
+        return [list error $msg]
+    }
+    set runs [glob -nocomplain build/signoff/ldo.sim.$bench/spec/$bench/tt_27*/run.log]
+    set log [lsearch -inline -not -glob $runs *vddl*]
+    if {$log eq ""} { return [list error "no run.log of $bench at tt_27"] }
+    set f [open $log]; set text [read $f]; close $f
+    set out {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set out $name $value
+    }
+    return $out
+}
+test ldo-line-hand "line_reg at tt 27 C is |VOUT(4.3 V) - VOUT(3.0 V)| / 1.3 V in mV/V" -body {
+    set v [simvalues line]
+    set hand [expr {abs([dict get $v vout_4v3_v] - [dict get $v vout_3v0_v]) / 1.3 * 1000}]
+    set printed [dict get $v line_reg_mv_per_v]
+    puts "ldo: line_reg hand $hand mV/V, printed $printed mV/V"
+    expr {abs($hand - $printed) <= 0.01 * abs($hand) + 1e-4}
+} -result 1
+test ldo-load-hand "load_reg at tt 27 C is |VOUT(0) - VOUT(20 mA)| / 20 mA in mV/mA" -body {
+    set v [simvalues load]
+    set hand [expr {abs([dict get $v vout_0ma_v] - [dict get $v vout_20ma_v]) / 20 * 1000}]
+    set printed [dict get $v load_reg_mv_per_ma]
+    puts "ldo: load_reg hand $hand mV/mA, printed $printed mV/mA"
+    expr {abs($hand - $printed) <= 0.01 * abs($hand) + 1e-4}
+} -result 1
+
+# dropout: the bench's search of DC points against a ramp of VIN at 20 mA
+# with the 1 uF output capacitor, 0.2 V/ms
+test ldo-dropout-ramp "dropout at tt 27 C: bench and VIN ramp agree within 20 mV" -body {
+    set v [simvalues dropout]
+    set bench [dict get $v dropout_mv]
+    set dir build/tests/ldo_ramp
+    file mkdir $dir
+    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
+    set lines [concat [list "* dropout by a ramp of VIN"] [ldo_op::includes tt_27]]
+    lappend lines ".include [file normalize $ldonet]" \
+        "VIN vin 0 pwl(0 3.7 1m 3.7 11m 1.7)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \
+        "Xdut vin vout vout 0 vref vddl vddl ldo" "ILOAD vout 0 0.02" "COUT vout cx 1u" "RESR cx 0 0.03" \
+        ".control" "tran 2u 11m" "meas tran v37 find v(vout) at=0.9m" "let target = v37 * 0.98" \
+        "meas tran tdo when v(vout)=target fall=1" "meas tran vdo find v(vin) at=tdo" \
+        "let dropout = (vdo - target) * 1000" "echo \"ramp dropout_mv = \$&dropout\"" ".endc" ".end"
+    set f [open $dir/ramp.sp w]; puts $f [join $lines \n]; close $f
+    catch {exec sh -c "cd $dir && ngspice -b ramp.sp 2>&1"} out
+    if {![regexp -line {^ramp dropout_mv = (\S+)$} $out -> ramp]} { return "no ramp figure" }
+    puts "ldo: dropout bench $bench mV, ramp $ramp mV"
+    list [expr {abs($bench - $ramp) <= 20}] [expr {$bench > 0 && $bench < 1000}]
+} -result {1 1}
+
+# the operating-point table of the design document is the tool's current output
+test ldo-doc "the tt 27 C operating-point table in the design document is the one the tool writes" -body {
+    lassign [ldorun table $ldonet -dir build/ldo_op] status out
+    set table [join [lrange [split $out \n] 1 end] \n]
+    set f [open doc/design.md]; set doc [read $f]; close $f
+    list $status [expr {[string first $table $doc] >= 0}]
+} -result {0 1}

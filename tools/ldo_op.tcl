@@ -1,0 +1,300 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tools/ldo_op.tcl headroom NETLIST ?-dir RUNDIR? ?-limit VOLTS?
+#        tclsh tools/ldo_op.tcl check MARGINS ?-limit VOLTS?
+#        tclsh tools/ldo_op.tcl table NETLIST ?-dir RUNDIR?
+#        tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? (the vout bench)
+# Exit 0 when every held device keeps the limit, 1 when one does not, 2
+# when it cannot run.
+
+namespace eval ldo_op {
+    variable limit 0.05
+    variable corners {
+        tt_27  {tt 27 nom nom typical typical}
+        ss_m40 {ss -40 high high high high}
+        sf_m40 {sf -40 high high high high}
+        fs_m40 {fs -40 low low low low}
+        ss_125 {ss 125 high high high high}
+        ff_m40 {ff -40 low low low low}
+        ff_125 {ff 125 low low low low}
+    }
+
+    # devices that are not held to the saturation margin, and why
+    variable exempt {
+        XMP   "pass device: in triode at the dropout point by design; the dropout row holds it"
+        XMEN  "switch: on in triode while EN is high"
+        XMIP  "inverter: a logic gate"
+        XMIN  "inverter: a logic gate"
+        XMOFF "switch: off while EN is high"
+    }
+
+    proc fail {msg} { return -code error -errorcode LDO_OP "ldo_op: $msg" }
+
+    # subcircuits of a netlist: name -> {ports lines}
+    proc subckts {path} {
+        if {![file readable $path]} { fail "netlist $path: cannot be read" }
+        set f [open $path]
+        set text [string map [list "\n+" " "] [read $f]]
+        close $f
+        set out [dict create]
+        set name ""
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
+                dict set out $name [list $ports {}]
+                continue
+            }
+            if {[regexp -nocase {^\.ends} $line]} { set name ""; continue }
+            if {$name ne "" && [string match -nocase x* $line]} {
+                dict set out $name [list [lindex [dict get $out $name] 0] \
+                    [concat [lindex [dict get $out $name] 1] [list $line]]]
+            }
+        }
+        return $out
+    }
+
+    # MOS devices under cell: {path name kind params}, path as ngspice names it
+    proc devices {subs cell {prefix xdut}} {
+        if {![dict exists $subs $cell]} { fail "no subcircuit $cell in the netlist" }
+        set out {}
+        foreach line [lindex [dict get $subs $cell] 1] {
+            set words [regexp -all -inline {\S+} $line]
+            set name [lindex $words 0]
+            set model ""
+            foreach w [lrange $words 1 end] {
+                if {[string first = $w] >= 0} break
+                set model $w
+            }
+            if {[regexp {^sky130_fd_pr__([np]fet_\w+)$} $model -> kind]} {
+                set params {}
+                foreach w $words {
+                    if {[regexp -nocase {^(W|L|nf)=(\S+)$} $w -> key value]} {
+                        dict set params [string tolower $key] $value
+                    }
+                }
+                lappend out [list "$prefix.[string tolower $name]" $name $kind $params]
+            } elseif {[dict exists $subs $model]} {
+                lappend out {*}[devices $subs $model "$prefix.[string tolower $name]"]
+            }
+        }
+        return $out
+    }
+
+    proc includes {corner {rescap {}}} {
+        variable corners
+        if {![dict exists $corners $corner]} { fail "unknown corner '$corner'" }
+        lassign [dict get $corners $corner] proc temp res cap rr cc
+        if {$rescap ne ""} { lassign [list $rescap $rescap $rescap $rescap] res cap rr cc }
+        if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+        set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
+        set rc [expr {$proc eq "tt" ? "res_typical__cap_typical" : "res_${rr}__cap_$cc"}]
+        set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        foreach f [list continuous/parameters_fet_$proc.spice continuous/parameters_res_$res.spice \
+                       continuous/parameters_cap_$cap.spice continuous/models_global.spice \
+                       continuous/models_fet.spice continuous/models_resistors.spice \
+                       continuous/models_capacitors.spice rescap/$rc.spice] {
+            lappend lines ".include $lib/$f"
+        }
+        lappend lines ".temp $temp"
+        return $lines
+    }
+
+    proc deck {netlist corner vin iload devs} {
+        set lines [concat [list "* operating point of ldo at $corner, VIN $vin V, $iload A"] [includes $corner]]
+        lappend lines ".include [file normalize $netlist]" \
+            "VIN vin 0 $vin" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \
+            "Xdut vin vout vout 0 vref vddl vddl ldo" "ILOAD vout 0 $iload" \
+            ".control" "op" "echo \"node vout \$&v(vout)\""
+        foreach d $devs {
+            lassign $d path name kind
+            set m "@m.$path.msky130_fd_pr__$kind"
+            lappend lines "echo \"dev $path \$&${m}\[id\] \$&${m}\[vgs\] \$&${m}\[vds\] \$&${m}\[vdsat\] \$&${m}\[gm\]\""
+        }
+        lappend lines ".endc" ".end"
+        return [join $lines \n]
+    }
+
+    # {vout {path {id vgs vds vdsat gm}}} of one run
+    proc simulate {netlist corner vin iload dir} {
+        set devs [devices [subckts $netlist] ldo]
+        if {![llength $devs]} { fail "no MOS device under ldo in $netlist" }
+        file mkdir $dir
+        set f [open [file join $dir .spiceinit] w]
+        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $f
+        set f [open [file join $dir $corner.sp] w]
+        puts $f [deck $netlist $corner $vin $iload $devs]
+        close $f
+        if {[catch {exec sh -c "cd [list $dir] && ngspice -b $corner.sp > $corner.log 2>&1"}]} {
+            fail "ngspice failed at $corner (see [file join $dir $corner.log])"
+        }
+        set f [open [file join $dir $corner.log]]
+        set log [read $f]
+        close $f
+        if {![regexp -line {^node vout (\S+)$} $log -> vout] || ![string is double -strict $vout]} {
+            fail "no operating point at $corner (see [file join $dir $corner.log])"
+        }
+        set values [dict create]
+        foreach d $devs {
+            set path [lindex $d 0]
+            if {![regexp -line "^dev [string map {. \\.} $path] (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $log -> id vgs vds vdsat gm]} {
+                fail "no operating point of $path at $corner"
+            }
+            foreach v [list $id $vgs $vds $vdsat $gm] {
+                if {![string is double -strict $v]} { fail "$path at $corner: '$v' is not a number" }
+            }
+            dict set values $path [list $id $vgs $vds $vdsat $gm]
+        }
+        return [list $vout $values $devs]
+    }
+
+    # margin lines: margin CORNER PATH VOLTS
+    proc hold {lines limit} {
+        variable exempt
+        set held 0
+        set short {}
+        set n 0
+        foreach line [split $lines \n] {
+            incr n
+            if {[string trim $line] eq ""} continue
+            if {![regexp {^margin (\S+) (\S+) (\S+)$} $line -> corner path value] ||
+                ![string is double -strict $value]} {
+                fail "line $n is not 'margin CORNER DEVICE VOLTS': $line"
+            }
+            set name [string toupper [lindex [split $path .] end]]
+            if {[dict exists $exempt $name]} continue
+            incr held
+            if {$value < $limit - 1e-12} {
+                lappend short [format "%s at %s: %.1f mV" $path $corner [expr {$value * 1000}]]
+            }
+        }
+        if {!$held} { fail "no margin line to hold" }
+        return [list $held $short]
+    }
+
+    proc headroom {netlist dir limit} {
+        variable exempt
+        set lines {}
+        foreach corner {ss_m40 sf_m40 fs_m40} {
+            lassign [simulate $netlist $corner 2.0 0.02 $dir] vout values
+            puts [format "ldo_op: %s, VIN 2.0 V, 20 mA: VOUT %.4f V" $corner $vout]
+            dict for {path v} $values {
+                lassign $v id vgs vds vdsat
+                lappend lines [format "margin %s %s %.4f" $corner $path [expr {abs($vds) - abs($vdsat)}]]
+            }
+        }
+        puts [join $lines \n]
+        dict for {name why} $exempt { puts "ldo_op: $name not held: $why" }
+        return [join $lines \n]
+    }
+
+    proc report {held short limit} {
+        if {[llength $short]} {
+            foreach s $short { puts [format "ldo_op: under %.0f mV: %s" [expr {$limit * 1000}] $s] }
+            puts "ldo_op: [llength $short] of $held held margins under the limit: FAIL"
+            return 1
+        }
+        puts [format "ldo_op: %d held margins, every one at %.0f mV or more: pass" $held [expr {$limit * 1000}]]
+        return 0
+    }
+
+    proc table {netlist dir} {
+        lassign [simulate $netlist tt_27 3.7 0.02 $dir] vout values devs
+        set out [list "| device | kind | W (um) | L (um) | fingers | I_D (uA) | VGS (V) | VDS (V) | VDSAT (V) | gm (uS) |" \
+                      "|---|---|---|---|---|---|---|---|---|---|"]
+        foreach d $devs {
+            lassign $d path name kind params
+            lassign [dict get $values $path] id vgs vds vdsat gm
+            set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            lappend out [format "| %s | %s | %s | %s | %s | %.3f | %.3f | %.3f | %.3f | %.2f |" \
+                [string range $path 5 end] $kind [dict get $params w] [dict get $params l] $nf \
+                [expr {abs($id) * 1e6}] [expr {abs($vgs)}] [expr {abs($vds)}] [expr {abs($vdsat)}] [expr {$gm * 1e6}]]
+        }
+        puts [format "VOUT %.4f V at VIN 3.7 V, 20 mA, tt 27 C" $vout]
+        puts [join $out \n]
+    }
+
+    # the vout bench at the crossings the corner list does not name:
+    # transistors against the opposite resistor and capacitor corner
+    proc crossings {netlist bench dir} {
+        if {![file readable $bench]} { fail "bench $bench: cannot be read" }
+        set f [open $bench]
+        set text [read $f]
+        close $f
+        set body {}
+        foreach line [lrange [split $text \n] 1 end] {
+            if {[string match "* expanding*" $line]} break
+            if {[string match -nocase ".param *" $line]} continue
+            lappend body $line
+        }
+        file mkdir $dir
+        set f [open [file join $dir .spiceinit] w]
+        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $f
+        set bad 0
+        foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
+            foreach vin {3.0 4.3} {
+                foreach vddl {1.62 1.98} {
+                    set lines [concat [list "* vout at a crossing"] [includes $corner $rescap]]
+                    lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl iload=0.02" {*}$body ".end"
+                    set f [open [file join $dir crossing.sp] w]
+                    puts $f [join $lines \n]
+                    close $f
+                    catch {exec sh -c "cd [list $dir] && ngspice -b crossing.sp 2>&1"} out
+                    if {![regexp -line {^vout_v = (\S+)$} $out -> vout]} { fail "no vout_v at $corner, res and cap $rescap" }
+                    set ok [expr {$vout >= 1.746 && $vout <= 1.854}]
+                    if {!$ok} { incr bad }
+                    puts [format "crossing %s res/cap %s VIN %s VDDL %s: vout_v %.4f %s" \
+                              $corner $rescap $vin $vddl $vout [expr {$ok ? "met" : "NOT MET"}]]
+                }
+            }
+        }
+        return [expr {$bad > 0}]
+    }
+
+    proc main {argv} {
+        variable limit
+        set args [lassign $argv mode target]
+        set dir build/ldo_op
+        foreach {key value} $args {
+            switch -- $key {
+                -dir { set dir $value }
+                -limit {
+                    if {![string is double -strict $value]} { fail "-limit '$value' is not a number" }
+                    set limit $value
+                }
+                default { fail "unknown option '$key'" }
+            }
+        }
+        switch -- $mode {
+            headroom {
+                set lines [headroom $target $dir $limit]
+                lassign [hold $lines $limit] held short
+                return [report $held $short $limit]
+            }
+            check {
+                if {![file readable $target]} { fail "margins file $target: cannot be read" }
+                set f [open $target]
+                set lines [read $f]
+                close $f
+                lassign [hold $lines $limit] held short
+                return [report $held $short $limit]
+            }
+            table {
+                table $target $dir
+                return 0
+            }
+            crossings {
+                return [crossings $target build/bench/vout.sp $dir]
+            }
+            default { fail "give headroom NETLIST, check MARGINS, table NETLIST or crossings NETLIST" }
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {ldo_op::main $argv} status]} {
+        puts $status
+        exit 2
+    }
+    exit $status
+}

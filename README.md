@@ -20,7 +20,8 @@ shifter.
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (currents) and 11 % (gm) |
-| `ldo`, `ls` | not built yet |
+| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device) with five benches; `signoff run signoff/ldo.toml` holds the schematic to the dropout, line, load, iq and vout rows at all fifteen corners and both VDDL ends; the layout and the stability rows are not built yet |
+| `ls` | not built yet |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
 
@@ -48,7 +49,7 @@ Both do all the set-up they need on a fresh machine. Other targets: `make setup`
 `make build`, `make check-layout` (the layout checker on every built layout with
 MOS gates), `make signoff`, `make studies` (the small ngspice studies behind the
 design review record), `make sweep` (a wider size sweep, a score and not a
-gate), `make clean`.
+gate), `make crossings` (the vout bench at the corner crossings), `make clean`.
 
 ## Using the primitives
 
@@ -108,8 +109,9 @@ met1 and met2, and their dummies are tied to the drain or source they abut.
 | `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C) |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings) |
+| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_div`); `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
 | `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `studies/`, small ngspice decks behind the design review record |
-| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut |
+| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
 | `checker/` | `check_layout.py`, the layout checker (closed tap rings and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |
