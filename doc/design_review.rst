@@ -108,11 +108,11 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - medium
      - ``.ci/run`` prints the time of each step and of the whole run with the
        core count.
-     - CI of commit dfa8a16 on a clean clone with an empty HOME: 72 s on 8
-       cores (set-up with the cace download 19 s, build 1 s, tests 27 s, prims
-       sign-off 21 s, ls and ldo 4 s). CI of commit
-       efc1822 pinned to 2 cores: 63 s. Timed again at step 6c and at each
-       layout step.
+     - CI of commit 1434aca on a clean clone with an empty HOME, pinned to 2
+       cores: 349 s (set-up with the cace download 23 s, build 7 s,
+       check-layout 9 s, tests 67 s, prims sign-off 53 s, ls 2 s, ldo 188 s
+       with its 600 mismatch runs of the vout row). Timed again at step 6c
+       and at each layout step.
    * - R11
      - Steps 6 and 9 did not fit an issue.
      - low
