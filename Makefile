@@ -38,7 +38,8 @@ $(VENV)/.stamp:
 build: build/prims.stamp build/sizing/sized.sp
 
 build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
-	rm -rf build/mag build/netlist build/bench
+	rm -rf build/mag
+	rm -f build/netlist/prim_*.spice build/bench/res.sp build/bench/cap.sp
 	mkdir -p build
 	$(MAGIC) layout/prims.tcl </dev/null > build/prims.log 2>&1 || { tail -n 20 build/prims.log; exit 1; }
 	grep '^lemgen: drew' build/prims.log | wc -l | xargs echo "make: samples drawn:"

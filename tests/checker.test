@@ -9,17 +9,7 @@ set checker_cases [file join $::testdir cases checker]
 file delete -force $checker_out
 file mkdir [file join $checker_out cases] [file join $checker_out empty]
 
-# {exit-status output} of a command
-proc checker_exec {args} {
-    set rc [catch {exec {*}$args </dev/null 2>@1} out opts]
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        regsub {\n?child process exited abnormally$} $out {} out
-    }
-    return [list $status $out]
-}
+proc checker_exec {args} { runcmd {*}$args }
 
 # each GDS is checked once
 set checker_runs [dict create]

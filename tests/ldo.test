@@ -3,16 +3,7 @@ source [file join $::root tools ldo_op.tcl]
 set ldocases tests/cases/ldo
 set ldonet build/netlist/ldo.spice
 
-proc ldorun {args} {
-    set rc [catch {exec tclsh tools/ldo_op.tcl {*}$args 2>@1} msg opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    regsub {\nchild process exited abnormally$} $msg {} msg
-    return [list $status $msg]
-}
+proc ldorun {args} { runcmd tclsh tools/ldo_op.tcl {*}$args }
 
 # headroom at VIN = 2.0 V, 20 mA, ss, sf and fs -40 C
 set headroom [ldorun headroom $ldonet -dir build/ldo_op]
@@ -43,13 +34,10 @@ test ldo-check-limit "a limit given as 49 mV passes the 49.9 mV case" -body {
 
 # line and load from the two VOUT values each bench prints, tt 27 C
 proc simvalues {bench} {
-    if {[catch {exec signoff sim signoff/ldo.toml $bench --schematic --corner tt_27 2>@1} msg]} {
-        return [list error $msg]
-    }
-    set runs [glob -nocomplain build/signoff/ldo.sim.$bench/spec/$bench/tt_27*/run.log]
-    set log [lsearch -inline -not -glob $runs *vddl*]
-    if {$log eq ""} { return [list error "no run.log of $bench at tt_27"] }
-    set f [open $log]; set text [read $f]; close $f
+    if {[catch {simlogs signoff/ldo.toml $bench --schematic} logs]} { return [list error $logs] }
+    set run [lsearch -inline -not -glob [dict keys $logs] *vddl*]
+    if {$run eq ""} { return [list error "no run log of $bench at tt_27"] }
+    set text [dict get $logs $run]
     set out {}
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
         dict set out $name $value
@@ -77,8 +65,7 @@ test ldo-dropout-ramp "dropout at tt 27 C: bench and VIN ramp agree within 20 mV
     set v [simvalues dropout]
     set bench [dict get $v dropout_mv]
     set dir build/tests/ldo_ramp
-    file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"; close $f
+    ldo_op::rundir $dir
     set lines [concat [list "* dropout by a ramp of VIN"] [ldo_op::includes tt_27]]
     lappend lines ".include [file normalize $ldonet]" \
         "VIN vin 0 pwl(0 3.7 1m 3.7 11m 1.7)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \

@@ -57,3 +57,31 @@ proc sampletable {path} {
     close $f
     return $rows
 }
+
+# Run a command; returns {exit-status output}, stderr joined to stdout.
+proc runcmd {args} {
+    set rc [catch {exec {*}$args </dev/null 2>@1} out opts]
+    set status 0
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    return [list $status $out]
+}
+
+# The run logs of `signoff sim CONFIG BENCH --corner tt_27 ARGS` as a dict
+# of run folder to log text.
+proc simlogs {config bench args} {
+    lassign [runcmd signoff sim $config $bench --corner tt_27 {*}$args] status out
+    if {$status} { error "signoff sim $bench: [lindex [split $out \n] end]" }
+    set name [file rootname [file tail $config]]
+    set logs [dict create]
+    foreach log [glob -nocomplain build/signoff/$name.sim.$bench/spec/$bench/tt_27*/run.log] {
+        set f [open $log]
+        dict set logs [file tail [file dirname $log]] [read $f]
+        close $f
+    }
+    if {![dict size $logs]} { error "signoff sim $bench: no run log" }
+    return $logs
+}

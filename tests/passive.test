@@ -96,13 +96,7 @@ proc benchrun {case} {
     file delete -force $dir
     file mkdir $dir
     if {$case ne "missing"} { file copy tests/cases/benches/$case/netlist $dir }
-    set rc [catch {exec tclsh layout/benches.tcl $dir 2>@1} msg opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    regsub {\nchild process exited abnormally$} $msg {} msg
+    lassign [runcmd tclsh layout/benches.tcl $dir] status msg
     return [list $status $msg [file exists $dir/bench/res.sp] [file exists $dir/bench/cap.sp]]
 }
 test passive-bench-good "the writer makes a reference chain per resistor and a unit per unit" -body {
@@ -132,14 +126,12 @@ foreach {case want} {
 # unit 2 fF/um2 times the area plus 0.19 fF/um times the perimeter, within
 # 10 %.
 proc benchvalues {bench figure} {
-    set rc [catch {exec signoff sim signoff/prims.toml $bench --corner tt_27 2>@1} msg]
-    if {$rc} { return [list error "signoff sim $bench: [lindex [split $msg \n] end]"] }
+    if {[catch {simlogs signoff/prims.toml $bench} logs]} { return [list error $logs] }
+    if {![dict exists $logs tt_27]} { return [list error "no run log of $bench at tt_27"] }
+    set text [dict get $logs tt_27]
     set f [open build/bench/$bench.sp]; set deck [read $f]; close $f
     set tags [regexp -all -inline -line "^let \[rc\]_(\\S+) = " $deck]
     set tags [lmap {all tag} $tags {set tag}]
-    set log build/signoff/prims.sim.$bench/spec/$bench/tt_27/run.log
-    if {![file exists $log]} { return [list error "no log $log"] }
-    set f [open $log]; set text [read $f]; close $f
     set values [lmap {all v} [regexp -all -inline -line "^$figure = (\\S+)$" $text] {set v}]
     if {[llength $values] != [llength $tags]} {
         return [list error "$bench: [llength $tags] measurements in the deck, [llength $values] '$figure' lines in the log"]

@@ -4,13 +4,7 @@ set sizecases tests/cases/sizing
 set sizeparams build/sizing/kit_params.txt
 
 proc sizerun {args} {
-    set rc [catch {exec tclsh sizing/size_ldo.tcl {*}$args 2>@1} msg opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    regsub {\nchild process exited abnormally$} $msg {} msg
+    lassign [runcmd tclsh sizing/size_ldo.tcl {*}$args] status msg
     return [list $status [lindex [split $msg \n] end]]
 }
 

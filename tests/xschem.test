@@ -214,15 +214,13 @@ test xschem-bench-run "bench/vout.sp at vdd 3.7 V, vddl 1.8 V, 20 mA prints vout
     list [expr {abs($vout - [dict get $opnet vout]) <= 1e-3}] $vout
 } -match glob -result {1 *}
 
-# The rules run in a copy of xschem/ with a build/prims.stamp of its own, so
-# the project's build is left alone.
+# The rules run in a copy of xschem/, so the project's build is left alone.
 proc xschemrule {name remove args} {
     set dir [file join [tcltest::temporaryDirectory] xschem_rule_$name]
     file delete -force $dir
     file mkdir [file join $dir build]
     file copy xschem [file join $dir xschem]
     foreach path $remove { file delete [file join $dir $path] }
-    close [open [file join $dir build prims.stamp] w]
     set rc [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
                        make --no-print-directory -C $dir -f xschem/Makefile.inc {*}$args 2>@1} out opts]
     set status 0

@@ -8,15 +8,17 @@
 
 namespace eval ldo_op {
     variable limit 0.05
+    # process, temperature, resistor and capacitor corner
     variable corners {
-        tt_27  {tt 27 nom nom typical typical}
-        ss_m40 {ss -40 high high high high}
-        sf_m40 {sf -40 high high high high}
-        fs_m40 {fs -40 low low low low}
-        ss_125 {ss 125 high high high high}
-        ff_m40 {ff -40 low low low low}
-        ff_125 {ff 125 low low low low}
+        tt_27  {tt 27 nom}
+        ss_m40 {ss -40 high}
+        sf_m40 {sf -40 high}
+        fs_m40 {fs -40 low}
+        ss_125 {ss 125 high}
+        ff_m40 {ff -40 low}
+        ff_125 {ff 125 low}
     }
+    variable spiceinit [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit]
 
     # devices that are not held to the saturation margin, and why
     variable exempt {
@@ -79,23 +81,30 @@ namespace eval ldo_op {
         return $out
     }
 
-    proc includes {corner {rescap {}}} {
+    proc includes {corner {rc {}}} {
         variable corners
         if {![dict exists $corners $corner]} { fail "unknown corner '$corner'" }
-        lassign [dict get $corners $corner] proc temp res cap rr cc
-        if {$rescap ne ""} { lassign [list $rescap $rescap $rescap $rescap] res cap rr cc }
+        lassign [dict get $corners $corner] proc temp own
+        if {$rc eq ""} { set rc $own }
         if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
         set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
-        set rc [expr {$proc eq "tt" ? "res_typical__cap_typical" : "res_${rr}__cap_$cc"}]
+        set lin [expr {$rc eq "nom" ? "typical" : $rc}]
         set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-        foreach f [list continuous/parameters_fet_$proc.spice continuous/parameters_res_$res.spice \
-                       continuous/parameters_cap_$cap.spice continuous/models_global.spice \
+        foreach f [list continuous/parameters_fet_$proc.spice continuous/parameters_res_$rc.spice \
+                       continuous/parameters_cap_$rc.spice continuous/models_global.spice \
                        continuous/models_fet.spice continuous/models_resistors.spice \
-                       continuous/models_capacitors.spice rescap/$rc.spice] {
+                       continuous/models_capacitors.spice rescap/res_${lin}__cap_$lin.spice] {
             lappend lines ".include $lib/$f"
         }
         lappend lines ".temp $temp"
         return $lines
+    }
+
+    # a run folder with the project's ngspice settings
+    proc rundir {dir} {
+        variable spiceinit
+        file mkdir $dir
+        file copy -force $spiceinit [file join $dir .spiceinit]
     }
 
     proc deck {netlist corner vin iload devs} {
@@ -117,10 +126,7 @@ namespace eval ldo_op {
     proc simulate {netlist corner vin iload dir} {
         set devs [devices [subckts $netlist] ldo]
         if {![llength $devs]} { fail "no MOS device under ldo in $netlist" }
-        file mkdir $dir
-        set f [open [file join $dir .spiceinit] w]
-        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $f
+        rundir $dir
         set f [open [file join $dir $corner.sp] w]
         puts $f [deck $netlist $corner $vin $iload $devs]
         close $f
@@ -226,10 +232,7 @@ namespace eval ldo_op {
             if {[string match -nocase ".param *" $line]} continue
             lappend body $line
         }
-        file mkdir $dir
-        set f [open [file join $dir .spiceinit] w]
-        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $f
+        rundir $dir
         set bad 0
         foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
             foreach vin {3.0 4.3} {
