@@ -17,7 +17,7 @@ CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
 
-.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep crossings
+.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep crossings sketch
 
 all:
 	@$(call timed,$(MAKE) --no-print-directory setup,setup)
@@ -109,6 +109,12 @@ studies:
 # vout at the crossings the corner list does not name, outside CI
 crossings: build
 	tclsh tools/ldo_op.tcl crossings build/netlist/ldo.spice -dir build/crossings
+
+# the loop's small-signal sketch at tt 27 C, VIN 3.7 V, outside CI
+sketch: build
+	mkdir -p build/sketch
+	tclsh sizing/loop_sketch.tcl op build/netlist/ldo.spice -dir build/sketch > build/sketch/params.txt
+	tclsh sizing/loop_sketch.tcl loop build/sketch/params.txt -dir build/sketch
 
 # size sweep, a score and not a gate
 sweep:

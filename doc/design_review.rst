@@ -34,7 +34,11 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - The loop probe cannot sit in the loop.
      - high
      - Pin ``VSNS``; bench ``stb`` puts Tian's probe between VOUT and VSNS.
-     - Open, step 6b: rows ``ldo:spec:pm`` and ``pm_no_load``.
+     - Bench ``stb`` in ``signoff run signoff/ldo.toml`` (2026-12-25) at
+       every corner, VIN and load; it agrees with a loop broken by an
+       inductor within 0.01 degrees at tt 27 C and 20 mA (test
+       ``stb-inductor``). The rows it measures stay open: ``pm`` 44.0,
+       ``pm_no_load`` 16.1 degrees.
    * - R2
      - End dummies tied to the bulk fail LVS.
      - high
@@ -49,12 +53,16 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - No load is unstable and nothing gating sees it.
      - high
      - Locked row ``pm_no_load``; the stability sketch covers no load.
-     - Open, step 6b: row ``ldo:spec:pm_no_load``.
+     - Measured by bench ``stb`` (16.1 degrees at fs 27 C, run of
+       2026-12-25); open until the compensation step: row
+       ``ldo:spec:pm_no_load``.
    * - R4
      - Cc 10 pF has no Rz window over corners.
      - high
      - The sketch carries node A's capacitance, the gate's and Rz's corners.
-     - Open, step 6b.
+     - ``sizing/loop_sketch.tcl`` matches the bench within 0.3 degrees at
+       tt 27 C at four loads (test ``stb-sketch``); open until the
+       compensation step chooses Rz and Cc with it.
    * - R5
      - The MiM beside the circuit breaks the area stretch.
      - medium

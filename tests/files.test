@@ -41,6 +41,12 @@ test files-pending-bench "a stretch row whose bench is declared passes without a
 test files-pending-unknown "a pending row naming a row the configuration lacks fails" -body {
     pcheck $pc/pending_unknown $pc/stretch.toml
 } -match glob -result {1 *stretch:spec:nosuchrow: pending row names no spec row*}
+test files-pending-schematic "a ROW/schematic item of a known row passes" -body {
+    lindex [pcheck $pc/pending_schematic $pc/stretch.toml] 0
+} -result 0
+test files-pending-schematic-unknown "a ROW/schematic item of an unknown row fails" -body {
+    pcheck $pc/pending_schematic_unknown $pc/stretch.toml
+} -match glob -result {1 *stretch:spec:gian/schematic: pending row names no spec row*}
 test files-pending-unknown-fault "a pending row naming a fault the configuration lacks fails" -body {
     pcheck $pc/pending_unknown_fault $pc/stretch.toml
 } -match glob -result {1 *stretch:faults:nocut: pending row names no fault*}

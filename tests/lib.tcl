@@ -71,10 +71,13 @@ proc runcmd {args} {
 }
 
 # The run logs of `signoff sim CONFIG BENCH --corner tt_27 ARGS` as a dict
-# of run folder to log text.
+# of run folder to log text. signoff sim exits 1 when a row is missed, which
+# still leaves every run's log; the caller reads the figures it needs.
 proc simlogs {config bench args} {
     lassign [runcmd signoff sim $config $bench --corner tt_27 {*}$args] status out
-    if {$status} { error "signoff sim $bench: [lindex [split $out \n] end]" }
+    if {$status ni {0 1} || [string match "SIGNOFF ERROR*" [lindex [split $out \n] end]]} {
+        error "signoff sim $bench: [lindex [split $out \n] end]"
+    }
     set name [file rootname [file tail $config]]
     set logs [dict create]
     foreach log [glob -nocomplain build/signoff/$name.sim.$bench/spec/$bench/tt_27*/run.log] {

@@ -39,9 +39,18 @@ proc subckts {path} {
 
 # the reference topology with the sizes of the table
 namespace eval xref {
+    # junction areas, perimeters and diffusion squares as the kit's symbols
+    # give them, with 0.29 um of diffusion beyond each gate
     proc fet {name} {
         set d [dict get [ldo::table] $name]
-        format "sky130_fd_pr__%s W=%s L=%s nf=%s" [dict get $d kind] [dict get $d W] [dict get $d L] [dict get $d nf]
+        dict with d {}
+        set finger [expr {double($W) / $nf}]
+        set drains [expr {($nf + 1) / 2}]
+        set sources [expr {($nf + 2) / 2}]
+        format "sky130_fd_pr__%s W=%s L=%s nf=%s ad=%g as=%g pd=%g ps=%g nrd=%g nrs=%g" $kind $W $L $nf \
+            [expr {$drains * $finger * 0.29}] [expr {$sources * $finger * 0.29}] \
+            [expr {2 * $drains * ($finger + 0.29)}] [expr {2 * $sources * ($finger + 0.29)}] \
+            [expr {0.29 / $W}] [expr {0.29 / $W}]
     }
     proc chain {name from to body} {
         set d [dict get [ldo::table] $name]

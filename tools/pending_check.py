@@ -84,7 +84,8 @@ def check(pending, configs):
             parts = key.split(":")
             if parts[0] != name or len(parts) < 3:
                 continue
-            if parts[1] == "spec" and parts[2] not in rows:
+            # ROW/schematic is the item that holds the schematic to ROW
+            if parts[1] == "spec" and parts[2].split("/")[0] not in rows:
                 findings.append(f"{key}: pending row names no spec row of {path}")
             if parts[1] == "faults" and parts[2] not in faults:
                 findings.append(f"{key}: pending row names no fault of {path}")

@@ -71,6 +71,12 @@ namespace eval ldo {
         }
     }
 
+    # The MiM's first node is its top plate (capm, reached from metal 4) and
+    # its second the metal 3 bottom plate, whose parasitic to what lies below
+    # is several percent of Cc. CC puts the bottom plate on Rz's node, where
+    # the loop sketch loses less phase margin at 0.1 mA and no load, the
+    # binding loads, than with it on the pass gate; the layout must keep it.
+
     # pin positions of the kit symbols, in netlist order
     # The kit's resistor symbol netlists its bottom pin first, so resistors are
     # turned by 180 degrees to put the first node on top.

@@ -52,17 +52,17 @@ and the test `ldo-doc` holds this copy to the tool's output.
 |---|---|---|---|---|---|---|---|---|---|
 | xbias.xmip | pfet_01v8 | 1 | 0.5 | 1 | 0.000 | 0.000 | 1.800 | 0.042 | 0.00 |
 | xbias.xmin | nfet_01v8 | 0.5 | 0.5 | 1 | 0.000 | 1.800 | 0.000 | 0.695 | 0.00 |
-| xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 5.056 | 1.800 | 0.005 | 0.693 | 5.41 |
-| xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.056 | 0.770 | 0.770 | 0.053 | 93.63 |
+| xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 5.054 | 1.800 | 0.005 | 0.693 | 5.41 |
+| xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.054 | 0.770 | 0.770 | 0.053 | 93.61 |
 | xbias.xmoff | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.770 | 0.037 | 0.00 |
-| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.994 | 0.564 | 2.124 | 0.043 | 38.72 |
-| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.990 | 0.562 | 2.217 | 0.043 | 38.65 |
+| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.994 | 0.564 | 2.123 | 0.043 | 38.72 |
+| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.990 | 0.562 | 2.217 | 0.043 | 38.64 |
 | xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 1.994 | 1.240 | 1.240 | 0.210 | 16.72 |
 | xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 1.990 | 1.240 | 1.146 | 0.210 | 16.69 |
-| xota.xm5 | nfet_g5v0d10v5 | 80 | 2 | 2 | 3.984 | 0.770 | 0.336 | 0.053 | 73.79 |
-| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.618 | 1.146 | 1.344 | 0.140 | 256.78 |
-| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.617 | 0.770 | 2.356 | 0.053 | 380.95 |
-| xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 40 | 20005.100 | 1.342 | 1.900 | 0.312 | 84241.30 |
+| xota.xm5 | nfet_g5v0d10v5 | 80 | 2 | 2 | 3.984 | 0.770 | 0.336 | 0.053 | 73.78 |
+| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.613 | 1.146 | 1.347 | 0.140 | 256.76 |
+| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.612 | 0.770 | 2.352 | 0.053 | 380.86 |
+| xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 40 | 20005.100 | 1.343 | 1.896 | 0.312 | 84214.20 |
 
 ## Headroom at VIN = 2.0 V
 
@@ -90,17 +90,21 @@ leave the tail 103 mV.
 
 ## DC results on the schematic
 
-`signoff run signoff/ldo.toml` of 2026-12-24 holds the schematic to every DC
+`signoff run signoff/ldo.toml` of 2026-12-25 holds the schematic to every DC
 row at the fifteen corners (the layout is not built yet, so the rows
-themselves stay on the pending list):
+themselves stay on the pending list). The netlist it simulates carries the
+kit symbols' junction areas, perimeters and diffusion squares; without them
+the model puts a square of diffusion in series with every source and drain,
+and dropout at sf 125 C read 178.3 mV on 2026-12-24.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| dropout | at most 300 mV | 178.3 mV | sf 125 C |
-| line_reg | at most 10 mV/V | 2.74 mV/V | ff 125 C |
+| dropout | at most 300 mV | 182.5 mV | sf 125 C |
+| line_reg | at most 10 mV/V | 2.75 mV/V | ff 125 C |
 | load_reg | at most 0.5 mV/mA | 0.034 mV/mA | ff 125 C |
 | iq | at most 100 uA | 36.2 uA | ff 125 C, VIN 4.3 V |
 | vout, 40 samples a corner | 1.746 to 1.854 V | 1.7785 V (600 values up to 1.8162 V) | ff 125 C |
+| dropout at VDDL 1.62 and 1.98 V | at most 300 mV | 182.9 mV | sf 125 C, VDDL 1.98 V |
 | iq at VDDL 1.98 V | at most 100 uA | 40.7 uA | ff 125 C, VIN 4.3 V |
 | vout at VDDL 1.62 and 1.98 V | 1.746 to 1.854 V | 1.7890 V | ff 125 C |
 
@@ -122,7 +126,76 @@ VIN 3.0 and 4.3 V, VDDL 1.62 and 1.98 V), `make crossings` gave VOUT from
 | MP | 1967 / 0.5 um | 2000 / 0.5 um | rounded |
 | Cc, Rz | 0.69 pF, none | 29 pF, 1.2 MOhm | the plan's first values for a loop whose dominant pole is the output |
 
-The loop is not yet held: a study at tt 27 C with the probe between VOUT and
-VSNS gave phase margins of 79, 83 and 57 degrees at 20, 1 and 0.1 mA, and 17
-degrees at no load. The stability step sets Cc, Rz and a minimum current for
-no load.
+## Loop
+
+The bench `stb` (`xschem/tb/tb_stb.sch`) breaks the loop between VOUT and
+VSNS with Tian's probe: a series source and a shunt current source, two AC
+runs from 0.01 Hz to 1 GHz at 40 points a decade, combined by Middlebrook's
+rule. It reads every unity-gain crossing and every crossing of -180 degrees
+(modulo 360) and prints the least phase margin (`pm_deg`, with its
+frequency `ugf_hz`) and the least gain margin (`gm_db`). A loop that is not
+negative feedback at DC or never crosses 0 dB prints no `pm_deg`, so its row
+fails as not measured. A resonance narrower than the point spacing can fall
+between two points and go unseen.
+
+At tt 27 C, VIN 3.7 V (`signoff run signoff/ldo.toml`, 2026-12-25):
+
+| load | phase margin (deg) | unity gain (Hz) | gain margin (dB) | worst phase margin over the corners and VIN | where | worst gain margin (dB) | where |
+|---|---|---|---|---|---|---|---|
+| 0 | 17.3 | 1.33 k | 71.6 | 16.1 | fs 27 C, VIN 4.3 V | 67.7 | sf -40 C |
+| 0.1 mA | 57.0 | 7.61 k | 46.0 | 44.0 | fs 125 C, VIN 3.7 V | 41.5 | sf -40 C |
+| 1 mA | 82.7 | 49.3 k | 27.5 | 78.3 | fs 125 C, VIN 3.0 V | 23.5 | sf -40 C |
+| 20 mA | 79.0 | 277 k | 11.5 | 70.4 | sf -40 C, VIN 4.3 V | 7.3 | sf -40 C, VIN 4.3 V |
+
+At VDDL 1.62 V no load falls to 14.5 degrees and 0.1 mA to 41.0 degrees
+(fs 27 C and fs 125 C). `pm`, `pm_no_load` and `pm_vddl` are missed on the
+schematic and `gain_margin` (a stretch row) too; the compensation step
+chooses from here. At tt 27 C and 20 mA a loop broken by 1 kH and closed
+through 1 F gives 79.05 degrees, as the probe does (test `stb-inductor`).
+
+### Sketch
+
+`sizing/loop_sketch.tcl` is the loop's small-signal sketch. `op` reads
+ngspice's operating point of the netlist at each load: gm, gds and the
+charge derivatives of M1 to M7 and MP, the overlap capacitances, which the
+model keeps apart from them, one resistor segment and one MiM unit at the
+same corner. `loop` puts these into an ngspice deck of controlled sources
+(the pair with its mirror, node a, M6, the pass gate, Rz and Cc, the pass
+device, the divider with the pair's gate on its tap, COUT and ESR), runs
+AC and the pole-zero analysis, and reads the crossings as the bench does.
+Corners of Rz, Cc or any other element are set with `-set`.
+
+| load | sketch (deg) | bench (deg) | sketch gain margin (dB) | bench gain margin (dB) |
+|---|---|---|---|---|
+| 0 | 17.3 | 17.3 | 72.7 | 71.6 |
+| 0.1 mA | 57.0 | 57.0 | 46.9 | 46.0 |
+| 1 mA | 82.7 | 82.7 | 28.4 | 27.5 |
+| 20 mA | 79.3 | 79.0 | 12.0 | 11.5 |
+
+Poles and zeros of the sketch at tt 27 C, VIN 3.7 V (`make sketch`,
+2026-12-25), in Hz. ngspice's pole-zero search does not always report
+every root far above the crossover.
+
+| load | output pole | pass gate pole | Rz-Cc zero | pair of complex poles | other zeros |
+|---|---|---|---|---|---|
+| 0 | 0.84 | 53 | 4.97 k | 1.61 M, 8.2 M | 5.3 M, 10 M, 17 M |
+| 0.1 mA | 7.5 | 45 | 4.97 k | 1.54 M, 8.2 M | 5.3 M, 10 M, 17 M |
+| 1 mA | 40 | 54 | 4.97 k | 1.47 M, 8.2 M | 5.3 M, 10 M, 17 M |
+| 20 mA | 493 | 32 | 4.97 k | 1.34 M | 5.3 M, 10 M, 17 M |
+
+The output pole moves with the pass device's conductance, 0.84 Hz to
+493 Hz, while the Rz-Cc zero stays at 4.97 kHz. At no load the crossover
+(1.3 kHz) lies under the zero with two poles below it, hence 17 degrees.
+At 20 mA the crossover (280 kHz) nears the complex pair at 1.3 MHz, the
+local loop of M6, Rz, node a and the pass gate, which sets the gain margin.
+Node a holds 0.38 pF at tt 27 C and 20 mA: M2's drain junction, M6's gate,
+and the overlap of M2's drain to its gate on the divider's tap, which acts
+as Miller capacitance on node a.
+
+The MiM's bottom plate (metal 3) faces Rz's node and its top plate (capm,
+reached from metal 4) the pass gate. With a bottom-plate parasitic of 5 %
+of Cc (1.45 pF), the sketch at tt 27 C gives 18.0, 58.9, 82.9 and 76.8
+degrees at 0, 0.1, 1 and 20 mA with the plate on Rz's node, against 17.3,
+57.0, 82.5 and 77.7 degrees with it on the pass gate (2026-12-25). No load
+and 0.1 mA bind, so the plate stays on Rz's node, and the layout must keep
+it there.
