@@ -53,16 +53,19 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - No load is unstable and nothing gating sees it.
      - high
      - Locked row ``pm_no_load``; the stability sketch covers no load.
-     - Measured by bench ``stb`` (16.1 degrees at fs 27 C, run of
-       2026-12-25); open until the compensation step: row
-       ``ldo:spec:pm_no_load``.
+     - Bench ``stb`` in ``signoff run signoff/ldo.toml`` (2026-12-25): at
+       least 53.2 degrees at no load (fs 125 C) and 49.9 at VDDL 1.62 V, with
+       the minimum load RL and the tracking zero; rows stand on the pending
+       list only for the layout.
    * - R4
      - Cc 10 pF has no Rz window over corners.
      - high
      - The sketch carries node A's capacitance, the gate's and Rz's corners.
-     - ``sizing/loop_sketch.tcl`` matches the bench within 0.3 degrees at
-       tt 27 C at four loads (test ``stb-sketch``); open until the
-       compensation step chooses Rz and Cc with it.
+     - ``sizing/loop_sketch.tcl`` (test ``stb-sketch``, within 5 degrees of
+       the bench at four loads) carries Rz's capacitance and MZ; Rz and Cc
+       were chosen with it and with ``signoff sim`` over the corners
+       (design document, section Compensation). The resistor corners act
+       through the corner runs of ``stb``.
    * - R5
      - The MiM beside the circuit breaks the area stretch.
      - medium
@@ -175,7 +178,104 @@ configuration, on the pending list until the block exists.
    * - 2. The regulator is not checked over the VDDL range.
      - medium
      - Every binding row also at VDDL 1.62 and 1.98 V.
-     - Open, steps 6b and 6c: rows ``ldo:spec:*_vddl``.
+     - ``signoff run signoff/ldo.toml`` (2026-12-25) meets every
+       ``ldo:spec:*_vddl`` row on the schematic, ``pm_vddl`` included; the
+       rows wait only for the layout.
+
+Third review: the compensated loop
+----------------------------------
+
+The change of step 6b (cascodes on the pair, the minimum load RL, the
+tracking zero MZ with its drive ``ldo_zero``, Rz of 28 segments and Cc of 17
+units) was reviewed once by a reviewer who saw only the specification and
+the changed plan, on 2026-12-25. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - MZ turns on only 0.1 to 0.2 V under VIN 3.0 V at slow corners; below
+       it the gain margin is the fixed Rz's.
+     - high
+     - Measured, not mended: MZ sits at node a's level and cannot turn on
+       lower. The fixed Rz was cut to 28 segments so that the loop stays
+       stable under it (6.3 dB, 50.3 degrees at VIN 2.2 to 2.8 V).
+     - ``signoff sim ... --at vdd=2.2,2.5,2.8,2.9,3.0,3.1`` of 2026-12-25,
+       design document section Compensation. Mismatch of MZ and its drive
+       at VIN 2.8 to 3.2 V is not run; it stays open for the extracted
+       netlist (build step 9b).
+   * - Little room for extraction at no load (53.2 degrees, 49.9 at VDDL
+       1.62 V).
+     - high
+     - Open: node a and Rz are to be kept short and small in the layout; the
+       extracted run (build step 9b) decides. RL is the knob, within 11 uA
+       of iq.
+     - Rows ``ldo:spec:pm_no_load`` and ``pm_vddl`` stay pending for the
+       layout.
+   * - Node a's and Rz's parasitics cost more with Rz at 2.8 MOhm.
+     - medium
+     - The sketch now carries Rz's capacitance to the substrate (3.5 fF a
+       segment, measured from the kit model). Layout rule for step 9a:
+       M3, M4, MC2, M6, Rz and MZ together, node a out from under the MiM.
+     - Test ``stb-sketch``; layout step 9a.
+   * - The pair's current is halved (1 uA each), which halves the slew rate
+       into Cc.
+     - medium
+     - Intended: with the cascodes the pair needs its VDS shared. Step,
+       start-up and PSRR are benches of step 6c and are run there at the
+       corners.
+     - Open, step 6c: rows ``ldo:spec:undershoot``, ``startup``,
+       ``psrr_1k``.
+   * - The cascode bias may leave M1 and M2 too little VDS.
+     - medium
+     - MCD (1.75/1 um) was sized from the headroom run: M1 and M2 keep 60 mV
+       over VDSAT and MC1 56 mV at VIN 2.0 V, the worst of six corners; at
+       1/3 um MC1 lost 57 mV below VDSAT at sf 125 C.
+     - ``ldo-headroom``, now at -40 and 125 C.
+   * - Loads between 1 and 20 mA are never checked.
+     - medium
+     - Run at 2, 5 and 10 mA at every corner: at least 62.2 degrees and
+       28.5 dB.
+     - ``signoff sim ... --at iload=0.002,0.005,0.01`` of 2026-12-25; not a
+       row.
+   * - Device types of the new devices.
+     - medium
+     - Every new device in the VIN domain is ``nfet_g5v0d10v5`` or
+       ``pfet_g5v0d10v5`` (size table in ``xschem/gen_ldo.tcl``).
+     - ``xschem-counts`` and ``xschem-op`` against the typed topology.
+   * - The MiM array and its floorplan.
+     - medium
+     - Layout step 9a, stretch row ``ldo:spec:area``.
+     - Open, step 9a.
+   * - New supply paths at power-down and dropout (MNB, the replica).
+     - medium
+     - MNB is mirrored from the bias line, which MOFF holds off while EN is
+       low. The replica's current at dropout and ``iq_off`` come with the
+       power-down of step 7.
+     - Open, step 7: row ``ldo:spec:iq_off``.
+   * - RL's spread (narrowest res_high_po) and its net.
+     - low
+     - RL is on VOUT, not VSNS (``xschem-op``). Its spread is in iq's corner
+       runs (88.6 uA at worst).
+     - ``signoff run signoff/ldo.toml``, rows ``iq`` and ``iq_vddl``.
+   * - MiM plate orientation: the bottom plate on Rz's node couples routing
+       below into a high-impedance node.
+     - low
+     - The sketch gives 0.8 to 1.7 degrees more with the plate on Rz's node,
+       so it stays; a metal 2 shield on VIN under the array is a rule for the
+       layout step.
+     - Open, step 9a.
+   * - Fault patches against the new netlist.
+     - low
+     - Both patches edit the size table and were run.
+     - ``signoff run signoff/ldo.toml``: ``no_miller`` caught by
+       ``pm/schematic`` (-69.8 degrees), ``pass_quarter`` by
+       ``dropout/schematic`` (664.8 mV).
+
 
 Primitives
 ----------

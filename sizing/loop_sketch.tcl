@@ -26,11 +26,14 @@ it ran, 2 when it cannot run.}
         rout  "pass device output"
         cpar  "VOUT to ground, pass drain"
         rz    "zero resistor"
+        gz    "the MOS beside it, MZ"
+        crz   "zero resistor to ground, spread along it"
         cc    "Miller capacitor"
         cbp   "MiM bottom plate, Rz's node to ground"
         beta  "divider ratio"
         cfb   "divider tap, pair gate"
         rdiv  "divider, VOUT to ground"
+        rl    "minimum load, VOUT to ground"
         cout  "output capacitor"
         esr   "its series resistance"
     }
@@ -69,6 +72,9 @@ it ran, 2 when it cannot run.}
         m2 xdut.xota.xm2 nfet_g5v0d10v5
         m3 xdut.xota.xm3 pfet_g5v0d10v5
         m4 xdut.xota.xm4 pfet_g5v0d10v5
+        mc1 xdut.xota.xmc1 nfet_g5v0d10v5
+        mc2 xdut.xota.xmc2 nfet_g5v0d10v5
+        mz xdut.xota.xmz pfet_g5v0d10v5
         m6 xdut.xota.xm6 pfet_g5v0d10v5
         m7 xdut.xota.xm7 nfet_g5v0d10v5
         mp xdut.xmp      pfet_g5v0d10v5
@@ -78,7 +84,7 @@ it ran, 2 when it cannot run.}
     proc opdeck {netlist corner vin vddl iload segments} {
         variable devices
         variable quantities
-        lassign $segments rzl divl ccw ccl
+        lassign $segments rzl divl rll ccw ccl
         set lines [list "* loop sketch: operating point at $corner, VIN $vin V, $iload A"]
         lappend lines {*}[ldo_op::includes $corner]
         lappend lines ".include [file normalize $netlist]" \
@@ -86,7 +92,9 @@ it ran, 2 when it cannot run.}
             "Xdut vin vout vout 0 vref vddl vddl ldo" "ILOAD vout 0 $iload" \
             "Vrz rzt 0 1" "XRZ rzt 0 0 sky130_fd_pr__res_high_po_0p35 L=$rzl mult=1" \
             "Vdv dvt 0 1" "XDV dvt 0 0 sky130_fd_pr__res_high_po_0p35 L=$divl mult=1" \
+            "Vrl rlt 0 1" "XRL rlt 0 0 sky130_fd_pr__res_high_po_0p35 L=$rll mult=1" \
             "Vcc cct 0 dc 0 ac 1" "XCC cct 0 sky130_fd_pr__cap_mim_m3_1 W=$ccw L=$ccl MF=1" \
+            "Vrc rct 0 dc 0 ac 1" "XRC rct rct 0 sky130_fd_pr__res_high_po_0p35 L=$rzl mult=1" \
             ".control" "op"
         foreach {key path kind} $devices {
             set m "@m.$path.msky130_fd_pr__$kind"
@@ -94,9 +102,10 @@ it ran, 2 when it cannot run.}
             foreach q $quantities { lappend words "\$&${m}\[$q\]" }
             lappend lines "echo \"dev $key [join $words]\""
         }
-        lappend lines "echo \"seg rz \$&i(vrz)\"" "echo \"seg div \$&i(vdv)\"" \
+        lappend lines "echo \"seg rz \$&i(vrz)\"" "echo \"seg div \$&i(vdv)\"" "echo \"seg rl \$&i(vrl)\"" \
             "ac lin 1 1meg 1meg" "let ccunit = abs(imag(i(vcc))) / (2 * pi * 1e6)" \
-            "echo \"unit cc \$&ccunit\"" ".endc" ".end"
+            "let rzunit = abs(imag(i(vrc))) / (2 * pi * 1e6)" \
+            "echo \"unit cc \$&ccunit\"" "echo \"unit crz \$&rzunit\"" ".endc" ".end"
         return [join $lines \n]
     }
 
@@ -115,14 +124,15 @@ it ran, 2 when it cannot run.}
                 }
             } elseif {[regexp {^seg (\S+) (\S+)$} $line -> key v] && [number $v] && $v != 0} {
                 dict set dev seg $key [expr {1.0 / abs($v)}]
-            } elseif {[regexp {^unit cc (\S+)$} $line -> v] && [number $v]} {
-                dict set dev unit cc $v
+            } elseif {[regexp {^unit (cc|crz) (\S+)$} $line -> key v] && [number $v]} {
+                dict set dev unit $key $v
             }
         }
-        foreach key {m1 m2 m3 m4 m6 m7 mp} {
+        foreach key {m1 m2 m3 m4 mc1 mc2 mz m6 m7 mp} {
             if {![dict exists $dev $key]} { fail "no operating point of $key" }
         }
-        if {![dict exists $dev seg rz] || ![dict exists $dev seg div] || ![dict exists $dev unit cc]} {
+        if {![dict exists $dev seg rz] || ![dict exists $dev seg div] || ![dict exists $dev seg rl] || ![dict exists $dev unit cc]
+            || ![dict exists $dev unit crz]} {
             fail "no resistor segment or MiM unit value"
         }
 
@@ -130,17 +140,22 @@ it ran, 2 when it cannot run.}
         # overlap capacitances (cgdo, cgso) are not among them and are added
         set e [dict create]
         dict set e gm1 [get $dev m2 gm]
-        dict set e ra1 [expr {1.0 / ([get $dev m3 gm] + [get $dev m3 gds] + [get $dev m1 gds])}]
-        dict set e ca1 [expr {[get $dev m1 capbd] + [get $dev m1 cdd] + [get $dev m1 cgdo]
+        dict set e ra1 [expr {1.0 / ([get $dev m3 gm] + [get $dev m3 gds])}]
+        dict set e ca1 [expr {[get $dev mc1 capbd] + [get $dev mc1 cdd] + [get $dev mc1 cgdo]
                                + [get $dev m3 cgg] + [get $dev m3 cgso] + [get $dev m3 capbd] + [get $dev m3 cdd]
                                + [get $dev m4 cgg] + [get $dev m4 cgso] + [get $dev m4 cgdo]}]
         dict set e gm4 [get $dev m4 gm]
 
-        # node a: M2 and M4 drains, M6 gate
-        dict set e ra [expr {1.0 / ([get $dev m2 gds] + [get $dev m4 gds])}]
-        dict set e ca [expr {[get $dev m2 capbd] + [get $dev m2 cdd] + [get $dev m4 capbd] + [get $dev m4 cdd]
-                              + [get $dev m4 cgdo] + [get $dev m6 cgg] - [get $dev m6 cgd] + [get $dev m6 cgso]}]
-        dict set e cm2 [expr {[get $dev m2 cgd] + [get $dev m2 cgdo]}]
+        # node a: the cascode MC2 and M4 drains, M6 gate, one end of MZ; the
+        # cascode hides the pair's drain and its overlap to the divider tap
+        set cascoded [expr {[get $dev m2 gds] * [get $dev mc2 gds] / [get $dev mc2 gm]}]
+        dict set e ra [expr {1.0 / ($cascoded + [get $dev m4 gds])}]
+        dict set e ca [expr {[get $dev mc2 capbd] + [get $dev mc2 cdd] + [get $dev mc2 cgdo]
+                              + [get $dev m4 capbd] + [get $dev m4 cdd] + [get $dev m4 cgdo]
+                              + [get $dev m6 cgg] - [get $dev m6 cgd] + [get $dev m6 cgso]
+                              + ([get $dev mz cgg] + [get $dev mz capbd]) / 2}]
+        dict set e cm2 0
+        dict set e gz [get $dev mz gds]
         dict set e gm6 [get $dev m6 gm]
         dict set e cm6 [expr {[get $dev m6 cgd] + [get $dev m6 cgdo]}]
 
@@ -156,13 +171,16 @@ it ran, 2 when it cannot run.}
         # passives from the size table
         dict set e rz [expr {[dict get $table RZ count] * [dict get $dev seg rz]}]
         dict set e cc [expr {[dict get $table CC count] * [dict get $dev unit cc]}]
+        dict set e crz [expr {[dict get $table RZ count] * [dict get $dev unit crz]}]
         dict set e cbp 0
         set r1 [expr {[dict get $table R1 count] * [dict get $dev seg div]}]
         set r2 [expr {[dict get $table R2 count] * [dict get $dev seg div]}]
         dict set e beta [expr {$r1 / ($r1 + $r2)}]
         # the pair's common source follows half of the tap's signal
         dict set e cfb [expr {[get $dev m2 cgg] - [get $dev m2 cgs] / 2 - [get $dev m2 cgd] + [get $dev m2 cgso] / 2}]
+        set rl [expr {[dict get $table RL count] * [dict get $dev seg rl]}]
         dict set e rdiv [expr {$r1 + $r2}]
+        dict set e rl $rl
         dict set e cout 1e-6
         dict set e esr 0.03
         return $e
@@ -180,7 +198,7 @@ it ran, 2 when it cannot run.}
         if {![file readable $netlist]} { fail "netlist $netlist: cannot be read" }
         rundir $dir
         set table [table]
-        set segments [list [dict get $table RZ L] [dict get $table R1 L] [dict get $table CC W] [dict get $table CC L]]
+        set segments [list [dict get $table RZ L] [dict get $table R1 L] [dict get $table RL L] [dict get $table CC W] [dict get $table CC L]]
         if {[dict get $table R1 L] != [dict get $table R2 L]} { fail "R1 and R2 segments differ in length" }
         set out {}
         foreach iload $loads {
@@ -189,6 +207,20 @@ it ran, 2 when it cannot run.}
             lappend out [list $corner $vin $vddl $iload [elements $log $table]]
         }
         return $out
+    }
+
+    # Rz as four sections, its capacitance to ground spread along them
+    proc ladder {rz crz} {
+        set nodes {a z1 z2 z3 c}
+        set lines {}
+        for {set i 0} {$i < 4} {incr i} {
+            lassign [lrange $nodes $i [expr {$i + 1}]] from to
+            lappend lines "Rz$i $from $to [expr {$rz / 4.0}]"
+            set share [expr {$i == 0 ? 1 / 8.0 : 1 / 4.0}]
+            lappend lines "Crz$i $from 0 [expr {max($crz * $share, 1e-18)}]"
+        }
+        lappend lines "Crz4 c 0 [expr {max($crz / 8.0, 1e-18)}]"
+        return $lines
     }
 
     # the sketch of one load
@@ -201,9 +233,9 @@ it ran, 2 when it cannot run.}
             "G1 a1 0 fb 0 [expr {-$gm1 / 2}]" "Ra1 a1 0 $ra1" "Ca1 a1 0 $ca1" \
             "G2 a 0 fb 0 [expr {$gm1 / 2}]" "Cm2 fb a $cm2" "G4 a 0 a1 0 $gm4" "Ra a 0 $ra" "Ca a 0 $ca" \
             "G6 g 0 a 0 $gm6" "Cm6 a g $cm6" "Rg g 0 $rg" "Cg g 0 $cg" \
-            "Rz a c $rz" "Cc g c $cc" "Cbp c 0 [expr {max($cbp, 1e-18)}]" \
+            {*}[ladder $rz $crz] "Cc g c $cc" "Cbp c 0 [expr {max($cbp, 1e-18)}]" \
             "Gp out 0 g 0 $gmp" "Cmp g out $cmp" "Rout out 0 $rout" "Cpar out 0 $cpar" \
-            "Rdiv out 0 $rdiv" "Cout out esr $cout" "Resr esr 0 $esr" \
+            "Rdiv out 0 $rdiv" "Rl out 0 $rl" "Rzm a c [expr {1.0 / max($gz, 1e-15)}]" "Cout out esr $cout" "Resr esr 0 $esr" \
             ".control" "ac dec 40 0.01 1e9" \
             "let loop = -v(out) / v(t)" \
             "let mag = db(loop)" "let phase = 180 / pi * cph(loop)" \

@@ -5,15 +5,15 @@ set ldonet build/netlist/ldo.spice
 
 proc ldorun {args} { runcmd tclsh tools/ldo_op.tcl {*}$args }
 
-# headroom at VIN = 2.0 V, 20 mA, ss, sf and fs -40 C
+# headroom at VIN = 2.0 V, 20 mA, ss, sf and fs at -40 and 125 C
 set headroom [ldorun headroom $ldonet -dir build/ldo_op]
 test ldo-headroom "every held device keeps VDS - VDSAT of 50 mV or more at VIN 2.0 V" -body {
     lassign $headroom status out
     list $status [lindex [split $out \n] end]
 } -match glob -result {0 {ldo_op: * held margins, every one at 50 mV or more: pass}}
-test ldo-headroom-count "the margins cover every MOS device of ldo at three corners" -body {
+test ldo-headroom-count "the margins cover every MOS device of ldo at six corners" -body {
     set devs [ldo_op::devices [ldo_op::subckts $ldonet] ldo]
-    list [regexp -all -line {^margin (ss|sf|fs)_m40 } [lindex $headroom 1]] [expr {3 * [llength $devs]}]
+    list [regexp -all -line {^margin (ss|sf|fs)_(m40|125) } [lindex $headroom 1]] [expr {6 * [llength $devs]}]
 } -match regexp -result {^(\d+) \1$}
 
 foreach {case want} {

@@ -1,7 +1,7 @@
 source [file join $::root xschem gen_ldo.tcl]
 
 set ldonet build/netlist/ldo.spice
-set ldocells {ldo ldo_bias ldo_ota ldo_div}
+set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div}
 
 proc readtext {path} {
     set f [open $path]
@@ -92,7 +92,7 @@ test xschem-subckts "ldo.spice: the subcircuits and port orders of the reference
     list [lsort [dict keys $net]] $out
 } -result [list [lsort $ldocells] [list \
     ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN NB GND} \
-    ldo_ota {VIN GND INP INN OUT NB} ldo_div {VSNS FB GND}]]
+    ldo_ota {VIN GND INP INN OUT NB ZG} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND}]]
 
 # device counts from the size table
 set expected [dict create]
@@ -229,6 +229,10 @@ proc xschemrule {name remove args} {
     file delete -force $dir
     file mkdir [file join $dir build]
     file copy xschem [file join $dir xschem]
+    # the generator's stamp is newer than gen_ldo.tcl, so a removed
+    # schematic is not written again and the netlist rule meets it missing
+    close [open [file join $dir build gen_ldo.stamp] w]
+    file mtime [file join $dir build gen_ldo.stamp] [expr {[clock seconds] + 60}]
     foreach path $remove { file delete [file join $dir $path] }
     set rc [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
                        make --no-print-directory -C $dir -f xschem/Makefile.inc {*}$args 2>@1} out opts]
@@ -254,7 +258,7 @@ test xschem-rule-no-schematic "a missing ldo_ota.sch stops the netlist rule" -bo
 } -match glob -result {1 {} {*No rule to make target 'xschem/ldo_ota.sch'*}}
 
 test xschem-rule-unlisted "a missing schematic of a cell not in LDO_CELLS stops the rule, xschem's empty subcircuit" -body {
-    xschemrule unlisted xschem/ldo_ota.sch build/netlist/ldo.spice "LDO_CELLS=ldo ldo_bias ldo_div"
+    xschemrule unlisted xschem/ldo_ota.sch build/netlist/ldo.spice "LDO_CELLS=ldo ldo_bias ldo_zero ldo_div"
 } -match glob -result {1 {} {*subcircuit ldo_ota is empty*}}
 
 test xschem-rule-no-bench "a bench without its schematic has no rule" -body {

@@ -15,6 +15,8 @@ namespace eval ldo_op {
         sf_m40 {sf -40 high}
         fs_m40 {fs -40 low}
         ss_125 {ss 125 high}
+        sf_125 {sf 125 high}
+        fs_125 {fs 125 low}
         ff_m40 {ff -40 low}
         ff_125 {ff 125 low}
     }
@@ -27,6 +29,9 @@ namespace eval ldo_op {
         XMIP  "inverter: a logic gate"
         XMIN  "inverter: a logic gate"
         XMOFF "switch: off while EN is high"
+        XMZ   "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
+        XMR   "replica of the pass device: in the pass device's state, triode at the dropout point"
+        XMRS  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
     }
 
     proc fail {msg} { return -code error -errorcode LDO_OP "ldo_op: $msg" }
@@ -180,7 +185,8 @@ namespace eval ldo_op {
     proc headroom {netlist dir limit} {
         variable exempt
         set lines {}
-        foreach corner {ss_m40 sf_m40 fs_m40} {
+        # hot as well as cold, because the cascodes' margin moves with the tail
+        foreach corner {ss_m40 sf_m40 fs_m40 ss_125 sf_125 fs_125} {
             lassign [simulate $netlist $corner 2.0 0.02 $dir] vout values
             puts [format "ldo_op: %s, VIN 2.0 V, 20 mA: VOUT %.4f V" $corner $vout]
             dict for {path v} $values {

@@ -11,16 +11,25 @@ namespace eval ldo {
         {MOFF      nfet_g5v0d10v5    1     1    1  1}
         {M8        nfet_g5v0d10v5    100   2    2  1}
         {{M1 M2}   nfet_g5v0d10v5    800   0.5  16 1}
+        {{MC1 MC2} nfet_g5v0d10v5    20    0.5  1  1}
+        {MCD       nfet_g5v0d10v5    1.75  1    1  1}
+        {MNB       nfet_g5v0d10v5    10    2    1  1}
+        {{MPB1 MPB2} pfet_g5v0d10v5  4     2    1  1}
         {{M3 M4}   pfet_g5v0d10v5    8     4    1  1}
-        {M5        nfet_g5v0d10v5    80    2    2  1}
+        {M5        nfet_g5v0d10v5    50    2    1  1}
         {M6        pfet_g5v0d10v5    40    1    1  1}
         {M7        nfet_g5v0d10v5    400   2    8  1}
+        {MZ        pfet_g5v0d10v5    1     8    1  1}
+        {MR        pfet_g5v0d10v5    1     0.5  1  1}
+        {{MRD MRS} nfet_g5v0d10v5    2     2    1  1}
+        {{MD1 MD2} pfet_g5v0d10v5    4     1    1  1}
         {MP        pfet_g5v0d10v5    2000  0.5  40 1}
         {RB        res_high_po_0p35  -     50   -  4}
-        {RZ        res_high_po_0p35  -     100  -  11}
+        {RZ        res_high_po_0p35  -     100  -  28}
         {R2        res_high_po_0p35  -     10   -  16}
         {R1        res_high_po_0p35  -     10   -  16}
-        {CC        cap_mim_m3_1      30    30   -  16}
+        {RL        res_high_po_0p35  -     13   -  3}
+        {CC        cap_mim_m3_1      30    30   -  17}
     }
 
     # Ports are given as name, direction and side of the symbol. A part is a
@@ -39,17 +48,34 @@ namespace eval ldo {
         }
         ldo_ota {
             ports {VIN inout left  GND inout left  INP in left  INN in left
-                   OUT out right  NB in left}
+                   OUT out right  NB in left  ZG in left}
             parts {
-                M1 {a1 INP s GND}
-                M2 {a INN s GND}
-                M3 {a1 a1 VIN VIN}
-                M4 {a a1 VIN VIN}
-                M5 {s NB GND GND}
-                M6 {OUT a VIN VIN}
-                M7 {OUT NB GND GND}
-                RZ {a c GND}
-                CC {OUT c}
+                M1   {d1 INP s GND}
+                M2   {d2 INN s GND}
+                MC1  {a1 vc d1 GND}
+                MC2  {a vc d2 GND}
+                MCD  {vc vc s GND}
+                MNB  {pb NB GND GND}
+                MPB1 {pb pb VIN VIN}
+                MPB2 {vc pb VIN VIN}
+                M3   {a1 a1 VIN VIN}
+                M4   {a a1 VIN VIN}
+                M5   {s NB GND GND}
+                M6   {OUT a VIN VIN}
+                M7   {OUT NB GND GND}
+                RZ   {a c GND}
+                MZ   {a ZG c VIN}
+                CC   {OUT c}
+            }
+        }
+        ldo_zero {
+            ports {VIN inout left  G in left  ZG out right  GND inout left}
+            parts {
+                MR  {rd G VIN VIN}
+                MRD {rd rd GND GND}
+                MRS {ZG rd GND GND}
+                MD1 {zd zd VIN VIN}
+                MD2 {ZG ZG zd VIN}
             }
         }
         ldo_div {
@@ -64,9 +90,11 @@ namespace eval ldo {
                    VREF in left  EN in left  VDDL inout left}
             parts {
                 xbias {ldo_bias VDDL EN nb GND}
-                xota  {ldo_ota VIN GND VREF fb g nb}
+                xota  {ldo_ota VIN GND VREF fb g nb zg}
+                xzero {ldo_zero VIN g zg GND}
                 xdiv  {ldo_div VSNS fb GND}
                 MP    {VOUT g VIN VIN}
+                RL    {VOUT GND GND}
             }
         }
     }

@@ -13,9 +13,16 @@ XM8 NB NB GND GND [fet M8]
 XMOFF NB enb GND GND [fet MOFF]
 .ends ldo_bias
 
-.subckt ldo_ota VIN GND INP INN OUT NB
-XM1 a1 INP s GND [fet M1]
-XM2 a INN s GND [fet M2]
+.subckt ldo_ota VIN GND INP INN OUT NB ZG
+XM1 d1 INP s GND [fet M1]
+XM2 d2 INN s GND [fet M2]
+* cascodes on the pair, their gate one diode above the tail, fed from VIN
+XMC1 a1 vc d1 GND [fet MC1]
+XMC2 a vc d2 GND [fet MC2]
+XMCD vc vc s GND [fet MCD]
+XMNB pb NB GND GND [fet MNB]
+XMPB1 pb pb VIN VIN [fet MPB1]
+XMPB2 vc pb VIN VIN [fet MPB2]
 XM3 a1 a1 VIN VIN [fet M3]
 XM4 a a1 VIN VIN [fet M4]
 XM5 s NB GND GND [fet M5]
@@ -23,8 +30,18 @@ XM6 OUT a VIN VIN [fet M6]
 XM7 OUT NB GND GND [fet M7]
 * Miller compensation across the second stage: Rz then Cc
 [chain RZ a c GND]
+XMZ a ZG c VIN [fet MZ]
 [units CC OUT c]
 .ends ldo_ota
+
+* the zero's gate: a replica of the pass device, mirrored into two diodes from VIN
+.subckt ldo_zero VIN G ZG GND
+XMR rd G VIN VIN [fet MR]
+XMRD rd rd GND GND [fet MRD]
+XMRS ZG rd GND GND [fet MRS]
+XMD1 zd zd VIN VIN [fet MD1]
+XMD2 ZG ZG zd VIN [fet MD2]
+.ends ldo_zero
 
 .subckt ldo_div VSNS FB GND
 [chain R2 VSNS FB GND]
@@ -33,7 +50,10 @@ XM7 OUT NB GND GND [fet M7]
 
 .subckt ldo VIN VOUT VSNS GND VREF EN VDDL
 xbias VDDL EN nb GND ldo_bias
-xota VIN GND VREF fb g nb ldo_ota
+xota VIN GND VREF fb g nb zg ldo_ota
+xzero VIN g zg GND ldo_zero
 xdiv VSNS fb GND ldo_div
 XMP VOUT g VIN VIN [fet MP]
+* minimum load on VOUT
+[chain RL VOUT GND GND]
 .ends ldo

@@ -23,23 +23,39 @@ symbols.
 about 220 kOhm of `res_high_po` feed the diode-connected `nfet_g5v0d10v5` M8,
 which gives 5 uA at VDDL 1.8 V, tt 27 C. EN, inverted by a `nfet_01v8` and
 `pfet_01v8` inverter on VDDL, turns the switch on and releases M8's gate;
-while EN is low, MOFF holds every NMOS sink off. Only the sinks M5 and M7,
-mirrored from M8, carry current from VIN, so every branch from VIN to ground
-holds one VGS and one saturation voltage at most (design review R6). An NMOS
-switch in series with M8 was tried first: with its source at M8's gate
-(0.88 V at ss -40 C) it lost its overdrive and cut the reference to 0.14 uA.
+while EN is low, MOFF holds every NMOS sink off. Only sinks mirrored from M8
+set currents in the VIN domain (design review R6). An NMOS switch in series
+with M8 was tried first: with its source at M8's gate (0.88 V at ss -40 C) it
+lost its overdrive and cut the reference to 0.14 uA.
 
-`ldo_ota` is the reference design's amplifier. The NMOS pair M1 and M2 (VREF
-on M1, the divider's midpoint on M2) works into the PMOS mirror M3, M4 with
-the tail M5. The common-source PMOS M6 with the sink M7 drives the pass gate.
-Rz (11 segments of `res_high_po`, about 1.2 MOhm) in series with Cc (16
-`cap_mim_m3_1` units of 30 x 30 um, about 29 pF) sits across the second
-stage. These are the plan's first values; the stability step sets them.
+`ldo_ota` is the error amplifier. The NMOS pair M1 and M2 (VREF on M1, the
+divider's midpoint on M2, 1 uA each in weak inversion) works through the
+cascodes MC1 and MC2 into the PMOS mirror M3, M4. The cascodes keep the
+pair's drain and its overlap to the divider tap, about 230 fF, off node a.
+Their gate sits one diode (MCD) above the tail node, fed with 0.5 uA by the
+PMOS mirror MPB1, MPB2 from the sink MNB, so the pair's VDS follows the tail
+over process and temperature. The tail M5 carries 2.5 uA, the pair's 2 uA and
+MCD's 0.5 uA. The common-source PMOS M6 with the sink M7 (20 uA) drives the
+pass gate. M6's W/L is 20 times M3's for 20 times the current, so node a sits
+at the mirror diode's voltage and VOUT carries no systematic offset.
+
+Rz (28 segments of `res_high_po` 0.35 x 100 um, about 2.8 MOhm) in series
+with Cc (17 `cap_mim_m3_1` units of 30 x 30 um, 15,300 um2, about 31 pF)
+sits across the second stage. The PMOS MZ (1/8 um) in parallel with Rz makes
+the zero follow the load. `ldo_zero` drives its gate: the replica MR (1/0.5
+um, its gate on the pass gate) carries 1/2000 of the pass current into the
+mirror MRD, MRS, whose output pulls ZG down from VIN through the two PMOS
+diodes MD1 and MD2. At no load ZG sits near VIN minus two thresholds and MZ
+is off; as the load grows, ZG falls and MZ lowers Rz about eight times by
+20 mA. The MiM's bottom plate (metal 3) faces Rz's node and its top plate
+(capm, from metal 4) the pass gate; the layout keeps this (see Loop).
 
 `ldo_div` holds R1 = R2, 16 segments of `res_high_po` 0.35 um x 10 um each,
-from VSNS to ground, so VOUT = 2 VREF and about 5 uA flows at 1.8 V. The
-level shifter and the pull-up of the pass gate come with the level shifter
-step; until then VOUT is not held off while EN is low.
+from VSNS to ground, so VOUT = 2 VREF and about 5 uA flows at 1.8 V. RL, 3
+segments of 0.35 x 13 um from VOUT to ground, is the minimum load: about
+47 uA that does not depend on VDDL, which raises the pass device's gm at no
+load. The level shifter and the pull-up of the pass gate come with the level
+shifter step; until then VOUT is not held off while EN is low.
 
 ## Devices at tt 27 C
 
@@ -55,76 +71,101 @@ and the test `ldo-doc` holds this copy to the tool's output.
 | xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 5.054 | 1.800 | 0.005 | 0.693 | 5.41 |
 | xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.054 | 0.770 | 0.770 | 0.053 | 93.61 |
 | xbias.xmoff | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.770 | 0.037 | 0.00 |
-| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.994 | 0.564 | 2.123 | 0.043 | 38.72 |
-| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 1.990 | 0.562 | 2.217 | 0.043 | 38.64 |
-| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 1.994 | 1.240 | 1.240 | 0.210 | 16.72 |
-| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 1.990 | 1.240 | 1.146 | 0.210 | 16.69 |
-| xota.xm5 | nfet_g5v0d10v5 | 80 | 2 | 2 | 3.984 | 0.770 | 0.336 | 0.053 | 73.78 |
-| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.613 | 1.146 | 1.347 | 0.140 | 256.76 |
-| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.612 | 0.770 | 2.352 | 0.053 | 380.86 |
-| xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 40 | 20005.100 | 1.343 | 1.896 | 0.312 | 84214.20 |
+| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.959 | 0.592 | 0.197 | 0.043 | 18.57 |
+| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.958 | 0.592 | 0.197 | 0.043 | 18.56 |
+| xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.959 | 0.756 | 2.030 | 0.045 | 18.82 |
+| xota.xmc2 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.958 | 0.755 | 2.049 | 0.045 | 18.81 |
+| xota.xmcd | nfet_g5v0d10v5 | 1.75 | 1 | 1 | 0.565 | 0.952 | 0.952 | 0.077 | 9.77 |
+| xota.xmnb | nfet_g5v0d10v5 | 10 | 2 | 1 | 0.521 | 0.770 | 2.612 | 0.053 | 9.62 |
+| xota.xmpb1 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.521 | 1.088 | 1.088 | 0.113 | 6.90 |
+| xota.xmpb2 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.565 | 1.088 | 2.440 | 0.113 | 7.31 |
+| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.959 | 1.166 | 1.166 | 0.152 | 10.92 |
+| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.958 | 1.166 | 1.147 | 0.152 | 10.92 |
+| xota.xm5 | nfet_g5v0d10v5 | 50 | 2 | 1 | 2.483 | 0.770 | 0.308 | 0.053 | 45.97 |
+| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.613 | 1.146 | 1.348 | 0.140 | 256.76 |
+| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.612 | 0.770 | 2.352 | 0.053 | 380.85 |
+| xota.xmz | pfet_g5v0d10v5 | 1 | 8 | 1 | 0.000 | 1.898 | 0.000 | 0.575 | 0.00 |
+| xzero.xmr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 12.744 | 1.341 | 2.374 | 0.438 | 42.09 |
+| xzero.xmrd | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.744 | 1.311 | 1.310 | 0.374 | 46.21 |
+| xzero.xmrs | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.293 | 1.311 | 0.653 | 0.374 | 44.03 |
+| xzero.xmd1 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.293 | 1.350 | 1.349 | 0.322 | 60.72 |
+| xzero.xmd2 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.293 | 1.692 | 1.691 | 0.363 | 61.46 |
+| xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 40 | 20048.300 | 1.344 | 1.891 | 0.313 | 84256.30 |
 
 ## Headroom at VIN = 2.0 V
 
 `tclsh tools/ldo_op.tcl headroom build/netlist/ldo.spice` runs the operating
-point at VIN 2.0 V and 20 mA at ss, sf and fs -40 C and prints VDS - VDSAT
-of every transistor; the test `ldo-headroom` holds each at 50 mV or more.
-The pass device is not held, because at VIN 2.0 V it runs in triode by
-design (the dropout row holds it), nor are the EN switch, the inverter and
-MOFF, which are switches. Least margins on 2026-12-24:
+point at VIN 2.0 V and 20 mA at ss, sf and fs, -40 and 125 C, and prints
+VDS - VDSAT of every transistor; the test `ldo-headroom` holds each at 50 mV
+or more. The hot corners are checked because the cascodes' share of node a
+moves with the tail. Not held: the pass device, in triode at VIN 2.0 V by
+design (the dropout row holds it), and its replica MR, which follows it; MZ,
+a resistor with no DC current; MRS, the sink of the zero's drive, which
+leaves saturation below VIN of about 2.9 V by design (see Loop); the EN
+switch, the inverter and MOFF. Least margins of the held amplifier and bias
+devices (`tclsh tools/ldo_op.tcl headroom`, 2026-12-25):
 
 | device | least VDS - VDSAT (mV) | corner |
 |---|---|---|
-| M1 | 309 | sf -40 C |
-| M2 | 374 | sf -40 C |
-| M3 | 1065 | fs -40 C |
-| M4 | 994 | fs -40 C |
-| M5 | 60 | fs -40 C |
-| M6 | 1408 | fs -40 C |
-| M7 | 232 | sf -40 C |
-| M8 | 760 | sf -40 C |
+| M1, M2 | 60 | fs -40 C |
+| MC1 | 56 | sf 125 C |
+| MC2 | 101 | sf 125 C |
+| M3 | 770 | fs 125 C |
+| M4 | 714 | fs 125 C |
+| M5 | 55 | fs -40 C |
+| M6 | 1425 | fs 125 C |
+| M7 | 94 | sf 125 C |
+| M8 | 506 | sf 125 C |
+| MCD, MNB, MPB1, MPB2 | 471 | MPB2, sf 125 C |
+| MRD, MD1, MD2 | 696 | MD1, fs 125 C |
 
-The tail M5 is the tight one: at fs -40 C the pair's threshold lies above
-VREF, so the pair must run deep in weak inversion (W/L 1600) for its VGS to
-leave the tail 103 mV.
+The tail M5 and the cascodes share the room under node a. At fs -40 C the
+pair's threshold lies above VREF, so the pair runs deep in weak inversion
+(W/L 1600) to leave the tail its 50 mV. At sf 125 C and VIN 2.0 V the loop
+is 20 mV from its dropout point (VOUT 1.7947 V) and node a falls toward the
+tail, which MCD's size (1.75/1 um) shares between the pair and MC1; at 1/3 um
+MC1 lost 57 mV below its saturation voltage there.
 
 ## DC results on the schematic
 
-`signoff run signoff/ldo.toml` of 2026-12-25 holds the schematic to every DC
-row at the fifteen corners (the layout is not built yet, so the rows
-themselves stay on the pending list). The netlist it simulates carries the
-kit symbols' junction areas, perimeters and diffusion squares; without them
-the model puts a square of diffusion in series with every source and drain,
-and dropout at sf 125 C read 178.3 mV on 2026-12-24.
+`signoff run signoff/ldo.toml` of 2026-12-25 (the compensated design) holds
+the schematic to every DC row at the fifteen corners (the layout is not built
+yet, so the rows themselves stay on the pending list). The netlist it
+simulates carries the kit symbols' junction areas, perimeters and diffusion
+squares; without them the model puts a square of diffusion in series with
+every source and drain.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| dropout | at most 300 mV | 182.5 mV | sf 125 C |
-| line_reg | at most 10 mV/V | 2.75 mV/V | ff 125 C |
-| load_reg | at most 0.5 mV/mA | 0.034 mV/mA | ff 125 C |
-| iq | at most 100 uA | 36.2 uA | ff 125 C, VIN 4.3 V |
-| vout, 40 samples a corner | 1.746 to 1.854 V | 1.7785 V (600 values up to 1.8162 V) | ff 125 C |
-| dropout at VDDL 1.62 and 1.98 V | at most 300 mV | 182.9 mV | sf 125 C, VDDL 1.98 V |
-| iq at VDDL 1.98 V | at most 100 uA | 40.7 uA | ff 125 C, VIN 4.3 V |
-| vout at VDDL 1.62 and 1.98 V | 1.746 to 1.854 V | 1.7890 V | ff 125 C |
+| dropout | at most 300 mV | 180.6 mV | sf 125 C |
+| line_reg | at most 10 mV/V | 0.12 mV/V | ff 125 C |
+| load_reg | at most 0.5 mV/mA | 0.003 mV/mA | tt 125 C |
+| iq | at most 100 uA | 83.9 uA | fs -40 C, VIN 4.3 V |
+| vout, 40 samples a corner | 1.746 to 1.854 V | 1.7901 to 1.8174 V (600 values) | ss 125 C |
+| dropout at VDDL 1.62 and 1.98 V | at most 300 mV | 180.6 mV | sf 125 C, VDDL 1.98 V |
+| iq at VDDL 1.98 V | at most 100 uA | 88.6 uA | fs -40 C, VIN 4.3 V |
+| vout at VDDL 1.62 and 1.98 V | 1.746 to 1.854 V | 1.7995 to 1.8000 V | ff 125 C, ss -40 C |
+
+Most of iq is RL's 47 uA (54 uA at the low resistor corner); the rest is the
+bias, the amplifier and the divider.
 
 At the sixteen crossings that the corner list does not name (ss and ff
 transistors with the opposite resistor and capacitor corner, -40 and 125 C,
 VIN 3.0 and 4.3 V, VDDL 1.62 and 1.98 V), `make crossings` gave VOUT from
-1.7900 to 1.7981 V on 2026-12-24, all within the vout row.
+1.7995 to 1.8000 V on 2026-12-25, all within the vout row.
 
 ## Where the sizes differ from the sizing script
 
 | device | sizing script | schematic | why |
 |---|---|---|---|
 | reference | ideal 2 uA | 5 uA from VDDL through Rb | a kit-only bias from VDDL, enabled by EN |
-| M1, M2 | 281 / 1 um, 1.73 uA | 800 / 0.5 um, 2 uA | the tail needs 50 mV over its VDSAT at fs -40 C, more than the 4 Ut the script keeps |
+| M1, M2 | 281 / 1 um, 1.73 uA | 800 / 0.5 um, 1 uA | the tail needs 50 mV over its VDSAT at fs -40 C, more than the 4 Ut the script keeps; 1 uA with the cascodes (see Loop) |
 | M3, M4 | 1.46 / 1 um | 8 / 4 um | matching: VOUT's sigma over 40 samples at tt 27 C fell from 6.9 to 5.0 mV |
-| M5 | 171 / 2 um, 3.45 uA | 80 / 2 um, 4 uA | mirrored from M8 at 5 uA |
-| M6 | 16 / 1 um | 40 / 1 um | ten times M3's W/L for 20 uA |
+| M5 | 171 / 2 um, 3.45 uA | 50 / 2 um, 2.5 uA | mirrored from M8 at 5 uA; the pair's 2 uA and MCD's 0.5 uA |
+| M6 | 16 / 1 um | 40 / 1 um | 20 times M3's W/L for 20 times its current, so the mirror is balanced |
 | M7 | 950 / 2 um | 400 / 2 um | M8's density at 5 uA, not the script's weak-inversion point |
 | MP | 1967 / 0.5 um | 2000 / 0.5 um | rounded |
-| Cc, Rz | 0.69 pF, none | 29 pF, 1.2 MOhm | the plan's first values for a loop whose dominant pole is the output |
+| Cc, Rz | 0.69 pF, none | 31 pF, 2.8 MOhm beside MZ | the loop's zero below the crossover from no load to 20 mA (see Loop) |
 
 ## Loop
 
@@ -138,64 +179,133 @@ negative feedback at DC or never crosses 0 dB prints no `pm_deg`, so its row
 fails as not measured. A resonance narrower than the point spacing can fall
 between two points and go unseen.
 
-At tt 27 C, VIN 3.7 V (`signoff run signoff/ldo.toml`, 2026-12-25):
+At tt 27 C, VIN 3.7 V (`signoff run signoff/ldo.toml`, 2026-12-25, the
+compensated design):
 
 | load | phase margin (deg) | unity gain (Hz) | gain margin (dB) | worst phase margin over the corners and VIN | where | worst gain margin (dB) | where |
 |---|---|---|---|---|---|---|---|
-| 0 | 17.3 | 1.33 k | 71.6 | 16.1 | fs 27 C, VIN 4.3 V | 67.7 | sf -40 C |
-| 0.1 mA | 57.0 | 7.61 k | 46.0 | 44.0 | fs 125 C, VIN 3.7 V | 41.5 | sf -40 C |
-| 1 mA | 82.7 | 49.3 k | 27.5 | 78.3 | fs 125 C, VIN 3.0 V | 23.5 | sf -40 C |
-| 20 mA | 79.0 | 277 k | 11.5 | 70.4 | sf -40 C, VIN 4.3 V | 7.3 | sf -40 C, VIN 4.3 V |
+| 0 | 64.6 | 3.91 k | 52.8 | 53.2 | fs 125 C, VIN 4.3 V | 48.9 | sf -40 C, VIN 3.0 V |
+| 0.1 mA | 77.2 | 9.39 k | 45.1 | 68.8 | fs -40 C, VIN 4.3 V | 41.9 | sf -40 C, VIN 3.0 V |
+| 1 mA | 78.9 | 24.8 k | 40.2 | 70.8 | fs -40 C, VIN 4.3 V | 35.9 | sf 125 C, VIN 3.0 V |
+| 20 mA | 69.0 | 40.9 k | 40.2 | 62.5 | fs -40 C, VIN 4.3 V | 26.8 | sf -40 C, VIN 3.0 V |
 
-At VDDL 1.62 V no load falls to 14.5 degrees and 0.1 mA to 41.0 degrees
-(fs 27 C and fs 125 C). `pm`, `pm_no_load` and `pm_vddl` are missed on the
-schematic and `gain_margin` (a stretch row) too; the compensation step
-chooses from here. At tt 27 C and 20 mA a loop broken by 1 kH and closed
-through 1 F gives 79.05 degrees, as the probe does (test `stb-inductor`).
+At VDDL 1.62 and 1.98 V the least phase margin is 49.9 degrees (fs 125 C, no
+load, VDDL 1.62 V, where the bias and with it gm1 are lowest). Every `pm`,
+`pm_no_load` and `pm_vddl` value is met on the schematic, and `gain_margin`
+(a stretch row) too. At tt 27 C and 20 mA a loop broken by 1 kH and closed
+through 1 F gives the probe's figure within 0.01 degrees (test
+`stb-inductor`).
+
+### The first schematic
+
+The schematic of the DC step (M1, M2 at 2 uA with no cascodes, Rz of 11
+segments, Cc of 16 units, no minimum load) gave, in `signoff run
+signoff/ldo.toml` of 2026-12-25 before the change: 17.3, 57.0, 82.7 and 79.0
+degrees at 0, 0.1, 1 and 20 mA at tt 27 C, VIN 3.7 V, and at worst 16.1
+degrees at no load (fs 27 C, VIN 4.3 V), 44.0 degrees at 0.1 mA (fs 125 C),
+14.5 degrees at VDDL 1.62 V and a gain margin of 7.3 dB at 20 mA (sf -40 C,
+VIN 4.3 V). Its output pole moved from 0.84 Hz to 493 Hz with the load while
+the Rz-Cc zero stayed at 4.97 kHz: at no load the crossover (1.3 kHz) lay
+under the zero with two poles below it, and at 20 mA the crossover (280 kHz)
+neared the ring at 1.3 MHz of M6, Rz, node a and the pass gate. Node a held
+0.38 pF, of which 0.23 pF was M2's drain overlap to the divider tap.
+
+### Compensation
+
+Above the zero the crossover is gm1 Rz beta gmp / (2 pi COUT), so it follows
+the pass device's gm, which spans about 800 to 1 from no load to 20 mA. No
+load wants a large Rz (its zero under a crossover of a few kHz); 20 mA wants
+a small one (its crossover under the ring of node a and under Rz's own
+capacitance to the substrate, about 3.5 fF a segment, which the sketch
+carries). The attempts, each a `signoff sim signoff/ldo.toml stb --schematic`
+run on 2026-12-25 over the fifteen corners and VIN 3.0, 3.7 and 4.3 V (netlists
+written by a variant script outside the project; "low VIN" is a second run at
+VIN 2.2, 2.5 and 2.8 V):
+
+| attempt | phase margin under load (deg), worst | at no load | at VDDL 1.62 and 1.98 V | gain margin (dB) | low VIN | iq (uA) | MiM (um2) |
+|---|---|---|---|---|---|---|---|
+| first schematic | 44.0 (fs 125 C, 0.1 mA) | 16.1 | 14.5 | 7.3 | 20 mA stable, at least 67.6 deg | 40.7 | 14,400 |
+| tracking zero only: Rz 55 segments beside MZ | 75.5 (fs -40 C, 20 mA) | 54.2 | 50.9 | 7.1 (sf -40 C, VIN 3.0 V) | not measured | not measured | 14,400 |
+| the same, Rz 62 segments, MZ 1/6 | 68.7 | 58.4 | 55.1 | 11.2 | oscillates below VIN 2.9 V: -76 deg at ss -40 C, VIN 2.3 V | not measured | 14,400 |
+| fixed Rz 30 segments, RL 30 uA, pair halved, M6 20/1 | -61.7 (ss -40 C, 20 mA) | 50.7 | -61.8 | -9.4 | not measured | not measured | 15,300 |
+| tracking zero, Rz 25, RL 40 uA, pair halved | 56.1 | 47.9 | 44.7 | 23.3 | stable, gain margin 2.2 dB at sf -40 C, VIN 2.5 V | not measured | 15,300 |
+| cascodes, fixed Rz 25, RL 47 uA | 68.8 | 49.2 | 46.0 | 7.0 | 69.4 deg, gain margin 8.5 dB | 87.6 | 15,300 |
+| cascodes, tracking zero, Rz 30, RL 47 uA | 63.4 | 56.4 | 53.0 | 25.4 | 72.8 deg, gain margin 3.3 dB | not measured | 15,300 |
+| cascodes, tracking zero, Rz 35, RL 47 uA | 64.0 | 62.5 | 59.1 | 24.2 | -61 deg at ss -40 C, VIN 2.2 V | not measured | 15,300 |
+| chosen: cascodes, tracking zero, Rz 28, RL 47 uA | 62.5 (fs -40 C, 20 mA) | 53.2 | 49.9 | 26.8 | 50.3 deg, gain margin 6.3 dB | 88.6 | 15,300 |
+
+The tracking zero alone met every row between VIN 3.0 and 4.3 V, but MZ sits
+at node a's level, VIN minus M6's VSG, and its gate cannot go below ground:
+below VIN of about 2.9 V at slow PMOS corners it stays off, and with a large
+fixed Rz the loop oscillated there, at the dropout bench's own operating
+points. A fixed Rz with a minimum load could not hold both ends: no load
+wanted Rz of 3 MOhm or more, 20 mA a gain margin that fell under 8 dB above
+2 MOhm. The cascodes gave the room: with M2's overlap off node a, 20 mA at
+low VIN, where only the fixed Rz acts, stays stable. The chosen point keeps
+Rz small enough for that and lets MZ and RL carry the spread between VIN 3.0
+and 4.3 V. Mid loads were run as well (2, 5 and 10 mA, `--at
+iload=0.002,0.005,0.01`): at least 62.2 degrees and 28.5 dB.
+
+Below VIN 3.0 V, which the specification does not cover, the same bench at
+VIN 2.2 to 3.1 V (`--at vdd=2.2,2.5,2.8,2.9,3.0,3.1`, 2026-12-25) gave:
+
+| VIN (V) | 2.2 | 2.5 | 2.8 | 2.9 | 3.0 | 3.1 |
+|---|---|---|---|---|---|---|
+| least gain margin at 20 mA (dB) | 7.4 | 6.3 | 9.4 | 17.5 | 25.2 | 30.3 |
+| least phase margin (deg) | 50.5 | 50.4 | 50.3 | 50.3 | 50.3 | 50.3 |
+
+MZ turns on between 2.8 and 2.9 V at the slow corners, about 0.1 to 0.2 V
+under the lowest specified VIN. The gain margin under it is the fixed Rz's.
+Removing Cc still fails `pm` at every corner (fault `no_miller`: -69.8
+degrees at ss -40 C, 20 mA).
 
 ### Sketch
 
 `sizing/loop_sketch.tcl` is the loop's small-signal sketch. `op` reads
 ngspice's operating point of the netlist at each load: gm, gds and the
-charge derivatives of M1 to M7 and MP, the overlap capacitances, which the
-model keeps apart from them, one resistor segment and one MiM unit at the
+charge derivatives of the pair, the cascodes, the mirror, M6, M7, MZ and MP,
+the overlap capacitances, which the model keeps apart from them, one segment
+of each resistor, its capacitance to the substrate and one MiM unit at the
 same corner. `loop` puts these into an ngspice deck of controlled sources
-(the pair with its mirror, node a, M6, the pass gate, Rz and Cc, the pass
-device, the divider with the pair's gate on its tap, COUT and ESR), runs
-AC and the pole-zero analysis, and reads the crossings as the bench does.
-Corners of Rz, Cc or any other element are set with `-set`.
+(the pair with its mirror, node a, MZ beside Rz, Rz as four sections with
+its capacitance spread along them, M6, the pass gate, Cc, the pass device,
+the divider with the pair's gate on its tap, RL, COUT and ESR), runs AC and
+the pole-zero analysis, and reads the crossings as the bench does. Corners of
+Rz, Cc or any other element are set with `-set`. The test `stb-sketch` holds
+it to the bench within 5 degrees at four loads.
 
 | load | sketch (deg) | bench (deg) | sketch gain margin (dB) | bench gain margin (dB) |
 |---|---|---|---|---|
-| 0 | 17.3 | 17.3 | 72.7 | 71.6 |
-| 0.1 mA | 57.0 | 57.0 | 46.9 | 46.0 |
-| 1 mA | 82.7 | 82.7 | 28.4 | 27.5 |
-| 20 mA | 79.3 | 79.0 | 12.0 | 11.5 |
+| 0 | 66.0 | 64.6 | 38.0 | 52.8 |
+| 0.1 mA | 78.3 | 77.2 | 31.9 | 45.1 |
+| 1 mA | 80.3 | 78.9 | 34.2 | 40.2 |
+| 20 mA | 71.4 | 69.0 | 41.3 | 40.2 |
+
+The sketch's gain margin is low by up to 14 dB at light loads; four sections
+spread Rz's capacitance coarsely. On the first schematic it matched the
+bench within 0.3 degrees and 1.1 dB.
 
 Poles and zeros of the sketch at tt 27 C, VIN 3.7 V (`make sketch`,
-2026-12-25), in Hz. ngspice's pole-zero search does not always report
-every root far above the crossover.
+2026-12-25), in Hz. ngspice's pole-zero search does not always report every
+root far above the crossover.
 
-| load | output pole | pass gate pole | Rz-Cc zero | pair of complex poles | other zeros |
-|---|---|---|---|---|---|
-| 0 | 0.84 | 53 | 4.97 k | 1.61 M, 8.2 M | 5.3 M, 10 M, 17 M |
-| 0.1 mA | 7.5 | 45 | 4.97 k | 1.54 M, 8.2 M | 5.3 M, 10 M, 17 M |
-| 1 mA | 40 | 54 | 4.97 k | 1.47 M, 8.2 M | 5.3 M, 10 M, 17 M |
-| 20 mA | 493 | 32 | 4.97 k | 1.34 M | 5.3 M, 10 M, 17 M |
+| load | low poles | zero of Rz beside MZ with Cc | poles near the crossover's decade and above | unity gain |
+|---|---|---|---|---|
+| 0 | 3.2, 7.6 | 1.86 k | 2.54 M (complex pair), 3.7 M | 4.16 k |
+| 0.1 mA | 3.0, 14 | 2.09 k | 2.65 M (complex pair), 3.7 M | 10.1 k |
+| 1 mA | 2.7, 59 | 4.5 k | 3.7 M, 8.3 M | 26.7 k |
+| 20 mA | 2.2, 498 | 15.1 k | 3.7 M, 6.7 M (complex pair) | 44.4 k |
 
-The output pole moves with the pass device's conductance, 0.84 Hz to
-493 Hz, while the Rz-Cc zero stays at 4.97 kHz. At no load the crossover
-(1.3 kHz) lies under the zero with two poles below it, hence 17 degrees.
-At 20 mA the crossover (280 kHz) nears the complex pair at 1.3 MHz, the
-local loop of M6, Rz, node a and the pass gate, which sets the gain margin.
-Node a holds 0.38 pF at tt 27 C and 20 mA: M2's drain junction, M6's gate,
-and the overlap of M2's drain to its gate on the divider's tap, which acts
-as Miller capacitance on node a.
+The zero now follows the load, 1.86 kHz to 15.1 kHz, so the crossover stays
+between 4 and 45 kHz, a decade and more under the ring, which moved from
+1.3 MHz to 2.5 MHz and above once the cascodes took M2's overlap off node a.
 
 The MiM's bottom plate (metal 3) faces Rz's node and its top plate (capm,
-reached from metal 4) the pass gate. With a bottom-plate parasitic of 5 %
-of Cc (1.45 pF), the sketch at tt 27 C gives 18.0, 58.9, 82.9 and 76.8
-degrees at 0, 0.1, 1 and 20 mA with the plate on Rz's node, against 17.3,
-57.0, 82.5 and 77.7 degrees with it on the pass gate (2026-12-25). No load
-and 0.1 mA bind, so the plate stays on Rz's node, and the layout must keep
-it there.
+reached from metal 4) the pass gate. With a bottom-plate parasitic of 5 % of
+Cc (1.54 pF), the sketch at tt 27 C gives 67.7, 79.3, 81.1 and 72.8 degrees
+at 0, 0.1, 1 and 20 mA with the plate on Rz's node, against 66.0, 78.3, 80.3
+and 71.3 degrees with it on the pass gate (2026-12-25), so the plate stays on
+Rz's node and the layout must keep it there. Rz's node is high impedance at
+low frequency, so the layout puts a metal 2 shield on VIN under the array
+against coupling from the routing below (design review record, third
+review).
