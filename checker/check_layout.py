@@ -1,5 +1,3 @@
-"""usage: check_layout.py FILE.gds [TOP] [--list]
-   or: klayout -b -r check_layout.py -rd input=FILE.gds [-rd top=TOP] [-rd list=1]"""
 import os
 import sys
 
@@ -43,7 +41,8 @@ def arguments(argv):
     if unknown:
         raise CannotRun(f"unknown option {unknown[0]}")
     if not words or len(words) > 2:
-        raise CannotRun("give FILE.gds [TOP] [--list], or under klayout -rd input=FILE.gds")
+        raise CannotRun("usage: $PYTHON_EXE checker/check_layout.py FILE.gds [TOP] [--list]\n"
+                        "   or: klayout -b -r checker/check_layout.py -rd input=FILE.gds [-rd top=TOP] [-rd list=1]")
     return words[0], (words[1] if len(words) == 2 else None), listing
 
 
@@ -171,14 +170,69 @@ def kinds(cell):
 RING = {"n": "p+ tap ring outside nwell", "p": "n+ tap ring inside nwell"}
 
 
+def enclosing(region, rings):
+    """The ring whose hole holds the region, the innermost where rings nest."""
+    found = []
+    for ring in rings.each():
+        hole = db.Region(ring).holes()
+        if not region.inside(hole).is_empty():
+            found.append((hole.interacting(region).area(), ring))
+    return min(found, key=lambda entry: entry[0])[1]
+
+
+def lowest(region):
+    return min(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+
+
+def well_fault(cell, gate, ring):
+    """Why a p gate's nwell is not the one its n+ ring sits in, or None."""
+    wells = cell.flat["nwell"].interacting(db.Region(gate))
+    ring_at = f"the {RING['p']} at {cell.at(ring)} round it"
+    if wells.is_empty():
+        return f"no nwell under it, though {ring_at} sits in nwell"
+    if not wells.interacting(db.Region(ring)).is_empty():
+        return None
+    return f"its nwell is apart from the nwell of {ring_at}"
+
+
+def oxide_fault(cell, side, thick, ring):
+    """Why the oxide of a gate's ring is not the gate's own, or None."""
+    # Magic writes hvi over all of an nwell that holds thick-oxide diffusion
+    # and closes gaps in it up to 690 nm, so a p device and its ring always
+    # show one oxide, and a piece of thin tap shorter than about 1 um in a
+    # thick ring shows as thick
+    region = db.Region(ring)
+    hvi = cell.flat["hvi"]
+    wrong = (region - hvi) if thick else (region & hvi)
+    if wrong.is_empty():
+        return None
+    oxide = "thin-oxide" if thick else "thick-oxide"
+    cover = f"{'no ' if thick else ''}{layer_name('hvi')} on its tap"
+    ring_at = f"the {RING[side]} at {cell.at(ring)} round it"
+    if wrong.area() == region.area():
+        return f"{ring_at} is {oxide} ({cover})"
+    return f"{ring_at} is {oxide} at {cell.at(lowest(wrong))} ({cover} there)"
+
+
 def ring_findings(cell, polarity, taps):
     rings = {side: region.with_holes(1, None) for side, region in taps.items()}
     holes = {side: region.holes() for side, region in rings.items()}
     findings = []
     for gate, side, thick in polarity:
         region = db.Region(gate)
+        oxide = "thick-oxide" if thick else "thin-oxide"
+        name = f"{cell.top.name}: {oxide} {side} gate at {cell.at(gate)}"
         if not region.inside(holes[side]).is_empty():
+            ring = enclosing(region, rings[side])
+            if side == "p":
+                why = well_fault(cell, gate, ring)
+                if why:
+                    findings.append(f"ring well: {name}: {why}")
+            why = oxide_fault(cell, side, thick, ring)
+            if why:
+                findings.append(f"ring oxide: {name}: {why}")
             continue
+
         other = "p" if side == "n" else "n"
         open_taps = taps[side] - rings[side]
         around = db.Region([polygon.bbox() for polygon in open_taps.each()])
@@ -188,8 +242,7 @@ def ring_findings(cell, polarity, taps):
             why = f"the {RING[side]} round it is not closed"
         else:
             why = f"no {RING[side]} encloses it"
-        oxide = "thick-oxide" if thick else "thin-oxide"
-        findings.append(f"ring open: {cell.top.name}: {oxide} {side} gate at {cell.at(gate)}: {why}")
+        findings.append(f"ring open: {name}: {why}")
     return findings, sum(region.count() for region in rings.values())
 
 

@@ -5,7 +5,7 @@ Each finding of the reviews is listed with the case that fails, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A finding is handled when a test of ``make test``, ``make check-layout`` or a
 ``signoff run`` in CI covers it now; otherwise the build step that will cover
-it is named (architecture document, section 11) and its rows stand on
+it is named (lemgen architecture, section 11) and its rows stand on
 ``signoff/pending``.
 
 Severity:
@@ -37,8 +37,9 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - Bench ``stb`` in ``signoff run signoff/ldo.toml`` (2026-12-25) at
        every corner, VIN and load; it agrees with a loop broken by an
        inductor within 0.01 degrees at tt 27 C and 20 mA (test
-       ``stb-inductor``). The rows it measures stay open: ``pm`` 44.0,
-       ``pm_no_load`` 16.1 degrees.
+       ``stb-inductor``). The rows it measures are met on the schematic
+       (``pm`` at least 62.5, ``pm_no_load`` 53.2 degrees, run of
+       2026-12-25) and wait for the layout.
    * - R2
      - End dummies tied to the bulk fail LVS.
      - high
@@ -76,11 +77,13 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - high
      - The bias is a reference from VDDL mirrored into the VIN domain by
        NMOS sinks; the pair runs in weak inversion (W/L 1600) so that its
-       VGS leaves the tail 103 mV at fs -40 C.
+       VGS leaves the tail its margin at fs -40 C; the cascodes' gate follows
+       the tail.
      - ``tools/ldo_op.tcl headroom`` and the test ``ldo-headroom``: every
        amplifier and bias transistor keeps 50 mV of VDS - VDSAT at VIN 2.0 V,
-       20 mA, ss, sf and fs -40 C (least 60 mV, M5 at fs -40 C); the
-       ``dropout`` row is met on the schematic at every corner (178 mV worst);
+       20 mA, ss, sf and fs at -40 and 125 C (least 55 mV, M5 at fs -40 C,
+       on 2026-12-25); the ``dropout`` row is met on the schematic at every
+       corner (180.6 mV worst, ``signoff run signoff/ldo.toml`` of 2026-12-25);
        cases ``ldo-check-*`` hold the check itself. The layout is open, step 9.
    * - R7
      - Good regulation is refused as a misprinted figure.
@@ -427,6 +430,113 @@ The cases are Magic Tcl recipes in ``tests/cases/checker/`` that plan a
      - Exit 2, naming the cause.
      - ``checker-cannot-*``
 
-Not covered: the checker does not hold a p gate's nwell to be the nwell of
-its ring, so a p device in an nwell island of its own, inside an n+ ring in
-another nwell, passes; and a ring's oxide is not compared with the device's.
+The checker also holds a p gate's nwell to be the nwell that its n+ ring sits
+in (``ring well``) and a ring's tap to be of the gate's oxide, hvi 75/20
+(``ring oxide``); see the review of the checks below.
+
+Review of the checks, tests and documents
+-----------------------------------------
+
+A review of the project's own checks, tests and documents at commit 21b0e3d.
+Each finding with its failing case, severity, fix and the test that now
+covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``ldo_op.tcl check`` passed the margin ``nan`` (``string is double``
+       takes it, and ``nan < limit`` is false), and ``inf``.
+     - high
+     - A margin that is not a finite number is garbled: exit 2.
+     - ``ldo-check-margins_nan``, ``ldo-check-margins_inf``
+   * - Exempt devices were matched by bare instance name, so an ``XMP`` in
+       any subcircuit went unheld.
+     - medium
+     - Exemptions by hierarchical path (``xdut.xmp`` and so on).
+     - ``ldo-check-margins_same_name`` (``xdut.xota.xmp`` at 10 mV fails)
+   * - The headroom margins and the operating-point table were held only to
+       the tool's own output.
+     - medium
+     - A plain op deck written by the test gives the node voltages: VDS of M5
+       and M7 agree within 1 mV at tt 27 C, VIN 3.7 V and ss -40 C, VIN 2.0 V;
+       Kirchhoff's law on the table: tail = M1 + M2 + MCD, M6 = M7, pass =
+       20 mA + divider + RL, within 1 %, 1 % and 0.1 %.
+     - ``ldo-op-vds-tt_27``, ``ldo-op-vds-ss_m40``, ``ldo-op-kcl``
+   * - ``crossings`` had no test, and its vout limits were typed in.
+     - medium
+     - The limits come from the vout row of the locked limits file
+       (``-limits FILE``, default ``signoff/ldo.limits.toml``).
+     - ``ldo-crossings-tight`` (a row just above VOUT fails),
+       ``ldo-crossings-nomax``, ``-nolimits``, ``-novout``, ``-nobench``
+   * - ``pending_check.py`` skipped rows it could not place
+       (``ldoo:spec:dropout``, ``stretch:spek:noise``).
+     - medium
+     - A row must name a configuration (or one of the project's own parts:
+       cace, views, mc200, next) and one of its checks.
+     - ``files-pending-unknown-config``, ``files-pending-unknown-check``;
+       the area branch: ``files-pending-area-built``, ``-area-unbuilt``
+   * - The current halves of ``sizing-op-M8`` and ``sizing-op-MP`` could not
+       fail (the deck forces those currents).
+     - medium
+     - Renamed ``sizing-op-M8-id-forced`` and ``sizing-op-MP-id-forced``;
+       they hold the script's VGS of M8 and VSG of MP to ngspice within 5 %
+       (0.7184 against 0.7205 V, 1.4015 against 1.3487 V, ``make test`` of
+       2026-12-25).
+     - ``sizing-op-M8-id-forced``, ``sizing-op-MP-id-forced``
+   * - The sizing chain had no case past its tail check, for either W/L rule
+       winning, for the gm1 raise, for VSG below Vth, or for a repeated
+       parameter line (accepted silently, the last one kept).
+     - medium
+     - Cases one step past each limit and on both sides of each choice; a
+       repeated parameter or target line now fails with its line numbers.
+     - ``sizing-tail-over``, ``sizing-tail-limit``, ``sizing-pair-rule``,
+       ``sizing-gm1-raised``, ``sizing-gm1-kept``, ``sizing-pass-vth-over``,
+       ``sizing-pass-vth-inside``, ``sizing-bad-params_duplicate``,
+       ``sizing-bad-targets_duplicate``
+   * - A p device in an nwell island of its own inside its n+ ring, or on no
+       nwell, passed the layout checker.
+     - medium
+     - The gate's nwell must be the ring's nwell: finding ``ring well``.
+     - ``checker-case-island``, ``island5nm`` (5 nm apart), ``nowell``;
+       ``islandbridge`` clean
+   * - A thick-oxide device in a thin ring, or the reverse, passed.
+     - medium
+     - hvi over the ring's tap is compared with the gate's oxide: finding
+       ``ring oxide``, naming the part of the other oxide.
+     - ``checker-case-thinring``, ``thickring``, ``piece1065nm``; ``piece1060nm``
+       clean. The p versions are listed misses (``tests/misses``): Magic writes
+       hvi over the whole nwell of any thick diffusion, so the GDS shows one
+       oxide for device and ring.
+   * - ``mirror_ratio.tcl`` took ``abs(i(vout))``, which hid an output current
+       flowing the wrong way.
+     - medium
+     - The output source is turned so that a mirror reads positive in both
+       polarities; the signed current is used.
+     - ``mirror-case-reversed``
+   * - Figures that named no run, the plan cited two ways, a stale status of
+       the second review's case 2.
+     - low
+     - Figures in README.md and ``doc/`` name their command and date or were
+       reworded; the plan is cited as "lemgen architecture, section N".
+     - Reading of README.md and ``doc/``; not a test
+   * - House style: usage docstrings at the top of six files, short names in
+       ``lemgen/mos.tcl``, ``lemgen/ccpair.tcl`` and ``sizing/size_ldo.tcl``,
+       capitalised comments, the corner list typed four times, five exit-status
+       wrappers, 325.0 typed again.
+     - low
+     - Usage moved into the message on bad arguments and into README.md;
+       whole-word names (the 51 samples' layouts are unchanged but for Magic's
+       timestamp lines); one corner list in ``tools/corners.tcl``; the wrappers
+       use ``runcmd`` of ``tests/lib.tcl``; the sheet-resistance variable.
+     - ``make test`` and ``make check-layout`` as before
+
+Found while doing this and not mended: the sizing chain's VGS of the pair is
+about 80 mV lower than ngspice's at tt 27 C (0.617 against 0.696 V), because
+the kit parameters are measured with source and bulk tied; the chain's tail
+check is optimistic by that much, and the schematic's tail is held by
+``ldo-headroom`` instead.

@@ -1,6 +1,6 @@
 # usage: tclsh layout/benches.tcl ?BUILD?
 
-# Subcircuit name, ports and device lines of a generated netlist.
+# subcircuit name, ports and device lines of a generated netlist
 proc readnet {path} {
     set f [open $path]
     set text [read $f]

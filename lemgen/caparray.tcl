@@ -113,7 +113,7 @@ namespace eval lemgen::caparray {
         return [dict create params $p shapes $S labels $labels]
     }
 
-    # One kit device a unit, top plate first.
+    # one kit device a unit, top plate first
     proc netline {p} {
         dict with p {}
         set lines {}

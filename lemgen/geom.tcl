@@ -172,7 +172,7 @@ namespace eval lemgen {
 
     # painting (Magic only)
 
-    # Paint wells and diffusion before poly, because poly painted over
+    # paint wells and diffusion before poly, because poly painted over
     # diffusion is what makes Magic's transistor.
     variable order {nwell
         ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
@@ -193,7 +193,7 @@ namespace eval lemgen {
         return [expr {$v / $g}]
     }
 
-    # Under the kit's magicrc (scalegrid 1 2) one internal unit is 5 nm; the
+    # under the kit's magicrc (scalegrid 1 2) one internal unit is 5 nm; the
     # caller's units setting is restored afterwards.
     proc ininternal {body} {
         set saved [magic::units]

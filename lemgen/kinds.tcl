@@ -44,7 +44,7 @@ namespace eval lemgen {
         return [rule gate_width]
     }
 
-    # Longest gate the kit's models have a bin for (all four kinds: L < 20.2 um
+    # longest gate the kit's models have a bin for (all four kinds: L < 20.2 um
     # in libs.tech/combined); not a layout rule, so it is kept here.
     variable model_lmax 20000
     proc maxlength {name} {

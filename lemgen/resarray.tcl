@@ -14,7 +14,7 @@ namespace eval lemgen::resarray {
     # own convention, so a segment's body is l - 160 nm.
     variable lextra 160
 
-    # Round-robin order of the segments, each resistor in proportion to its
+    # round-robin order of the segments, each resistor in proportion to its
     # count: 1 2 1 2 ... for two equal resistors.
     proc autoorder {counts} {
         set total [tcl::mathop::+ {*}$counts]
@@ -178,7 +178,7 @@ namespace eval lemgen::resarray {
         return [dict create params $p shapes $S labels $labels ties $ties]
     }
 
-    # Each segment is a device of the kit's fixed-width model, in series.
+    # each segment is a device of the kit's fixed-width model, in series
     proc netline {p} {
         variable models
         dict with p {}

@@ -64,7 +64,7 @@ it ran, 2 when it cannot run.}
     }
 
     # operating point of the transistor netlist, one load
-    # The test structures beside the regulator give one segment of each
+    # the test structures beside the regulator give one segment of each
     # resistor and one MiM unit at the same corner, because the sketch
     # counts segments and units from the size table.
     variable devices {
@@ -209,7 +209,7 @@ it ran, 2 when it cannot run.}
         return $out
     }
 
-    # Rz as four sections, its capacitance to ground spread along them
+    # rz as four sections, its capacitance to ground spread along them
     proc ladder {rz crz} {
         set nodes {a z1 z2 z3 c}
         set lines {}
@@ -224,7 +224,7 @@ it ran, 2 when it cannot run.}
     }
 
     # the sketch of one load
-    # The loop is broken at VSNS: the test source drives the divider ratio
+    # the loop is broken at VSNS: the test source drives the divider ratio
     # into the pair, and a resistor of the divider's value loads VOUT.
     proc sketchdeck {e} {
         dict with e {}

@@ -1,5 +1,4 @@
-# usage: tclsh tests/all.tcl, from the project root
-# A test named in tests/misses still runs; its failure counts as a listed
+# a test named in tests/misses still runs; its failure counts as a listed
 # miss, not a failure.
 
 package require tcltest 2
@@ -7,7 +6,7 @@ set ::testdir [file dirname [file normalize [info script]]]
 set ::root [file dirname $::testdir]
 cd $::root
 
-# Listed misses: one test name a line, then its reason.
+# listed misses: one test name a line, then its reason
 set ::misses {}
 if {[file exists [file join $::testdir misses]]} {
     set f [open [file join $::testdir misses]]

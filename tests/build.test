@@ -3,13 +3,8 @@ proc runbuild {dir} {
     file delete -force $out
     set ::env(LEMGEN_SAMPLES) $dir
     set ::env(LEMGEN_OUT) $out
-    set rc [catch {exec magic -dnull -noconsole -rcfile $::magicrc layout/prims.tcl </dev/null 2>@1} msg opts]
+    lassign [runcmd magic -dnull -noconsole -rcfile $::magicrc layout/prims.tcl] status msg
     unset ::env(LEMGEN_SAMPLES) ::env(LEMGEN_OUT)
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
     regexp -line {lemgen build failed: (.*)$} $msg -> why
     if {![info exists why]} { set why "" }
     return [list $status [file exists $out] $why]

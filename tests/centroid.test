@@ -1,4 +1,4 @@
-# With two equal A gates, moving one of them by d moves A's centroid by d/2
+# with two equal A gates, moving one of them by d moves A's centroid by d/2
 # and leaves B's.
 
 set centroid_python /opt/eda/bin/python
@@ -43,15 +43,7 @@ test centroid-magic "Magic writes the GDS of every sample and case" -body {
 } -result {0 {}}
 
 # {exit-status output} of the tool
-proc centroid_run {args} {
-    set rc [catch {exec $::centroid_python tools/centroid.py {*}$args 2>@1} out opts]
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status $out]
-}
+proc centroid_run {args} { runcmd $::centroid_python tools/centroid.py {*}$args }
 
 proc centroid_distance {out} {
     if {![regexp -line {^centroid distance ([0-9.]+) nm \(limit [0-9.]+ nm\): (pass|FAIL)$} $out -> distance verdict]} {

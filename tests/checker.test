@@ -1,5 +1,3 @@
-# Layout checker (checker/check_layout.py) and its GDS writer (checker/gds.tcl).
-
 set checker_python /opt/eda/bin/python
 if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
     set checker_python $::env(PYTHON_EXE)
@@ -32,11 +30,13 @@ proc checker_last {out} {
     return [lindex [split $out \n] end]
 }
 
+set checker_kinds {^(ring open|ring well|ring oxide|dummy missing): }
+
 # finding lines, gate and strip locations left out, each kind once
 proc checker_findings {out} {
     set found {}
     foreach line [split $out \n] {
-        if {[regexp {^(ring open|dummy missing): } $line]} {
+        if {[regexp $::checker_kinds $line]} {
             regsub -all {at \([-0-9.]+, [-0-9.]+\) um} $line at line
             lappend found $line
         }
@@ -61,11 +61,11 @@ test checker-gds-unwritable "gds.tcl into a folder that takes no file: exit 1, s
     list $status [regexp -inline -line {^gds: writing .* failed$} $out]
 } -match glob -result {1 {{gds: writing /proc/*.gds failed}}}
 
-# one Magic run for every case
+# one Magic run for every case; damage.tcl and rings.tcl hold shared procs
 set script ""
 foreach recipe [lsort [glob -directory $checker_cases *.tcl]] {
     set case [file rootname [file tail $recipe]]
-    if {$case eq "damage"} continue
+    if {$case in {damage rings}} continue
     append script [string map [list CASE $case RECIPE $recipe] {
         if {[catch {source RECIPE} err]} { puts "CASE failed: $err" }
     }]
@@ -164,10 +164,28 @@ foreach {case status last found} {
     edge 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
     near 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
     noouter 0 {checked 5 gates in 1 rings, 1 strips: 0 findings} {}
+    island 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring well: checker_island: thin-oxide p gate at: its nwell is apart from the nwell of the n+ tap ring inside nwell at round it}}
+    island5nm 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring well: checker_island5nm: thin-oxide p gate at: its nwell is apart from the nwell of the n+ tap ring inside nwell at round it}}
+    islandbridge 0 {checked 4 gates in 1 rings, 1 strips: 0 findings} {}
+    nowell 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring well: checker_nowell: thin-oxide p gate at: no nwell under it, though the n+ tap ring inside nwell at round it sits in nwell}}
+    thinring 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring oxide: checker_thinring: thick-oxide n gate at: the p+ tap ring outside nwell at round it is thin-oxide (no hvi 75/20 on its tap)}}
+    thickring 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring oxide: checker_thickring: thin-oxide n gate at: the p+ tap ring outside nwell at round it is thick-oxide (hvi 75/20 on its tap)}}
+    thinring_p 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring oxide: checker_thinring_p: thick-oxide p gate at: the n+ tap ring inside nwell at round it is thin-oxide (no hvi 75/20 on its tap)}}
+    thickring_p 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring oxide: checker_thickring_p: thin-oxide p gate at: the n+ tap ring inside nwell at round it is thick-oxide (hvi 75/20 on its tap)}}
+    piece1065nm 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
+        {{ring oxide: checker_piece1065nm: thick-oxide n gate at: the p+ tap ring outside nwell at round it is thin-oxide at (no hvi 75/20 on its tap there)}}
+    piece1060nm 0 {checked 4 gates in 1 rings, 1 strips: 0 findings} {}
 } {
     test checker-case-$case "case $case: exit $status, [expr {$status ? "its findings" : "no finding"}]" -body {
         lassign [checker_run [checker_case $case]] code out
-        set others [expr {[llength [split $out \n]] - 1 - [regexp -all -line {^(ring open|dummy missing): } $out]}]
+        set others [expr {[llength [split $out \n]] - 1 - [regexp -all -line $::checker_kinds $out]}]
         list $code $others [checker_last $out] [checker_findings $out]
     } -result [list $status 0 $last [list {*}$found]]
 }
@@ -180,6 +198,14 @@ foreach case {noleft noright joined} {
         list $code [string match "*gate at $at is a signal gate*" $out] $at
     } -match glob -result {1 1 {(*) um}}
 }
+
+# the thin piece, left of the gates and level with the ring's centre
+test checker-where-piece1065nm "case piece1065nm: the finding names the thin piece halfway up the ring's left side" -body {
+    lassign [checker_run [checker_case piece1065nm]] code out
+    set at {\(([-0-9.]+), ([-0-9.]+)\) um}
+    regexp -line "gate at $at: the .* at $at round it is thin-oxide at $at " $out -> gx - - ry px py
+    list $code [expr {$px < $gx}] [expr {$py == $ry}]
+} -result {1 1 1}
 
 # cannot run
 set checker_made [checker_exec $checker_python -c {
@@ -203,7 +229,7 @@ foreach {case arguments want} [list \
     notop    [list [checker_case single] nocell]                    {*: no cell nocell} \
     empty    [list [checker_case empty]]                            {*: no top cell} \
     two      [list [checker_case two]]                              {*: 2 top cells (*); name one} \
-    noargs   {}                                                      {give FILE.gds *} \
+    noargs   {}                                                      {usage: *FILE.gds *} \
 ] {
     test checker-cannot-$case "$case: exit 2, says why" -body {
         lassign [checker_run {*}$arguments] status out

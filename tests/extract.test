@@ -1,4 +1,4 @@
-# Hand count: 4 dummies each, with drain, gate and source on S or D; nf
+# hand count: 4 dummies each, with drain, gate and source on S or D; nf
 # signal fingers (3 and 16) on G between D and S.
 
 set cells {prim_mos_n1v8_nf3_d2 3 1 prim_mos_p5v_nf16_d2 16 5}

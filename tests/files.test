@@ -16,15 +16,7 @@ test files-cells "signoff/prims.toml lists exactly the 51 sample cells of the ta
     list [expr {$have eq $want}] [llength $want]
 } -result {1 51}
 
-proc pcheck {args} {
-    set rc [catch {exec python3 tools/pending_check.py {*}$args 2>@1} msg opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    return [list $status $msg]
-}
+proc pcheck {args} { runcmd python3 tools/pending_check.py {*}$args }
 set pc tests/cases/pending
 test files-pending-project "every stretch row of prims, ldo and ls is built or pending" -body {
     lindex [pcheck signoff/pending signoff/prims.toml signoff/ldo.toml signoff/ls.toml] 0
@@ -47,6 +39,18 @@ test files-pending-schematic "a ROW/schematic item of a known row passes" -body 
 test files-pending-schematic-unknown "a ROW/schematic item of an unknown row fails" -body {
     pcheck $pc/pending_schematic_unknown $pc/stretch.toml
 } -match glob -result {1 *stretch:spec:gian/schematic: pending row names no spec row*}
+test files-pending-unknown-config "a pending row naming no configuration and no own part fails" -body {
+    pcheck $pc/pending_unknown_config $pc/stretch.toml
+} -match glob -result {1 *stretchh:spec:noise: pending row names no configuration*}
+test files-pending-unknown-check "a pending row naming a check the configuration lacks fails" -body {
+    pcheck $pc/pending_unknown_check $pc/stretch.toml
+} -match glob -result {1 *stretch:spek:noise: pending row names no check*}
+test files-pending-area-built "a stretch area row of a cell whose layout exists passes without a row" -body {
+    lindex [pcheck $pc/pending_empty $pc/area_built.toml] 0
+} -result 0
+test files-pending-area-unbuilt "a stretch area row of a cell with no layout and no row fails" -body {
+    pcheck $pc/pending_empty $pc/area_unbuilt.toml
+} -match glob -result {1 *area_unbuilt:spec:area: stretch row with no bench or layout*}
 test files-pending-unknown-fault "a pending row naming a fault the configuration lacks fails" -body {
     pcheck $pc/pending_unknown_fault $pc/stretch.toml
 } -match glob -result {1 *stretch:faults:nocut: pending row names no fault*}

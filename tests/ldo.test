@@ -20,7 +20,10 @@ foreach {case want} {
     margins_pass        {0 {*3 held margins*pass}}
     margins_under       {1 {*under 50 mV: xdut.xota.xm5 at ss_m40: 49.9 mV*FAIL}}
     margins_under_last  {1 {*under 50 mV: xdut.xota.xm5 at fs_m40: 49.9 mV*FAIL}}
-    margins_garbled     {2 {ldo_op: line 2 is not 'margin CORNER DEVICE VOLTS': *}}
+    margins_garbled     {2 {ldo_op: line 2 is not 'margin CORNER DEVICE VOLTS'*}}
+    margins_nan         {2 {ldo_op: line 1 is not 'margin CORNER DEVICE VOLTS' with a finite number*}}
+    margins_inf         {2 {ldo_op: line 1 is not 'margin CORNER DEVICE VOLTS' with a finite number*}}
+    margins_same_name   {1 {*under 50 mV: xdut.xota.xmp at ss_m40: 10.0 mV*FAIL}}
     margins_exempt_only {2 {ldo_op: no margin line to hold}}
     margins_missing     {2 {ldo_op: margins file */margins_missing.txt: cannot be read}}
 } {
@@ -87,3 +90,62 @@ test ldo-doc "the tt 27 C operating-point table in the design document is the on
     set f [open doc/design.md]; set doc [read $f]; close $f
     list $status [expr {[string first $table $doc] >= 0}]
 } -result {0 1}
+
+# the tool's operating point against a plain op run with its own deck
+proc plainop {corner vin} {
+    set dir build/tests/ldo_plain_$corner
+    ldo_op::rundir $dir
+    set lines [list "* plain operating point of ldo, $corner, VIN $vin V, 20 mA"]
+    lappend lines {*}[corners::includes $corner] ".include [file normalize $::ldonet]" \
+        "VIN vin 0 $vin" "VREF vref 0 0.9" "VDDL vddl 0 1.8" "Xdut vin vout vout 0 vref vddl vddl ldo" \
+        "ILOAD vout 0 0.02" ".control" "op" "print all" \
+        "print @r.xdut.xdiv.xr2_1.x0.rbody\[i\] @r.xdut.xrl1.x0.rbody\[i\]" ".endc" ".end"
+    set f [open $dir/plain.sp w]
+    puts $f [join $lines \n]
+    close $f
+    lassign [runcmd sh -c "cd $dir && ngspice -b plain.sp"] status out
+    set v [dict create]
+    foreach {all node value} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set v [string tolower $node] $value }
+    return $v
+}
+proc toolop {corner vin} {
+    lassign [ldo_op::simulate $::ldonet $corner $vin 0.02 build/tests/ldo_tool_$corner] vout values
+    return $values
+}
+foreach {corner vin} {tt_27 3.7 ss_m40 2.0} {
+    test ldo-op-vds-$corner "VDS of M5 and M7 as the tool reads them equal the node voltages of a plain op run, $corner, VIN $vin V" -body {
+        set plain [plainop $corner $vin]
+        set tool [toolop $corner $vin]
+        set m5 [lindex [dict get $tool xdut.xota.xm5] 2]
+        set m7 [lindex [dict get $tool xdut.xota.xm7] 2]
+        puts [format "ldo: %s VIN %s V: VDS M5 %.4f / %.4f V, M7 %.4f / %.4f V (tool / plain)" $corner $vin \
+            $m5 [dict get $plain xdut.xota.s] $m7 [dict get $plain xdut.g]]
+        list [expr {abs($m5 - [dict get $plain xdut.xota.s]) < 1e-3}] [expr {abs($m7 - [dict get $plain xdut.g]) < 1e-3}]
+    } -result {1 1}
+}
+test ldo-op-kcl "the tool's currents keep Kirchhoff's law at tt 27 C: tail, second stage, pass device" -body {
+    set plain [plainop tt_27 3.7]
+    set tool [toolop tt_27 3.7]
+    foreach name {xm1 xm2 xmcd xm5 xm6 xm7} { set i($name) [expr {abs([lindex [dict get $tool xdut.xota.$name] 0])}] }
+    set pass [expr {abs([lindex [dict get $tool xdut.xmp] 0])}]
+    set divider [expr {abs([dict get $plain {@r.xdut.xdiv.xr2_1.x0.rbody[i]}])}]
+    set minimum [expr {abs([dict get $plain {@r.xdut.xrl1.x0.rbody[i]}])}]
+    set tail [expr {$i(xm1) + $i(xm2) + $i(xmcd)}]
+    set load [expr {0.02 + $divider + $minimum}]
+    puts [format "ldo: tail %.4g / %.4g A, M6 %.4g / M7 %.4g A, pass %.6g / %.6g A" $tail $i(xm5) $i(xm6) $i(xm7) $pass $load]
+    list [expr {abs($tail - $i(xm5)) < 0.01 * $i(xm5)}] [expr {abs($i(xm6) - $i(xm7)) < 0.01 * $i(xm7)}] \
+        [expr {abs($pass - $load) < 1e-3 * $load}]
+} -result {1 1 1}
+
+# vout at the crossings, against the locked limits
+foreach {case arguments want} {
+    tight     {-limits tests/cases/ldo/limits_tight.toml}  {1 {*vout_v 1.7995 NOT MET*}}
+    nomax     {-limits tests/cases/ldo/limits_nomax.toml}  {2 {ldo_op: limits file tests/cases/ldo/limits_nomax.toml: row vout has no numeric min and max}}
+    nolimits  {-limits tests/cases/ldo/no_such.toml}       {2 {ldo_op: limits file tests/cases/ldo/no_such.toml: cannot be read}}
+    novout    {-bench tests/cases/ldo/bench_novout.sp}     {2 {ldo_op: no vout_v at ss_m40, res and cap low}}
+    nobench   {-bench tests/cases/ldo/no_such.sp}          {2 {ldo_op: bench tests/cases/ldo/no_such.sp: cannot be read}}
+} {
+    test ldo-crossings-$case "crossings, case $case" -body {
+        ldorun crossings $ldonet -dir build/tests/crossings_$case {*}$arguments
+    } -match glob -result $want
+}

@@ -1,11 +1,9 @@
-# Helpers shared by the tests.
-
 lappend auto_path [file join $::root lemgen]
 package require lemgen
 
 set ::magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
-# Run a Tcl script in headless Magic with the kit's magicrc and lemgen on the
+# run a Tcl script in headless Magic with the kit's magicrc and lemgen on the
 # path; returns {exit-status output}.
 proc magicrun {script} {
     set tmp [tcltest::makeFile "lappend auto_path [list [file join $::root lemgen]]\n$script\n" \
@@ -20,13 +18,13 @@ proc magicrun {script} {
     return [list $status $out]
 }
 
-# The error message of a script, or "no error".
+# the error message of a script, or "no error"
 proc errof {script} {
     if {[catch {uplevel 1 $script} msg]} { return $msg }
     return "no error"
 }
 
-# Read a SPICE file: list of device lines {name nets... model params} of X
+# read a SPICE file: list of device lines {name nets... model params} of X
 # instances, continuation lines joined.
 proc spicedevs {path} {
     set f [open $path]
@@ -40,7 +38,7 @@ proc spicedevs {path} {
     return $devs
 }
 
-# Rows of a sample table (tests/cases/prims/*.txt) as dicts named by its
+# rows of a sample table (tests/cases/prims/*.txt) as dicts named by its
 # '# name ...' header.
 proc sampletable {path} {
     set f [open $path]
@@ -58,7 +56,7 @@ proc sampletable {path} {
     return $rows
 }
 
-# Run a command; returns {exit-status output}, stderr joined to stdout.
+# run a command; returns {exit-status output}, stderr joined to stdout
 proc runcmd {args} {
     set rc [catch {exec {*}$args </dev/null 2>@1} out opts]
     set status 0
@@ -70,7 +68,7 @@ proc runcmd {args} {
     return [list $status $out]
 }
 
-# The run logs of `signoff sim CONFIG BENCH --corner tt_27 ARGS` as a dict
+# the run logs of `signoff sim CONFIG BENCH --corner tt_27 ARGS` as a dict
 # of run folder to log text. signoff sim exits 1 when a row is missed, which
 # still leaves every run's log; the caller reads the figures it needs.
 proc simlogs {config bench args} {

@@ -1,15 +1,6 @@
-# The reference current is 2.5 uA per square of the reference (W nf / L).
+# the reference current is 2.5 uA per square of the reference (W nf / L)
 
-proc ratiorun {args} {
-    set rc [catch {exec tclsh tools/mirror_ratio.tcl {*}$args 2>@1} msg opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    regsub {\nchild process exited abnormally$} $msg {} msg
-    return [list $status $msg]
-}
+proc ratiorun {args} { runcmd tclsh tools/mirror_ratio.tcl {*}$args }
 
 set mirrors {}
 foreach row [sampletable tests/cases/prims/mirror.txt] {
@@ -39,6 +30,7 @@ foreach {case want} {
     low_pass  {0 {*simulated Iout/Iref 3.92* error -1.9* pass}}
     low_fail  {1 {*simulated Iout/Iref 3.89* error -2.5* FAIL}}
     not_diode {1 {*FAIL (V(D1) outside the supply of 3.3 V)}}
+    reversed  {1 {*simulated Iout/Iref -4.00* FAIL}}
 } {
     test mirror-case-$case "ratio case $case" -body {
         ratiorun $mc/$case.spice $case nfet_g5v0d10v5 4

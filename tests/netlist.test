@@ -1,4 +1,4 @@
-# Hand count: n5v_nf16 is 16 fingers of 2 um at L 0.5 um, so W = 32 um and
+# hand count: n5v_nf16 is 16 fingers of 2 um at L 0.5 um, so W = 32 um and
 # nf = 16; p1v8_l4_d2 is 3 fingers of 2 um at L 4 um, so W = 6 um and nf = 3.
 
 foreach {cell model W L nf} {

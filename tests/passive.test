@@ -119,7 +119,7 @@ foreach {case want} {
     } -match glob -result $want
 }
 
-# Benches at tt 27 C against a hand calculation. res: 325 ohm/sq times the
+# benches at tt 27 C against a hand calculation. res: 325 ohm/sq times the
 # squares the netlist states. The kit's model adds a head resistance and
 # narrows the body, so on long 0.35 um segments the simulation reads 15 to
 # 20 % above that count; a 25 % window still fails a factor of 2. cap: per

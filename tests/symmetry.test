@@ -1,4 +1,4 @@
-# Capacitances of a netlist as {net1 net2} -> farad, the pair sorted.
+# capacitances of a netlist as {net1 net2} -> farad, the pair sorted
 proc caps {path} {
     set f [open $path]
     set text [read $f]
@@ -18,7 +18,7 @@ proc caps {path} {
     return $out
 }
 
-# The worst relative difference between a capacitance and its counterpart
+# the worst relative difference between a capacitance and its counterpart
 # with A and B exchanged, and the pair it belongs to.
 proc asymmetry {capmap} {
     set worst 0.0

@@ -156,17 +156,8 @@ set opdir [file join [tcltest::temporaryDirectory] xschem_op]
 file delete -force $opdir
 file mkdir $opdir
 file copy sizing/studies/spiceinit [file join $opdir .spiceinit]
-set models {}
-set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
-foreach f {continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-           continuous/parameters_cap_nom.spice continuous/models_global.spice
-           continuous/models_fet.spice continuous/models_resistors.spice
-           continuous/models_capacitors.spice rescap/res_typical__cap_typical.spice} {
-    lappend models ".include $lib/$f"
-}
-set models [join [concat \
-    [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"] \
-    $models [list ".temp 27"]] \n]
+source [file join $::root tools corners.tcl]
+set models [join [corners::includes tt_27] \n]
 
 proc opvoltages {which netlist} {
     set deck [file join $::opdir $which.sp]
@@ -223,7 +214,7 @@ test xschem-bench-run "bench/vout.sp at vdd 3.7 V, vddl 1.8 V, 20 mA prints vout
     list [expr {abs($vout - [dict get $opnet vout]) <= 1e-3}] $vout
 } -match glob -result {1 *}
 
-# The rules run in a copy of xschem/, so the project's build is left alone.
+# the rules run in a copy of xschem/, so the project's build is left alone
 proc xschemrule {name remove args} {
     set dir [file join [tcltest::temporaryDirectory] xschem_rule_$name]
     file delete -force $dir
@@ -234,13 +225,8 @@ proc xschemrule {name remove args} {
     close [open [file join $dir build gen_ldo.stamp] w]
     file mtime [file join $dir build gen_ldo.stamp] [expr {[clock seconds] + 60}]
     foreach path $remove { file delete [file join $dir $path] }
-    set rc [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
-                       make --no-print-directory -C $dir -f xschem/Makefile.inc {*}$args 2>@1} out opts]
-    set status 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
+    lassign [runcmd env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+                 make --no-print-directory -C $dir -f xschem/Makefile.inc {*}$args] status out
     set made {}
     foreach path {build/netlist/ldo.spice build/bench/vout.sp} {
         if {[file exists [file join $dir $path]]} { lappend made $path }

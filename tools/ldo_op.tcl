@@ -1,37 +1,26 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/ldo_op.tcl headroom NETLIST ?-dir RUNDIR? ?-limit VOLTS?
-#        tclsh tools/ldo_op.tcl check MARGINS ?-limit VOLTS?
-#        tclsh tools/ldo_op.tcl table NETLIST ?-dir RUNDIR?
-#        tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? (the vout bench)
-# Exit 0 when every held device keeps the limit, 1 when one does not, 2
-# when it cannot run.
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 namespace eval ldo_op {
     variable limit 0.05
-    # process, temperature, resistor and capacitor corner
-    variable corners {
-        tt_27  {tt 27 nom}
-        ss_m40 {ss -40 high}
-        sf_m40 {sf -40 high}
-        fs_m40 {fs -40 low}
-        ss_125 {ss 125 high}
-        sf_125 {sf 125 high}
-        fs_125 {fs 125 low}
-        ff_m40 {ff -40 low}
-        ff_125 {ff 125 low}
-    }
+    variable usage "usage: tclsh tools/ldo_op.tcl headroom NETLIST ?-dir RUNDIR? ?-limit VOLTS?
+       tclsh tools/ldo_op.tcl check MARGINS ?-limit VOLTS?
+       tclsh tools/ldo_op.tcl table NETLIST ?-dir RUNDIR?
+       tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? ?-bench DECK? ?-limits FILE?
+Exit 0 when every held device keeps the limit (or every crossing meets the vout row),
+1 when one does not, 2 when it cannot run."
     variable spiceinit [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit]
 
-    # devices that are not held to the saturation margin, and why
+    # devices that are not held to the saturation margin, by hierarchical path, and why
     variable exempt {
-        XMP   "pass device: in triode at the dropout point by design; the dropout row holds it"
-        XMEN  "switch: on in triode while EN is high"
-        XMIP  "inverter: a logic gate"
-        XMIN  "inverter: a logic gate"
-        XMOFF "switch: off while EN is high"
-        XMZ   "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
-        XMR   "replica of the pass device: in the pass device's state, triode at the dropout point"
-        XMRS  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
+        xdut.xmp         "pass device: in triode at the dropout point by design; the dropout row holds it"
+        xdut.xbias.xmen  "switch: on in triode while EN is high"
+        xdut.xbias.xmip  "inverter: a logic gate"
+        xdut.xbias.xmin  "inverter: a logic gate"
+        xdut.xbias.xmoff "switch: off while EN is high"
+        xdut.xota.xmz    "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
+        xdut.xzero.xmr   "replica of the pass device: in the pass device's state, triode at the dropout point"
+        xdut.xzero.xmrs  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
     }
 
     proc fail {msg} { return -code error -errorcode LDO_OP "ldo_op: $msg" }
@@ -87,21 +76,7 @@ namespace eval ldo_op {
     }
 
     proc includes {corner {rc {}}} {
-        variable corners
-        if {![dict exists $corners $corner]} { fail "unknown corner '$corner'" }
-        lassign [dict get $corners $corner] proc temp own
-        if {$rc eq ""} { set rc $own }
-        if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-        set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
-        set lin [expr {$rc eq "nom" ? "typical" : $rc}]
-        set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-        foreach f [list continuous/parameters_fet_$proc.spice continuous/parameters_res_$rc.spice \
-                       continuous/parameters_cap_$rc.spice continuous/models_global.spice \
-                       continuous/models_fet.spice continuous/models_resistors.spice \
-                       continuous/models_capacitors.spice rescap/res_${lin}__cap_$lin.spice] {
-            lappend lines ".include $lib/$f"
-        }
-        lappend lines ".temp $temp"
+        if {[catch {corners::includes $corner $rc} lines]} { fail [string map {"corners: " ""} $lines] }
         return $lines
     }
 
@@ -168,11 +143,10 @@ namespace eval ldo_op {
             incr n
             if {[string trim $line] eq ""} continue
             if {![regexp {^margin (\S+) (\S+) (\S+)$} $line -> corner path value] ||
-                ![string is double -strict $value]} {
-                fail "line $n is not 'margin CORNER DEVICE VOLTS': $line"
+                ![string is double -strict $value] || [catch {expr {abs($value)}} size] || $size > 1e3} {
+                fail "line $n is not 'margin CORNER DEVICE VOLTS' with a finite number: $line"
             }
-            set name [string toupper [lindex [split $path .] end]]
-            if {[dict exists $exempt $name]} continue
+            if {[dict exists $exempt [string tolower $path]]} continue
             incr held
             if {$value < $limit - 1e-12} {
                 lappend short [format "%s at %s: %.1f mV" $path $corner [expr {$value * 1000}]]
@@ -227,7 +201,28 @@ namespace eval ldo_op {
 
     # the vout bench at the crossings the corner list does not name:
     # transistors against the opposite resistor and capacitor corner
-    proc crossings {netlist bench dir} {
+    # min and max of one row of a limits file
+    proc rowlimits {path row} {
+        if {![file readable $path]} { fail "limits file $path: cannot be read" }
+        set f [open $path]
+        set text [read $f]
+        close $f
+        foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+            set start [lindex $block 1]
+            set next [string first "\n\[" $text $start]
+            set body [string range $text $start [expr {$next < 0 ? "end" : $next}]]
+            if {![regexp -line "^name = \"$row\"\$" $body]} continue
+            if {![regexp -line {^min = (\S+)$} $body -> low] || ![regexp -line {^max = (\S+)$} $body -> high]
+                || ![string is double -strict $low] || ![string is double -strict $high]} {
+                fail "limits file $path: row $row has no numeric min and max"
+            }
+            return [list $low $high]
+        }
+        fail "limits file $path: no row $row"
+    }
+
+    proc crossings {netlist bench dir limits} {
+        lassign [rowlimits $limits vout] low high
         if {![file readable $bench]} { fail "bench $bench: cannot be read" }
         set f [open $bench]
         set text [read $f]
@@ -249,8 +244,10 @@ namespace eval ldo_op {
                     puts $f [join $lines \n]
                     close $f
                     catch {exec sh -c "cd [list $dir] && ngspice -b crossing.sp 2>&1"} out
-                    if {![regexp -line {^vout_v = (\S+)$} $out -> vout]} { fail "no vout_v at $corner, res and cap $rescap" }
-                    set ok [expr {$vout >= 1.746 && $vout <= 1.854}]
+                    if {![regexp -line {^vout_v = (\S+)$} $out -> vout] || ![string is double -strict $vout]} {
+                        fail "no vout_v at $corner, res and cap $rescap"
+                    }
+                    set ok [expr {$vout >= $low && $vout <= $high}]
                     if {!$ok} { incr bad }
                     puts [format "crossing %s res/cap %s VIN %s VDDL %s: vout_v %.4f %s" \
                               $corner $rescap $vin $vddl $vout [expr {$ok ? "met" : "NOT MET"}]]
@@ -262,16 +259,21 @@ namespace eval ldo_op {
 
     proc main {argv} {
         variable limit
+        variable usage
         set args [lassign $argv mode target]
         set dir build/ldo_op
+        set bench build/bench/vout.sp
+        set limits signoff/ldo.limits.toml
         foreach {key value} $args {
             switch -- $key {
+                -bench { set bench $value }
+                -limits { set limits $value }
                 -dir { set dir $value }
                 -limit {
                     if {![string is double -strict $value]} { fail "-limit '$value' is not a number" }
                     set limit $value
                 }
-                default { fail "unknown option '$key'" }
+                default { fail "unknown option '$key'\n$usage" }
             }
         }
         switch -- $mode {
@@ -293,9 +295,9 @@ namespace eval ldo_op {
                 return 0
             }
             crossings {
-                return [crossings $target build/bench/vout.sp $dir]
+                return [crossings $target $bench $dir $limits]
             }
-            default { fail "give headroom NETLIST, check MARGINS, table NETLIST or crossings NETLIST" }
+            default { fail $usage }
         }
     }
 }

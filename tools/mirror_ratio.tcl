@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/mirror_ratio.tcl NETLIST CELL KIND N ?-iref AMPS? ?-tol FRACTION? ?-dir RUNDIR?
-#
-# Output current of a mirror cell (ports D1 D2 S B) over its reference
-# current, from ngspice at tt 27 C with D2 held at the voltage of D1.
-# Exit 0 when the ratio lies within tol of N, 1 when not, 2 when it cannot run.
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+
+set usage "usage: tclsh tools/mirror_ratio.tcl NETLIST CELL KIND N ?-iref AMPS? ?-tol FRACTION? ?-dir RUNDIR?"
 
 proc cannot {why} {
     puts "mirror_ratio: cannot run: $why"
@@ -28,7 +26,7 @@ proc main {argv} {
             lappend pos $a
         }
     }
-    fail_unless {[llength $pos] == 4} "expected NETLIST CELL KIND N, got '$pos'"
+    fail_unless {[llength $pos] == 4} "expected NETLIST CELL KIND N, got '$pos'\n$::usage"
     lassign $pos netlist cell kind n
     set iref [dict get $opts -iref]
     set tol  [dict get $opts -tol]
@@ -48,28 +46,23 @@ proc main {argv} {
     fail_unless {[regexp -line -nocase "^\\.subckt\\s+$cell\\s+D1\\s+D2\\s+S\\s+B\\s*$" $text]} \
         "$netlist has no subcircuit $cell with the ports D1 D2 S B"
     fail_unless {[info exists ::env(PDK_ROOT)]} "PDK_ROOT is not set"
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    fail_unless {[file isdirectory $lib]} "no model folder $lib"
     fail_unless {[auto_execok ngspice] ne ""} "ngspice is not on the PATH"
 
     # deck: the corner's model files only, one thread
     set dir [file join [dict get $opts -dir] $cell]
     file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
-    set deck [list "* mirror ratio of $cell, tt 27 C" \
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach m {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
-        lappend deck ".include [file join $lib $m.spice]"
-    }
-    lappend deck ".include [file normalize $netlist]" ".temp 27" "Xdut d1 d2 s s $cell"
+    file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
+        [file join $dir .spiceinit]
+    set deck [concat [list "* mirror ratio of $cell, tt 27 C"] [corners::includes tt_27]]
+    lappend deck ".include [file normalize $netlist]" "Xdut d1 d2 s s $cell"
     if {$pol eq "n"} {
         lappend deck "Vs s 0 0" "Iref 0 d1 $iref" "Ehold hold 0 d1 0 1" "Vout hold d2 0"
     } else {
         lappend deck "Vs s 0 $vdd" "Iref d1 0 $iref" "Ehold hold 0 d1 0 1" "Vout d2 hold 0"
     }
-    lappend deck ".control" "op" "let iout = abs(i(vout))" "let vd1 = v(d1)" \
+    # Vout is turned so that a mirror's output current reads positive in
+    # both polarities; a current that flows the wrong way reads negative
+    lappend deck ".control" "op" "let iout = i(vout)" "let vd1 = v(d1)" \
         "print iout" "print vd1" ".endc" ".end"
     set f [open [file join $dir deck.sp] w]
     puts $f [join $deck \n]

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""pending_check: the pending list names every unbuilt row of the specification.
-
-signoff fails a binding row, a fault or a declared cell that is not built
-unless signoff/pending holds it, but it reports a stretch row whose bench or
-layout does not exist only in a note. This check covers that gap: every
-stretch row of each configuration must have a bench declared in the
-configuration (or, for a CELL.area_um2 figure, a cell with a layout file on
-disk), or a pending row NAME:spec:ROW. It also refuses pending rows of a
-configuration that name a spec row or fault the configuration does not have.
-
-usage: pending_check.py PENDING CONFIG.toml [CONFIG.toml ...]
-Paths inside configurations are taken from the project root (the working
-folder). Exit 0 when every row is accounted for, 1 with one line per finding,
-2 when an input cannot be read.
-"""
 import os
 import sys
 import tomllib
@@ -54,11 +39,20 @@ def read_pending(path):
     return rows
 
 
+# checks of an analog configuration, as signoff names them
+ANALOG_CHECKS = {"lock", "drc", "lvs", "pex", "lef", "spec", "rebuilt", "goals", "faults"}
+
+# pending rows of the project's own, outside any configuration
+OWN = {"cace", "views", "mc200", "next"}
+
+
 def check(pending, configs):
     findings = []
+    names = set()
     for path in configs:
         cfg = load(path)
         name = cfg.get("name", os.path.splitext(os.path.basename(path))[0])
+        names.add(name)
         benches = {b["name"] for b in cfg.get("bench", [])}
         cells = {}
         lib = cfg.get("library", {})
@@ -82,19 +76,32 @@ def check(pending, configs):
                 findings.append(f"{name}:spec:{row}: stretch row with no bench or layout and no pending row")
         for key in pending:
             parts = key.split(":")
-            if parts[0] != name or len(parts) < 3:
+            if parts[0] != name:
+                continue
+            if len(parts) < 2 or parts[1] not in ANALOG_CHECKS:
+                findings.append(f"{key}: pending row names no check of {path} (checks: {', '.join(sorted(ANALOG_CHECKS))})")
+                continue
+            if len(parts) < 3:
                 continue
             # ROW/schematic is the item that holds the schematic to ROW
             if parts[1] == "spec" and parts[2].split("/")[0] not in rows:
                 findings.append(f"{key}: pending row names no spec row of {path}")
             if parts[1] == "faults" and parts[2] not in faults:
                 findings.append(f"{key}: pending row names no fault of {path}")
+    for key in pending:
+        first = key.split(":")[0]
+        if first not in names and first not in OWN:
+            findings.append(f"{key}: pending row names no configuration ({', '.join(sorted(names))}) "
+                            f"and none of the project's own parts ({', '.join(sorted(OWN))})")
     return findings
 
 
 def main(argv):
     if len(argv) < 3:
-        print("pending_check: usage: pending_check.py PENDING CONFIG.toml [...]", file=sys.stderr)
+        print("pending_check: usage: python3 tools/pending_check.py PENDING CONFIG.toml [CONFIG.toml ...]\n"
+              "Exit 0 when every stretch row has a bench, a layout or a pending row and every pending row\n"
+              "names a configuration and a check of it, 1 with one line per finding, 2 when an input\n"
+              "cannot be read.", file=sys.stderr)
         return 2
     try:
         pending = read_pending(argv[1])

@@ -1,5 +1,3 @@
-# usage: tclsh xschem/gen_ldo.tcl ?DIR?, DIR by default xschem/
-
 namespace eval ldo {
     # W and L in um. Count is the number of resistor segments in series or of
     # capacitor units in parallel.
@@ -32,7 +30,7 @@ namespace eval ldo {
         {CC        cap_mim_m3_1      30    30   -  17}
     }
 
-    # Ports are given as name, direction and side of the symbol. A part is a
+    # ports are given as name, direction and side of the symbol. A part is a
     # device of the size table or an instance of a cell, with its nets.
     variable cells {
         ldo_bias {
@@ -99,14 +97,14 @@ namespace eval ldo {
         }
     }
 
-    # The MiM's first node is its top plate (capm, reached from metal 4) and
+    # the MiM's first node is its top plate (capm, reached from metal 4) and
     # its second the metal 3 bottom plate, whose parasitic to what lies below
     # is several percent of Cc. CC puts the bottom plate on Rz's node, where
     # the loop sketch loses less phase margin at 0.1 mA and no load, the
     # binding loads, than with it on the pass gate; the layout must keep it.
 
     # pin positions of the kit symbols, in netlist order
-    # The kit's resistor symbol netlists its bottom pin first, so resistors are
+    # the kit's resistor symbol netlists its bottom pin first, so resistors are
     # turned by 180 degrees to put the first node on top.
     variable pins {
         nfet_g5v0d10v5   {20 -30  -20 0  20 30  20 0}
@@ -134,7 +132,7 @@ namespace eval ldo {
     }
 
     # kit devices of a part as name, kind, nets and attributes
-    # Segments and units are numbered after the part, with an underscore
+    # segments and units are numbered after the part, with an underscore
     # after a name that ends in a digit (R2_1, CC1).
     proc expand {name nets} {
         set d [dict get [table] $name]

@@ -19,7 +19,7 @@ shifter.
 | `lemgen` core: rule table, grid and parameter checks, `mos`, `ring` | built; 19 `mos` samples over the four device kinds pass DRC and LVS in `signoff run signoff/prims.toml` |
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
-| sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (currents) and 11 % (gm) |
+| sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
 | `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device) with five benches; `signoff run signoff/ldo.toml` holds the schematic to the dropout, line, load, iq and vout rows at all fifteen corners and both VDDL ends; the layout and the stability rows are not built yet |
 | `ls` | not built yet |
 
@@ -91,7 +91,7 @@ in series on met2 tracks of its own above and below the row, so every resistor
 has the same kind of strap at every joint. `caparray` reaches each top plate
 through a strip one via3 wide rather than covering it with met4, because
 Magic's extraction counts met4 over met3 as plate capacitance even through the
-MiM layer (a full cover added 5 % to a 5 um unit).
+MiM layer, so a full cover would count the same area twice.
 
 `ccpair` places A and B in two strips, ABBA over BAAB by default (`pattern` takes
 two rows of A and B instead). Their centroids coincide, and A and B have the same
@@ -103,15 +103,45 @@ met1 and met2, and their dummies are tied to the drain or source they abut.
 
 ## Folders
 
+## The project's own tools
+
+Each prints its usage when called without arguments or with a wrong one. Exit
+status 0 is a pass, 1 a finding, 2 an input that cannot be read or a run that
+cannot finish.
+
+    tclsh tools/ldo_op.tcl headroom NETLIST ?-dir RUNDIR? ?-limit VOLTS?
+    tclsh tools/ldo_op.tcl check MARGINS ?-limit VOLTS?
+    tclsh tools/ldo_op.tcl table NETLIST ?-dir RUNDIR?
+    tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? ?-bench DECK? ?-limits FILE?
+    tclsh tools/mirror_ratio.tcl NETLIST CELL KIND N ?-iref AMPS? ?-tol FRACTION? ?-dir RUNDIR?
+    python3 tools/pending_check.py PENDING CONFIG.toml [CONFIG.toml ...]
+    tclsh sizing/loop_sketch.tcl op NETLIST ?-corner C? ?-vin V? ?-vddl V? ?-loads LIST? ?-dir DIR?
+    tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
+    tclsh xschem/gen_ldo.tcl ?DIR?
+    tclsh sizing/size_ldo.tcl PARAMS TARGETS ?OUTDIR?
+    $PYTHON_EXE checker/check_layout.py FILE.gds [TOP] [--list]
+
+`ldo_op.tcl headroom` holds every amplifier and bias transistor of the
+regulator at 50 mV of VDS - VDSAT at VIN 2.0 V, 20 mA, at six corners;
+`crossings` runs the vout bench at the corner crossings against the vout row
+of the locked limits. `mirror_ratio.tcl` measures a mirror cell's output
+current over its reference at tt 27 C with the output held at the diode's
+voltage; a current that flows the wrong way fails. `size_ldo.tcl` sizes the
+regulator on kit parameters (lines of `kind corner name:L value unit`, as
+`build/sizing/kit_params.txt`) for targets (lines of `name value unit`, as
+`sizing/targets.txt`) and writes `sized.txt`, `sized.sp` and `table.md` into
+OUTDIR (default `build/sizing`). `tools/corners.tcl` holds
+the kit's model files of each corner for every deck the project writes.
+
 | folder | holds |
 |---|---|
 | `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `sample.tcl` |
 | `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings) |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner) |
 | `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
 | `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
 | `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
-| `checker/` | `check_layout.py`, the layout checker (closed tap rings and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
+| `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |

@@ -25,8 +25,8 @@ which gives 5 uA at VDDL 1.8 V, tt 27 C. EN, inverted by a `nfet_01v8` and
 `pfet_01v8` inverter on VDDL, turns the switch on and releases M8's gate;
 while EN is low, MOFF holds every NMOS sink off. Only sinks mirrored from M8
 set currents in the VIN domain (design review R6). An NMOS switch in series
-with M8 was tried first: with its source at M8's gate (0.88 V at ss -40 C) it
-lost its overdrive and cut the reference to 0.14 uA.
+with M8 was tried first and left out: with its source at M8's gate it loses
+its overdrive at ss -40 C and cuts the reference current.
 
 `ldo_ota` is the error amplifier. The NMOS pair M1 and M2 (VREF on M1, the
 divider's midpoint on M2, 1 uA each in weak inversion) works through the

@@ -83,18 +83,28 @@ divider the block stays near 30 uA of the 100 uA budget.
 
 The script writes `build/sizing/sized.sp`, the amplifier, pass device and
 divider closed in their loop at VIN 3.7 V and 20 mA, with an ideal reference
-current and VREF. The tests `sizing-op-*` run it: every drain current agrees
-with the table within 4 % and every gm within 11 % (run of 2026-12-24).
+current and VREF. The tests `sizing-op-*` run it: every drain current the
+deck leaves free agrees with the table within 4 % and every gm within 11 %.
+The deck forces the currents of M8 (the ideal reference) and MP (the load and
+the divider), so `sizing-op-M8-id-forced` and `sizing-op-MP-id-forced` hold
+their gate voltages instead: VGS of M8 within 0.3 % and VSG of MP within 4 %
+(run of 2026-12-25).
 
 ## What the design study will change
 
 The chain sizes a Miller amplifier for a small load capacitor. The regulator's
 loop is dominated by the output pole of the 1 uF capacitor instead, and its
-crossover moves over 800 to 1 from no load to full load (architecture,
-section 1.1). The study will therefore change the compensation (a larger Cc
-with a nulling resistor, and a minimum current through the pass device at no
-load), raise the second stage's current so that the pole at the pass gate
-(gm6 over 3.14 pF, about 8 MHz here) stays above the highest crossover, and
-revisit M7, whose weak-inversion sizing makes it 950 um wide. The pair's weak
-inversion and the pass device's width follow from the headroom rule and the
-dropout row and are expected to stay.
+crossover moves over 800 to 1 from no load to full load (lemgen architecture,
+section 1.1). The compensation of the schematic therefore departs from the
+chain: Cc of 31 pF with a 2.8 MOhm Rz, a MOS beside Rz that lowers it with
+the load, cascodes on the pair and a 47 uA minimum load on VOUT (the
+regulator's design document, section Compensation). M7 stays at M8's current
+density (400 um) rather than the chain's 950 um. The pair's weak inversion
+and the pass device's width follow from the headroom rule and the dropout row.
+
+The chain's VGS of the pair is about 80 mV lower than ngspice's (0.617 V
+against 0.696 V at tt 27 C, `make test` of 2026-12-25): the kit parameters
+are measured with source and bulk tied, while the pair's source sits about
+0.2 V above its bulk. The chain's tail check at -40 C is therefore
+optimistic by about that much; the schematic's tail is held by ngspice's
+operating point instead (`tools/ldo_op.tcl headroom`).
