@@ -149,3 +149,57 @@ foreach {case arguments want} {
         ldorun crossings $ldonet -dir build/tests/crossings_$case {*}$arguments
     } -match glob -result $want
 }
+
+# psrr, step and startup at tt 27 C against a second computation
+proc benchfigures {bench run} {
+    if {[catch {simlogs signoff/ldo.toml $bench --schematic} logs]} { return [list error $logs] }
+    if {![dict exists $logs $run]} { return [list error "no run $run of $bench"] }
+    set out {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [dict get $logs $run]] { dict set out $name $value }
+    return $out
+}
+proc rippledeck {} {
+    set dir build/tests/ldo_ripple
+    ldo_op::rundir $dir
+    set lines [list "* 10 mV of 1 kHz ripple on VIN, 20 mA, tt 27 C"]
+    lappend lines {*}[corners::includes tt_27] ".include [file normalize $::ldonet]" \
+        "VIN vin 0 dc 3.7 sin(3.7 0.01 1k)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \
+        "Xdut vin vout vout 0 vref vddl vddl ldo" "ILOAD vout 0 0.02" "COUT vout esr 1u" "RESR esr 0 0.03" \
+        ".control" "tran 2u 6m 0 2u" "meas tran vmax max v(vout) from=4m to=6m" "meas tran vmin min v(vout) from=4m to=6m" \
+        "let ripple = (vmax - vmin) / 2" "echo \"ripple_v = \$&ripple\"" ".endc" ".end"
+    set f [open $dir/ripple.sp w]
+    puts $f [join $lines \n]
+    close $f
+    lassign [runcmd sh -c "cd $dir && ngspice -b ripple.sp"] status out
+    if {![regexp -line {^ripple_v = (\S+)$} $out -> ripple]} { return none }
+    return $ripple
+}
+test ldo-psrr-ripple "psrr at 1 kHz, 20 mA, within 3 dB of a transient with 10 mV of ripple on VIN" -body {
+    set bench [dict get [benchfigures psrr tt_27_iload_0.02_vdd_3.7] psrr_1k_db]
+    set ripple [rippledeck]
+    set tran [expr {20 * log10(0.01 / $ripple)}]
+    puts [format "ldo: psrr at 1 kHz, 20 mA: bench %.1f dB, transient %.1f dB (%.3g V of ripple)" $bench $tran $ripple]
+    expr {abs($bench - $tran) <= 3}
+} -result 1
+test ldo-step-hand "undershoot within 40 % of the charge that COUT gives up while the loop catches the 20 mA step" -body {
+    set v [benchfigures step tt_27_vdd_3.7]
+    set time [expr {[dict get $v step_tlow_us] * 1e-6}]
+    # the pass device's current rises about linearly until VOUT's minimum
+    set hand [expr {(0.02 - 0.0001) * ($time / 2 / 1e-6 + 0.03) * 1000}]
+    set printed [dict get $v undershoot_mv]
+    puts [format "ldo: undershoot printed %.1f mV, hand %.1f mV (minimum %.2f us after the step)" $printed $hand [expr {$time * 1e6}]]
+    expr {$printed > 0.6 * $hand && $printed < 1.4 * $hand}
+} -result 1
+test ldo-startup-hand "t_start within 30 % of the 90 Ohm load discharging COUT from the peak into the band, plus the time to the peak" -body {
+    set v [benchfigures startup tt_27_vdd_3.7]
+    set peak [dict get $v vout_peak_v]
+    set final [dict get $v startup_vout_final_v]
+    set upper [expr {1.02 * $final}]
+    set current [expr {($peak + $upper) / 2 / 90.0}]
+    set log [dict get [simlogs signoff/ldo.toml startup --schematic] tt_27_vdd_3.7]
+    if {![regexp -line {^vpeak\s+=\s+\S+\s+at=\s+(\S+)} $log -> tpeak]} { error "no time of the peak" }
+    set hand [expr {($tpeak - 10.5e-6 + 1e-6 * ($peak - $upper) / $current) * 1e6}]
+    set printed [dict get $v t_start_us]
+    puts [format "ldo: t_start printed %.1f us, hand %.1f us (peak %.3f V at %.1f us)" $printed $hand $peak [expr {$tpeak * 1e6}]]
+    expr {$peak > $upper && abs($printed - $hand) < 0.3 * $hand}
+} -result 1

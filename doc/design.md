@@ -309,3 +309,54 @@ Rz's node and the layout must keep it there. Rz's node is high impedance at
 low frequency, so the layout puts a metal 2 shield on VIN under the array
 against coupling from the routing below (design review record, third
 review).
+
+## Ripple, load step and start-up
+
+Three benches in `xschem/tb/` hold the stretch rows that need no layout; each
+prints its row's figure and the datasheet's others. Figures are from
+`signoff run signoff/ldo.toml` and `signoff sim signoff/ldo.toml step` of
+2026-12-25 on the schematic.
+
+| bench | what it does | tt 27 C, VIN 3.7 V | worst over the corners | row |
+|---|---|---|---|---|
+| `psrr` | AC from VIN to VOUT, 0.1 and 20 mA | 67.1 dB (0.1 mA), 62.2 dB (20 mA) at 1 kHz; 42.8 dB at 10 kHz and 46.7 dB at 100 kHz at 20 mA | 57.9 dB at 1 kHz, 39.5 dB at 10 kHz (ss 125 C, 20 mA) | `psrr_1k` (at least 40 dB): met |
+| `step` | load 0.1 to 20 mA and back, 1 us edges | 84.0 mV under, minimum 10.7 us after the step; 57.6 mV over on the way down, back within 1 % in 274 us | 107.4 mV under (ss 125 C); 72.7 mV over, 394 us | `undershoot` (at most 50 mV): missed |
+| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 20.2 us to within 2 % | 103.8 us (ss -40 C) | `startup` (at most 100 us): missed at ss -40 C |
+
+Each is held once against a second computation at tt 27 C by `make test`:
+a transient with 10 mV of 1 kHz ripple on VIN gives 61.9 dB against the
+bench's 62.2 dB (`ldo-psrr-ripple`); the charge that COUT gives up while the
+pass device's current ramps to the step, 19.9 mA x 10.7 us / 2 / 1 uF plus the
+ESR's drop, is 106.6 mV against 84.0 mV (`ldo-step-hand`); the start-up time
+from the peak's time and the 90 Ohm load discharging COUT into the band is
+18.5 us against 20.2 us (`ldo-startup-hand`).
+
+The undershoot misses by 17 to 57 mV. With the compensation of the Loop
+section the crossover at 20 mA sits at 41 kHz, so the pass device's current
+catches the step only after about 10 us. Closing it needs the loop faster
+at high load (for example a second stage whose current follows the replica,
+which raises the slew at the pass gate and the crossover together) within
+the margins of the Loop section; the output capacitor is the specification's.
+
+The start-up figure is not yet the real one. With EN low nothing holds the
+pass gate up until the shifter's pull-up of build step 7, so VOUT sits at 2.0
+to 2.8 V before EN rises (2.64 V at tt -40 C), and the bench measures how long
+the 90 Ohm load takes to bring it down into the band. The same state carries
+VOUT past the vout row's upper limit after EN rises (1.95 to 2.90 V against
+1.854 V), which the project row `startup_peak` (bench `startup`, at most
+1.854 V) now holds; it is pending until step 7.
+
+## Mismatch beyond VOUT
+
+The vout row runs 40 samples at every corner in CI. Phase margin and iq were
+run once over 40 samples at tt 27 C, outside CI, with rows of a scratch
+configuration of `samples = 40` (`signoff sim` of 2026-12-25, VIN 3.7 V for
+the loop and 4.3 V for iq):
+
+| figure | least | greatest | mean | sigma |
+|---|---|---|---|---|
+| phase margin, no load | 61.4 deg | 66.3 deg | 64.5 deg | 0.9 deg |
+| phase margin, 20 mA | 65.8 deg | 72.0 deg | 69.1 deg | 1.3 deg |
+| iq | 71.8 uA | 73.5 uA | | |
+
+Every sample meets its row, so none becomes a row of its own.
