@@ -175,9 +175,14 @@ configuration, on the pending list until the block exists.
      - Covered by
    * - 1. Nothing holds the regulator off without VDDL.
      - high
-     - A defined off state of the shifter at power-up and when VDDL is lost.
-     - Open, step 7: rows ``ls:spec:off_no_vddl``, ``ls:spec:off_vddl_lost``
-       and ``ldo:spec:vout_off_no_vddl``.
+     - A defined off state of the shifter at power-up and when VDDL is lost:
+       MLK pulls OUT low whenever EN is low, its gate pulled to VIN by a long
+       PMOS stack that MLYN overrides only while EN is high (0.3 uA from VIN
+       then, none while off).
+     - ``signoff run signoff/ls.toml`` (2026-12-25): ``off_no_vddl`` and
+       ``off_vddl_lost`` met on the schematic at every corner; ``signoff run
+       signoff/ldo.toml``: ``vout_off_no_vddl`` met. The rows wait for the
+       layouts (steps 8, 9).
    * - 2. The regulator is not checked over the VDDL range.
      - medium
      - Every binding row also at VDDL 1.62 and 1.98 V.

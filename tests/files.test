@@ -66,3 +66,17 @@ test files-pending-nofile "a missing configuration cannot be read" -body {
 test files-pending-usage "no configuration given is a usage error" -body {
     lindex [pcheck $pc/pending_empty] 0
 } -result 2
+
+# every planted fault still applies to the tree it is planted in
+foreach patch [lsort [glob -nocomplain tests/faults/*.patch]] {
+    test files-fault-applies-[file rootname [file tail $patch]] "[file tail $patch] applies to the tree" -body {
+        lassign [runcmd git apply --check $patch] status out
+        list $status $out
+    } -result {0 {}}
+    test files-fault-says-[file rootname [file tail $patch]] "[file tail $patch] says in its first line that it is a deliberate test bug" -body {
+        set f [open $patch]
+        set first [gets $f]
+        close $f
+        string match "Deliberate test bug*" $first
+    } -result 1
+}

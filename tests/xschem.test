@@ -1,7 +1,7 @@
 source [file join $::root xschem gen_ldo.tcl]
 
 set ldonet build/netlist/ldo.spice
-set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div}
+set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div ls}
 
 proc readtext {path} {
     set f [open $path]
@@ -91,8 +91,9 @@ test xschem-subckts "ldo.spice: the subcircuits and port orders of the reference
     }
     list [lsort [dict keys $net]] $out
 } -result [list [lsort $ldocells] [list \
-    ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN NB GND} \
-    ldo_ota {VIN GND INP INN OUT NB ZG} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND}]]
+    ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN OFF NB GND} \
+    ldo_ota {VIN GND INP INN OUT NB ZG} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND} \
+    ls {VIN VDDL EN OUT OUTB GND}]]
 
 # device counts from the size table
 set expected [dict create]
@@ -244,7 +245,7 @@ test xschem-rule-no-schematic "a missing ldo_ota.sch stops the netlist rule" -bo
 } -match glob -result {1 {} {*No rule to make target 'xschem/ldo_ota.sch'*}}
 
 test xschem-rule-unlisted "a missing schematic of a cell not in LDO_CELLS stops the rule, xschem's empty subcircuit" -body {
-    xschemrule unlisted xschem/ldo_ota.sch build/netlist/ldo.spice "LDO_CELLS=ldo ldo_bias ldo_zero ldo_div"
+    xschemrule unlisted xschem/ldo_ota.sch build/netlist/ldo.spice "LDO_CELLS=ldo ldo_bias ldo_zero ldo_div ls"
 } -match glob -result {1 {} {*subcircuit ldo_ota is empty*}}
 
 test xschem-rule-no-bench "a bench without its schematic has no rule" -body {

@@ -11,7 +11,8 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
 1 when one does not, 2 when it cannot run."
     variable spiceinit [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit]
 
-    # devices that are not held to the saturation margin, by hierarchical path, and why
+    # devices that are not held to the saturation margin, by hierarchical path
+    # (a pattern for a whole cell), and why
     variable exempt {
         xdut.xmp         "pass device: in triode at the dropout point by design; the dropout row holds it"
         xdut.xbias.xmen  "switch: on in triode while EN is high"
@@ -20,6 +21,8 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         xdut.xbias.xmoff "switch: off while EN is high"
         xdut.xota.xmz    "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
         xdut.xzero.xmr   "replica of the pass device: in the pass device's state, triode at the dropout point"
+        xdut.xmpu        "switch: the pass gate's pull-up, off while EN is high"
+        xdut.xls.*       "level shifter: logic gates and a latch, each in one state or the other"
         xdut.xzero.xmrs  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
     }
 
@@ -146,7 +149,11 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
                 ![string is double -strict $value] || [catch {expr {abs($value)}} size] || $size > 1e3} {
                 fail "line $n is not 'margin CORNER DEVICE VOLTS' with a finite number: $line"
             }
-            if {[dict exists $exempt [string tolower $path]]} continue
+            set held_here 1
+            foreach pattern [dict keys $exempt] {
+                if {[string match $pattern [string tolower $path]]} { set held_here 0 }
+            }
+            if {!$held_here} continue
             incr held
             if {$value < $limit - 1e-12} {
                 lappend short [format "%s at %s: %.1f mV" $path $corner [expr {$value * 1000}]]

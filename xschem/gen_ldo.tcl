@@ -22,6 +22,14 @@ namespace eval ldo {
         {{MRD MRS} nfet_g5v0d10v5    2     2    1  1}
         {{MD1 MD2} pfet_g5v0d10v5    4     1    1  1}
         {MP        pfet_g5v0d10v5    2000  0.5  40 1}
+        {MPU       pfet_g5v0d10v5    4     0.5  1  1}
+        {MLIN      nfet_01v8         1     0.15 1  1}
+        {MLIP      pfet_01v8         2     0.15 1  1}
+        {{MLNA MLNB} nfet_g5v0d10v5  3     0.5  1  1}
+        {{MLPA MLPB} pfet_g5v0d10v5  1     1    1  1}
+        {{MLY1 MLY2 MLY3} pfet_g5v0d10v5 0.42 20 1  1}
+        {MLYN      nfet_g5v0d10v5    1     0.5  1  1}
+        {MLK       nfet_g5v0d10v5    1     0.5  1  1}
         {RB        res_high_po_0p35  -     50   -  4}
         {RZ        res_high_po_0p35  -     100  -  28}
         {R2        res_high_po_0p35  -     10   -  16}
@@ -32,16 +40,36 @@ namespace eval ldo {
 
     # ports are given as name, direction and side of the symbol. A part is a
     # device of the size table or an instance of a cell, with its nets.
+    # In ls, MLK holds OUT low whenever EN is low, with VDDL or without: y
+    # follows VIN through the long MLY stack, and MLYN pulls it down only
+    # while EN is high, so the stack's 0.3 uA flows only then.
     variable cells {
         ldo_bias {
-            ports {VDDL inout left  EN in left  NB out right  GND inout right}
+            ports {VDDL inout left  EN in left  OFF in left  NB out right  GND inout right}
             parts {
                 MIP  {enb EN VDDL VDDL}
                 MIN  {enb EN GND GND}
                 MEN  {rt enb VDDL VDDL}
                 RB   {rt NB GND}
                 M8   {NB NB GND GND}
-                MOFF {NB enb GND GND}
+                MOFF {NB OFF GND GND}
+            }
+        }
+        ls {
+            ports {VIN inout left  VDDL inout left  EN in left  OUT out right
+                   OUTB out right  GND inout left}
+            parts {
+                MLIN {enb EN GND GND}
+                MLIP {enb EN VDDL VDDL}
+                MLNA {OUTB EN GND GND}
+                MLNB {OUT enb GND GND}
+                MLPA {OUTB OUT VIN VIN}
+                MLPB {OUT OUTB VIN VIN}
+                MLY1 {y1 EN VIN VIN}
+                MLY2 {y2 EN y1 VIN}
+                MLY3 {y EN y2 VIN}
+                MLYN {y EN GND GND}
+                MLK  {OUT y GND GND}
             }
         }
         ldo_ota {
@@ -87,7 +115,9 @@ namespace eval ldo {
             ports {VIN inout left  VOUT out right  VSNS in right  GND inout left
                    VREF in left  EN in left  VDDL inout left}
             parts {
-                xbias {ldo_bias VDDL EN nb GND}
+                xls   {ls VIN VDDL EN on off GND}
+                xbias {ldo_bias VDDL EN off nb GND}
+                MPU   {g on VIN VIN}
                 xota  {ldo_ota VIN GND VREF fb g nb zg}
                 xzero {ldo_zero VIN g zg GND}
                 xdiv  {ldo_div VSNS fb GND}

@@ -2,7 +2,7 @@
 * The bracketed Tcl commands take their sizes from the table in xschem/gen_ldo.tcl.
 * Every device is a kit device, and every res_high_po body is on GND.
 
-.subckt ldo_bias VDDL EN NB GND
+.subckt ldo_bias VDDL EN OFF NB GND
 * EN inverted on VDDL; the reference current from VDDL through Rb into the
 * diode M8, switched by EN, and the sinks held off while EN is low
 XMIP enb EN VDDL VDDL [fet MIP]
@@ -10,7 +10,7 @@ XMIN enb EN GND GND [fet MIN]
 XMEN rt enb VDDL VDDL [fet MEN]
 [chain RB rt NB GND]
 XM8 NB NB GND GND [fet M8]
-XMOFF NB enb GND GND [fet MOFF]
+XMOFF NB OFF GND GND [fet MOFF]
 .ends ldo_bias
 
 .subckt ldo_ota VIN GND INP INN OUT NB ZG
@@ -34,6 +34,21 @@ XMZ a ZG c VIN [fet MZ]
 [units CC OUT c]
 .ends ldo_ota
 
+* the enable level shifter: EN from VDDL to VIN, OUT held low while EN is low
+.subckt ls VIN VDDL EN OUT OUTB GND
+XMLIN enb EN GND GND [fet MLIN]
+XMLIP enb EN VDDL VDDL [fet MLIP]
+XMLNA OUTB EN GND GND [fet MLNA]
+XMLNB OUT enb GND GND [fet MLNB]
+XMLPA OUTB OUT VIN VIN [fet MLPA]
+XMLPB OUT OUTB VIN VIN [fet MLPB]
+XMLY1 y1 EN VIN VIN [fet MLY1]
+XMLY2 y2 EN y1 VIN [fet MLY2]
+XMLY3 y EN y2 VIN [fet MLY3]
+XMLYN y EN GND GND [fet MLYN]
+XMLK OUT y GND GND [fet MLK]
+.ends ls
+
 * the zero's gate: a replica of the pass device, mirrored into two diodes from VIN
 .subckt ldo_zero VIN G ZG GND
 XMR rd G VIN VIN [fet MR]
@@ -49,7 +64,10 @@ XMD2 ZG ZG zd VIN [fet MD2]
 .ends ldo_div
 
 .subckt ldo VIN VOUT VSNS GND VREF EN VDDL
-xbias VDDL EN nb GND ldo_bias
+xls VIN VDDL EN on off GND ls
+xbias VDDL EN off nb GND ldo_bias
+* the pass gate held at VIN while EN is low
+XMPU g on VIN VIN [fet MPU]
 xota VIN GND VREF fb g nb zg ldo_ota
 xzero VIN g zg GND ldo_zero
 xdiv VSNS fb GND ldo_div

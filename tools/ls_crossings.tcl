@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+
+set usage "usage: tclsh tools/ls_crossings.tcl NETLIST ?-bench DECK? ?-dir RUNDIR?
+Runs the flip bench at ss and ff transistors with the opposite resistor and
+capacitor corner, -40 and 125 C, VIN 3.0 and 4.3 V, VDDL 1.62 and 1.98 V.
+Exit 0 when OUT reaches 0.9 of VIN and falls under 0.1 of it at each, 1 when
+not, 2 when it cannot run."
+
+proc cannot {why} { puts "ls_crossings: $why"; exit 2 }
+
+lassign $argv netlist
+set options [lrange $argv 1 end]
+if {$netlist eq "" || [llength $options] % 2} { cannot $usage }
+set bench build/bench/flip.sp
+set dir build/ls_crossings
+foreach {key value} $options {
+    switch -- $key {
+        -bench { set bench $value }
+        -dir { set dir $value }
+        default { cannot "unknown option '$key'\n$usage" }
+    }
+}
+if {![file readable $netlist]} { cannot "netlist $netlist: cannot be read" }
+if {![file readable $bench]} { cannot "bench $bench: cannot be read" }
+set f [open $bench]
+set body {}
+foreach line [lrange [split [read $f] \n] 1 end] {
+    if {[string match "* expanding*" $line]} break
+    if {[string match -nocase ".param *" $line]} continue
+    lappend body $line
+}
+close $f
+file mkdir $dir
+file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
+    [file join $dir .spiceinit]
+
+set bad 0
+foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
+    foreach vin {3.0 4.3} {
+        foreach vddl {1.62 1.98} {
+            set lines [concat [list "* flip at a crossing"] [corners::includes $corner $rescap]]
+            lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl" {*}$body ".end"
+            set f [open [file join $dir crossing.sp] w]
+            puts $f [join $lines \n]
+            close $f
+            catch {exec sh -c "cd [list $dir] && ngspice -b crossing.sp 2>&1"} out
+            if {![regexp -line {^high_frac = (\S+)$} $out -> high] || ![regexp -line {^low_frac = (\S+)$} $out -> low]
+                || ![string is double -strict $high] || ![string is double -strict $low]} {
+                cannot "no high_frac or low_frac at $corner, res and cap $rescap, VIN $vin V, VDDL $vddl V"
+            }
+            set ok [expr {$high >= 0.9 && $low <= 0.1}]
+            if {!$ok} { incr bad }
+            puts [format "crossing %s res/cap %s VIN %s VDDL %s: high_frac %.4f low_frac %.2g %s" \
+                      $corner $rescap $vin $vddl $high $low [expr {$ok ? "met" : "NOT MET"}]]
+        }
+    }
+}
+exit [expr {$bad > 0}]

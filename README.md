@@ -118,6 +118,7 @@ cannot finish.
     tclsh sizing/loop_sketch.tcl op NETLIST ?-corner C? ?-vin V? ?-vddl V? ?-loads LIST? ?-dir DIR?
     tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
     tclsh xschem/gen_ldo.tcl ?DIR?
+    tclsh tools/ls_crossings.tcl NETLIST ?-bench DECK? ?-dir RUNDIR?
     tclsh sizing/size_ldo.tcl PARAMS TARGETS ?OUTDIR?
     $PYTHON_EXE checker/check_layout.py FILE.gds [TOP] [--list]
 
@@ -130,7 +131,9 @@ voltage; a current that flows the wrong way fails. `size_ldo.tcl` sizes the
 regulator on kit parameters (lines of `kind corner name:L value unit`, as
 `build/sizing/kit_params.txt`) for targets (lines of `name value unit`, as
 `sizing/targets.txt`) and writes `sized.txt`, `sized.sp` and `table.md` into
-OUTDIR (default `build/sizing`). `tools/corners.tcl` holds
+OUTDIR (default `build/sizing`). `ls_crossings.tcl` runs the shifter's flip bench at the sixteen corner
+crossings that the corner list does not name (`tclsh tools/ls_crossings.tcl
+build/netlist/ls.spice`, outside CI). `tools/corners.tcl` holds
 the kit's model files of each corner for every deck the project writes.
 
 | folder | holds |
@@ -140,7 +143,7 @@ the kit's model files of each corner for every deck the project writes.
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner) |
-| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
+| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
 | `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
 | `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
 | `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |

@@ -22,8 +22,9 @@ symbols.
 `ldo_bias` makes the reference current from VDDL: a `pfet_01v8` switch and
 about 220 kOhm of `res_high_po` feed the diode-connected `nfet_g5v0d10v5` M8,
 which gives 5 uA at VDDL 1.8 V, tt 27 C. EN, inverted by a `nfet_01v8` and
-`pfet_01v8` inverter on VDDL, turns the switch on and releases M8's gate;
-while EN is low, MOFF holds every NMOS sink off. Only sinks mirrored from M8
+`pfet_01v8` inverter on VDDL, turns the switch on; while EN is low, MOFF,
+driven by the level shifter's OUTB from the battery domain, holds every NMOS
+sink off, with VDDL or without. Only sinks mirrored from M8
 set currents in the VIN domain (design review R6). An NMOS switch in series
 with M8 was tried first and left out: with its source at M8's gate it loses
 its overdrive at ss -40 C and cuts the reference current.
@@ -54,8 +55,8 @@ is off; as the load grows, ZG falls and MZ lowers Rz about eight times by
 from VSNS to ground, so VOUT = 2 VREF and about 5 uA flows at 1.8 V. RL, 3
 segments of 0.35 x 13 um from VOUT to ground, is the minimum load: about
 47 uA that does not depend on VDDL, which raises the pass device's gm at no
-load. The level shifter and the pull-up of the pass gate come with the level
-shifter step; until then VOUT is not held off while EN is low.
+load. The level shifter `ls` and the pass gate's pull-up MPU hold the regulator
+off while EN is low (section Level shifter and power-down).
 
 ## Devices at tt 27 C
 
@@ -66,11 +67,23 @@ and the test `ldo-doc` holds this copy to the tool's output.
 
 | device | kind | W (um) | L (um) | fingers | I_D (uA) | VGS (V) | VDS (V) | VDSAT (V) | gm (uS) |
 |---|---|---|---|---|---|---|---|---|---|
+| xls.xmlin | nfet_01v8 | 1 | 0.15 | 1 | 0.000 | 1.800 | 0.000 | 0.362 | 0.00 |
+| xls.xmlip | pfet_01v8 | 2 | 0.15 | 1 | 0.000 | 0.000 | 1.800 | 0.044 | 0.01 |
+| xls.xmlna | nfet_g5v0d10v5 | 3 | 0.5 | 1 | 0.000 | 1.800 | 0.000 | 0.500 | 0.00 |
+| xls.xmlnb | nfet_g5v0d10v5 | 3 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
+| xls.xmlpa | pfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 3.700 | 0.041 | 0.00 |
+| xls.xmlpb | pfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 3.700 | 0.000 | 1.675 | 0.00 |
+| xls.xmly1 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | 0.099 | 1.900 | 0.147 | 0.799 | 0.10 |
+| xls.xmly2 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | 0.099 | 1.753 | 0.196 | 0.653 | 0.14 |
+| xls.xmly3 | pfet_g5v0d10v5 | 0.42 | 20 | 1 | 0.099 | 1.557 | 3.356 | 0.456 | 0.35 |
+| xls.xmlyn | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.099 | 1.800 | 0.000 | 0.512 | 0.08 |
+| xls.xmlk | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
 | xbias.xmip | pfet_01v8 | 1 | 0.5 | 1 | 0.000 | 0.000 | 1.800 | 0.042 | 0.00 |
 | xbias.xmin | nfet_01v8 | 0.5 | 0.5 | 1 | 0.000 | 1.800 | 0.000 | 0.695 | 0.00 |
 | xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 5.054 | 1.800 | 0.005 | 0.693 | 5.41 |
 | xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.054 | 0.770 | 0.770 | 0.053 | 93.61 |
 | xbias.xmoff | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.770 | 0.037 | 0.00 |
+| xmpu | pfet_g5v0d10v5 | 4 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.042 | 0.00 |
 | xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.959 | 0.592 | 0.197 | 0.043 | 18.57 |
 | xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.958 | 0.592 | 0.197 | 0.043 | 18.56 |
 | xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.959 | 0.756 | 2.030 | 0.045 | 18.82 |
@@ -321,15 +334,15 @@ prints its row's figure and the datasheet's others. Figures are from
 |---|---|---|---|---|
 | `psrr` | AC from VIN to VOUT, 0.1 and 20 mA | 67.1 dB (0.1 mA), 62.2 dB (20 mA) at 1 kHz; 42.8 dB at 10 kHz and 46.7 dB at 100 kHz at 20 mA | 57.9 dB at 1 kHz, 39.5 dB at 10 kHz (ss 125 C, 20 mA) | `psrr_1k` (at least 40 dB): met |
 | `step` | load 0.1 to 20 mA and back, 1 us edges | 84.0 mV under, minimum 10.7 us after the step; 57.6 mV over on the way down, back within 1 % in 274 us | 107.4 mV under (ss 125 C); 72.7 mV over, 394 us | `undershoot` (at most 50 mV): missed |
-| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 20.2 us to within 2 % | 103.8 us (ss -40 C) | `startup` (at most 100 us): missed at ss -40 C |
+| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 38.5 us to within 2 %, peak 1.995 V | 53.3 us (fs -40 C), peak 2.069 V | `startup` (at most 100 us): met; `startup_peak` (at most 1.854 V): missed |
 
 Each is held once against a second computation at tt 27 C by `make test`:
 a transient with 10 mV of 1 kHz ripple on VIN gives 61.9 dB against the
 bench's 62.2 dB (`ldo-psrr-ripple`); the charge that COUT gives up while the
 pass device's current ramps to the step, 19.9 mA x 10.7 us / 2 / 1 uF plus the
 ESR's drop, is 106.6 mV against 84.0 mV (`ldo-step-hand`); the start-up time
-from the peak's time and the 90 Ohm load discharging COUT into the band is
-18.5 us against 20.2 us (`ldo-startup-hand`).
+from the peak's time and the 90 Ohm load discharging COUT from the peak into
+the band agrees within 30 % (`ldo-startup-hand`).
 
 The undershoot misses by 17 to 57 mV. With the compensation of the Loop
 section the crossover at 20 mA sits at 41 kHz, so the pass device's current
@@ -338,13 +351,16 @@ at high load (for example a second stage whose current follows the replica,
 which raises the slew at the pass gate and the crossover together) within
 the margins of the Loop section; the output capacitor is the specification's.
 
-The start-up figure is not yet the real one. With EN low nothing holds the
-pass gate up until the shifter's pull-up of build step 7, so VOUT sits at 2.0
-to 2.8 V before EN rises (2.64 V at tt -40 C), and the bench measures how long
-the 90 Ohm load takes to bring it down into the band. The same state carries
-VOUT past the vout row's upper limit after EN rises (1.95 to 2.90 V against
-1.854 V), which the project row `startup_peak` (bench `startup`, at most
-1.854 V) now holds; it is pending until step 7.
+Start-up is measured from the off state that the level shifter and the
+pass-gate pull-up MPU give (section Level shifter and power-down): VOUT sits
+at 0 before EN rises and reaches its band in 33 to 53 us (53.3 us at fs -40 C,
+`signoff run signoff/ldo.toml` of 2026-12-25). On the way up it overshoots to
+1.856 to 2.069 V, past the vout row's upper limit of 1.854 V at every corner,
+which the project row `startup_peak` holds and which stays pending: the error
+amplifier starts with VOUT far below its target and drives the pass gate
+down at the second stage's slew, and the loop, 41 kHz at 20 mA, stops the pass
+device only after VOUT has passed 1.8 V. A soft start (VREF or the pass
+gate's release ramped over tens of microseconds) would close it; none is built.
 
 ## Mismatch beyond VOUT
 
@@ -360,3 +376,63 @@ the loop and 4.3 V for iq):
 | iq | 71.8 uA | 73.5 uA | | |
 
 Every sample meets its row, so none becomes a row of its own.
+
+## Level shifter and power-down
+
+`ls` takes EN from the VDDL domain to the battery domain. The thin-oxide
+inverter MLIN, MLIP on VDDL makes EN's complement; the thick-oxide pull-downs
+MLNA (EN) and MLNB (its complement) work against the cross-coupled PMOS loads
+MLPA and MLPB on VIN. OUT is high while EN is high.
+
+| pin | role |
+|---|---|
+| VIN | battery, 3.0 to 4.3 V |
+| VDDL | 1.8 V control supply, 1.62 to 1.98 V |
+| EN | enable, VDDL domain |
+| OUT | high (VIN) while EN is high, low otherwise |
+| OUTB | its complement |
+| GND | ground |
+
+| device | kind | W (um) | L (um) |
+|---|---|---|---|
+| MLIN | nfet_01v8 | 1 | 0.15 |
+| MLIP | pfet_01v8 | 2 | 0.15 |
+| MLNA, MLNB | nfet_g5v0d10v5 | 3 | 0.5 |
+| MLPA, MLPB | pfet_g5v0d10v5 | 1 | 1 |
+| MLY1 to MLY3 | pfet_g5v0d10v5 | 0.42 | 20 |
+| MLYN, MLK | nfet_g5v0d10v5 | 1 | 0.5 |
+
+The pull-downs see 1.62 V of gate drive at worst against loads with all of
+VIN. With MLNA, MLNB at 3/0.5 um and the loads at 1/1 um, the flip fails only
+once the loads are 2.5 to 3 times wider, at ss and fs -40 C, VIN 4.3 V, VDDL
+1.62 V (a sweep of the load's width on a study deck, 2026-12-25); at 2/0.5 um
+it failed at 2 times. So the loads have 2.5 times of margin, and four times
+wider loads stop the flip, which the fault `ls_pmos_4x` relies on.
+
+A plain latch has two states with EN = VDDL = 0 (design review record,
+second review, case 1). MLK holds OUT low whenever EN is low, with VDDL or
+without: its gate y follows VIN through three long PMOS (MLY1 to MLY3, their
+gates on EN), and MLYN pulls y down only while EN is high. The stack passes
+0.3 uA from VIN while the regulator is on and none while it is off.
+
+In `ldo`, OUT drives the PMOS MPU (4/0.5 um), which holds the pass gate at
+VIN while EN is low, and OUTB drives MOFF, which holds the bias line NB low, so
+the sinks in the VIN domain stop with or without VDDL.
+
+Figures on the schematic (`signoff run signoff/ls.toml` and `signoff run
+signoff/ldo.toml` of 2026-12-25):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| flip_high, 40 samples a corner | at least 0.9 of VIN | 0.99996 | sf 125 C, VIN 3.0 V |
+| flip_low, 40 samples a corner | at most 0.1 of VIN | 3e-8 | ss -40 C |
+| off_no_vddl | at most 0.1 of VIN | 7e-9 | fs 125 C |
+| off_vddl_lost | at most 0.1 of VIN | 8e-6 | tt 27 C |
+| delay_up (stretch) | at most 100 ns | 6.2 ns | fs -40 C, VIN 4.3 V |
+| delay_down (stretch) | at most 100 ns | 2.7 ns | ss -40 C, VIN 4.3 V |
+
+At the sixteen crossings (ss transistors with low resistor and capacitor
+corners, ff with high, -40 and 125 C, VIN 3.0 and 4.3 V, VDDL 1.62 and
+1.98 V), `tclsh tools/ls_crossings.tcl build/netlist/ls.spice` on 2026-12-25
+found OUT at VIN within 0.01 % after EN rose and under 5e-9 of VIN after it
+fell at each.
