@@ -17,7 +17,7 @@ CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
 
-.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo clean studies sweep crossings sketch
+.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo cace clean studies sweep crossings sketch
 
 all:
 	@$(call timed,$(MAKE) --no-print-directory setup,setup)
@@ -91,6 +91,19 @@ signoff-ls: build
 
 signoff-ldo: build
 	signoff run signoff/ldo.toml
+
+# cace datasheet of ldo on the schematic: four ngspice runs at a time, the
+# report in build/cace/runs. cace exits 0 when it cannot read its datasheet, so
+# a run that leaves no summary fails here.
+cace: setup build/gen_ldo.stamp
+	rm -rf build/cace
+	$(VENV)/bin/python cace/benches.py build/cace
+	COLUMNS=160 $(VENV)/bin/cace cace/ldo.yaml -s schematic -j 4 --parallel-parameters 2 --max-runs 1 \
+	  --no-plot --no-progress-bar > build/cace/cace.log 2>&1; status=$$?; \
+	summary=$$(ls build/cace/runs/RUN_*/summary.md 2>/dev/null); \
+	[ -n "$$summary" ] || { tail -n 20 build/cace/cace.log; echo "make: cace left no summary"; exit 1; }; \
+	cat $$summary; \
+	[ $$status -eq 0 ] || { tail -n 20 $$(dirname $$summary)/error.log; echo "make: cace exit status $$status"; exit 1; }
 
 clean:
 	rm -rf build

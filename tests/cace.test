@@ -1,0 +1,217 @@
+set caceruns build/cace/runs
+set cacecases tests/cases/cace
+
+# the newest cace run under RUNS; it must hold its summary
+proc cacerun {runs} {
+    set found [lsort [glob -nocomplain -type d -directory $runs RUN_*]]
+    if {![llength $found]} { error "cace: no report under $runs" }
+    set run [lindex $found end]
+    if {![file isfile $run/summary.md]} { error "cace: $run holds no summary.md" }
+    return $run
+}
+
+# the report of `make cace`, run again when it is missing or older than a
+# schematic, a bench, the datasheet or the locked limits
+proc cacereport {} {
+    if {![catch {cacerun $::caceruns} run]} {
+        set made [file mtime $run/summary.md]
+        set fresh 1
+        foreach path [glob xschem/*.sch xschem/*.sym xschem/tb/*.sch cace/* signoff/ldo.limits.toml] {
+            if {[file mtime $path] > $made} { set fresh 0 }
+        }
+        if {$fresh} { return $run }
+    }
+    lassign [runcmd make --no-print-directory cace] status out
+    if {$status} { puts "cace: make cace exit status $status: [lindex [split $out \n] end]" }
+    cacerun $::caceruns
+}
+
+proc cacefinite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value)}} size] && $size < 1e300}
+}
+
+# rows of a parameter's simulation_summary.csv, as dicts named by its header
+proc cacetable {path} {
+    if {[catch {open $path} f]} { error "cace: $path cannot be read" }
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set header [split [lindex $lines 0] ,]
+    if {[lindex $header 0] ne "run" || [llength $header] < 2} { error "cace: $path has no header 'run,...'" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "cace: $path: '$line' has [llength $fields] fields, the header [llength $header]"
+        }
+        set row {}
+        foreach name $header value $fields { dict set row $name $value }
+        lappend rows $row
+    }
+    if {![llength $rows]} { error "cace: $path has no run" }
+    return $rows
+}
+
+# the figure of the one run at tt 27 C that has CONDITIONS; cace leaves out
+# the column of a condition that has one value only
+proc cacefigure {rows figure conditions} {
+    set found {}
+    foreach row $rows {
+        foreach name [list corner temperature $figure] {
+            if {![dict exists $row $name]} { error "cace: no column $name" }
+        }
+        if {[dict get $row corner] ne "tt" || [dict get $row temperature] ne "27"} continue
+        set match 1
+        foreach {name value} $conditions {
+            if {[dict exists $row $name] && !([cacefinite [dict get $row $name]] && [dict get $row $name] == $value)} { set match 0 }
+        }
+        if {$match} { lappend found $row }
+    }
+    if {[llength $found] != 1} { error "cace: [llength $found] runs of $figure at tt 27 C with {$conditions}" }
+    set value [dict get [lindex $found 0] $figure]
+    if {![cacefinite $value]} { error "cace: $figure = '$value' is not a finite number" }
+    return $value
+}
+
+# rows of the summary whose status is not Pass
+proc cacefailures {path} {
+    if {[catch {open $path} f]} { error "cace: $path cannot be read" }
+    set text [read $f]
+    close $f
+    set rows 0
+    set out {}
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[llength $cells] != 10 || [lindex $cells 0] in {Parameter ""} || [string match :-* [lindex $cells 0]]} continue
+        incr rows
+        if {![string match "Pass *" [lindex $cells end]]} { lappend out "[lindex $cells 0]: [lindex $cells end]" }
+    }
+    if {!$rows} { error "cace: $path has no row" }
+    return $out
+}
+
+proc signofffigure {logs run figure} {
+    if {![dict exists $logs $run]} { error "signoff: no run $run" }
+    if {![regexp -line "^$figure = (\\S+)\$" [dict get $logs $run] -> value] || ![cacefinite $value]} {
+        error "signoff: no $figure in $run"
+    }
+    return $value
+}
+
+# reading a report
+foreach {case script want} {
+    missing       {cacetable $::cacecases/no_such.csv}                          {cace: tests/cases/cace/no_such.csv cannot be read}
+    empty         {cacetable $::cacecases/empty.csv}                            {cace: tests/cases/cace/empty.csv has no header 'run,...'}
+    short         {cacetable $::cacecases/short.csv}                            {cace: tests/cases/cace/short.csv: 'run_05,tt,0.145' has 3 fields, the header 4}
+    header        {cacetable $::cacecases/header.csv}                           {cace: tests/cases/cace/header.csv has no run}
+    nocolumn      {cacefigure [cacetable $::cacecases/good.csv] iq {}}          {cace: no column iq}
+    notypical     {cacefigure [cacetable $::cacecases/notypical.csv] dropout {}} {cace: 0 runs of dropout at tt 27 C with {}}
+    text          {cacefigure [cacetable $::cacecases/text.csv] dropout {}}     {cace: dropout = 'pass' is not a finite number}
+    nan           {cacefigure [cacetable $::cacecases/nan.csv] dropout {}}      {cace: dropout = 'nan' is not a finite number}
+    norun         {cacerun $::cacecases/no_such}                                {cace: no report under tests/cases/cace/no_such}
+    nosummary     {cacerun $::cacecases/nosummary}                              {cace: tests/cases/cace/nosummary/RUN_2026-01-01_00-00-00 holds no summary.md}
+    summary_empty {cacefailures $::cacecases/summary_empty.md}                 {cace: tests/cases/cace/summary_empty.md has no row}
+} {
+    test cace-read-$case "a report that cannot be read fails: $case" -body {
+        errof $script
+    } -result $want
+}
+test cace-read-good "the tt 27 C figure of a good table" -body {
+    cacefigure [cacetable $cacecases/good.csv] dropout {}
+} -result 0.145
+test cace-read-conditions "the tt 27 C figure of a table with more conditions" -body {
+    set rows [cacetable $cacecases/conditions.csv]
+    list [cacefigure $rows iq {vdd 3.0}] [cacefigure $rows iq {vdd 4.3}] [errof {cacefigure $rows iq {vdd 3.3}}]
+} -result {7.211e-05 7.437e-05 {cace: 0 runs of iq at tt 27 C with {vdd 3.3}}}
+test cace-read-failed "a summary with a failed row names it" -body {
+    cacefailures $cacecases/summary_fail.md
+} -result {{Dropout: Fail ❌}}
+
+# the printed figures as figures.py hands them to cace: SI units, no unit in the name
+proc caceprinted {dir} {
+    if {![file executable .venv/bin/python]} { runcmd make --no-print-directory setup }
+    lassign [runcmd .venv/bin/python -c {
+import importlib.util, sys
+spec = importlib.util.spec_from_file_location("figures", "cace/figures.py")
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+found = figures.postprocess({}, {"simpath": sys.argv[1]})
+print(" ".join(f"{name} {value:.6g}" for name, values in sorted(found.items()) for value in values))
+} $dir] status out
+    list $status [lindex [split $out \n] end]
+}
+test cace-printed-good "printed figures come in SI units under names without their unit" -body {
+    caceprinted $cacecases/printed_good
+} -result {0 {dropout 0.145345 line_reg 3.84615e-05 unity_crossings 1 vin_do 1.90924}}
+foreach {case want} {
+    printed_nan   {1 {ValueError: pm_deg = nan in tests/cases/cace/printed_nan/ngspice_stdout.out}}
+    printed_text  {1 {ValueError: could not convert string to float: '72.37uA'}}
+    printed_none  {1 {FileNotFoundError: no ngspice output tests/cases/cace/printed_none/ngspice_stdout.out}}
+} {
+    test cace-$case "a printed figure that cannot be read stops the row: $case" -body {
+        caceprinted $cacecases/$case
+    } -result $want
+}
+
+# the datasheet against the locked limits: limits, units, stretch and conditions
+test cace-limits "cace/ldo.yaml holds the rows of signoff/ldo.limits.toml" -body {
+    if {![file executable .venv/bin/python]} { runcmd make --no-print-directory setup }
+    runcmd .venv/bin/python -c {
+import tomllib, yaml
+sheet = yaml.safe_load(open("cace/ldo.yaml"))
+rows = {row["name"]: row for row in tomllib.load(open("signoff/ldo.limits.toml", "rb"))["spec"]}
+for name in ["dropout", "line_reg", "load_reg", "pm", "pm_no_load", "iq", "vout", "psrr_1k", "undershoot", "startup"]:
+    row, parameter = rows[name], sheet["parameters"].get(name)
+    if not parameter:
+        print(f"{name}: not in the datasheet")
+        continue
+    (spec,) = parameter["spec"].values()
+    for bound, key in (("min", "minimum"), ("max", "maximum")):
+        if row.get(bound) != spec.get(key, {}).get("value"):
+            print(f"{name}: {key} {spec.get(key)} against {bound} {row.get(bound)}")
+        if key in spec and spec[key].get("fail", True) == row.get("stretch", False):
+            print(f"{name}: {key} fails {spec[key].get('fail', True)}, stretch {row.get('stretch', False)}")
+    if spec.get("unit") != row["unit"]:
+        print(f"{name}: unit {spec.get('unit')} against {row['unit']}")
+    for condition, values in row.get("at", {}).items():
+        values = values if isinstance(values, list) else [values]
+        given = parameter["conditions"].get(condition, {})
+        if given.get("enumerate", [given.get("typical")]) != values:
+            print(f"{name}: {condition} {given} against {values}")
+}
+} -result {0 {}}
+
+# cace's figures at tt 27 C against signoff's, from the same benches
+if {[catch {cacereport} cacereport]} {
+    set cacemissing $cacereport
+    set cacereport ""
+}
+test cace-report "make cace leaves a report in which every row passes" -body {
+    if {$cacereport eq ""} { return "no report: $cacemissing" }
+    cacefailures $cacereport/summary.md
+} -result {}
+
+set pmruns {}
+foreach iload {0.0001 0.001 0.02} {
+    foreach vdd {3.0 3.7 4.3} { lappend pmruns [list iload $iload vdd $vdd] }
+}
+foreach {row bench printed scale runs} [list \
+    dropout  dropout dropout_mv         1e3 {{iload 0.02}} \
+    line_reg line    line_reg_mv_per_v  1e3 {{iload 0.02}} \
+    load_reg load    load_reg_mv_per_ma 1   {{vdd 3.7}} \
+    iq       iq      iq_ua              1e6 {{vdd 3.0} {vdd 3.7} {vdd 4.3}} \
+    pm       stb     pm_deg             1   $pmruns] {
+    test cace-$row "cace's $row at tt 27 C is signoff's within 1 %" -body {
+        if {$cacereport eq ""} { return "no report" }
+        set rows [cacetable $cacereport/parameters/$row/simulation_summary.csv]
+        set logs [simlogs signoff/ldo.toml $bench --schematic -j 4]
+        set off {}
+        foreach conditions $runs {
+            set run tt_27[join [lmap {name value} $conditions {string cat _ $name _ $value}] ""]
+            set cace [expr {[cacefigure $rows $row $conditions] * $scale}]
+            set signoff [signofffigure $logs $run $printed]
+            puts [format "cace: %s %s: cace %.6g, signoff %s" $row $run $cace $signoff]
+            if {abs($cace - $signoff) > 0.01 * abs($signoff)} { lappend off $run }
+        }
+        set off
+    } -result {}
+}
