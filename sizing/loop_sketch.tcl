@@ -45,15 +45,7 @@ it ran, 2 when it cannot run.}
     }
 
     proc ngspice {dir deck text} {
-        set f [open [file join $dir $deck.sp] w]
-        puts $f $text
-        close $f
-        if {[catch {exec sh -c "cd [list $dir] && ngspice -b $deck.sp > $deck.log 2>&1"}]} {
-            fail "ngspice failed on $deck (see [file join $dir $deck.log])"
-        }
-        set f [open [file join $dir $deck.log]]
-        set out [read $f]
-        close $f
+        if {[catch {ldo_op::run $dir $deck $text} out]} { fail [string map {"ldo_op: " ""} $out] }
         return $out
     }
 

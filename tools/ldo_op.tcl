@@ -90,6 +90,20 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         file copy -force $spiceinit [file join $dir .spiceinit]
     }
 
+    # one deck in a run folder; returns ngspice's output
+    proc run {dir name text} {
+        set f [open [file join $dir $name.sp] w]
+        puts $f $text
+        close $f
+        if {[catch {exec sh -c "cd [list $dir] && ngspice -b $name.sp > $name.log 2>&1"}]} {
+            fail "ngspice failed on $name (see [file join $dir $name.log])"
+        }
+        set f [open [file join $dir $name.log]]
+        set out [read $f]
+        close $f
+        return $out
+    }
+
     proc deck {netlist corner vin iload devs} {
         set lines [concat [list "* operating point of ldo at $corner, VIN $vin V, $iload A"] [includes $corner]]
         lappend lines ".include [file normalize $netlist]" \
@@ -110,15 +124,7 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         set devs [devices [subckts $netlist] ldo]
         if {![llength $devs]} { fail "no MOS device under ldo in $netlist" }
         rundir $dir
-        set f [open [file join $dir $corner.sp] w]
-        puts $f [deck $netlist $corner $vin $iload $devs]
-        close $f
-        if {[catch {exec sh -c "cd [list $dir] && ngspice -b $corner.sp > $corner.log 2>&1"}]} {
-            fail "ngspice failed at $corner (see [file join $dir $corner.log])"
-        }
-        set f [open [file join $dir $corner.log]]
-        set log [read $f]
-        close $f
+        set log [run $dir $corner [deck $netlist $corner $vin $iload $devs]]
         if {![regexp -line {^node vout (\S+)$} $log -> vout] || ![string is double -strict $vout]} {
             fail "no operating point at $corner (see [file join $dir $corner.log])"
         }
