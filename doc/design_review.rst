@@ -125,8 +125,15 @@ Findings R1 to R11 of the lemgen design review of the plan.
      - CI of commit 1434aca on a clean clone with an empty HOME, pinned to 2
        cores: 349 s (set-up with the cace download 23 s, build 7 s,
        check-layout 9 s, tests 67 s, prims sign-off 53 s, ls 2 s, ldo 188 s
-       with its 600 mismatch runs of the vout row). Timed again at step 6c
-       and at each layout step.
+       with its 600 mismatch runs of the vout row). At step 6c, CI of commit
+       2acf537 on a clean clone with an empty HOME, 8 cores: 1241 s (set-up
+       18 s, build 6 s, check-layout 7 s, tests 660 s, most of it the cace
+       run at every corner, prims sign-off 26 s, ls 237 s with its 1200
+       mismatch runs, ldo 287 s). ``signoff run signoff/ldo.toml`` alone,
+       pinned to 2 cores with taskset on 2026-12-25: 712 s (spec 576 s, the
+       faults the rest), under the 20 minutes that would call for shorter
+       analyses. The whole run was not timed on 2 cores at this step. Timed
+       again at each layout step.
    * - R11
      - Steps 6 and 9 did not fit an issue.
      - low
