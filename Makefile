@@ -94,12 +94,14 @@ signoff-ldo: build
 
 # cace datasheet of ldo on the schematic: four ngspice runs at a time, the
 # report in build/cace/runs. cace exits 0 when it cannot read its datasheet, so
-# a run that leaves no summary fails here.
+# a run that leaves no summary fails here; once cace stopped after its last
+# ngspice run and never returned, so a run past 25 minutes fails too.
 cace: setup build/gen_ldo.stamp
 	rm -rf build/cace
 	$(VENV)/bin/python cace/benches.py build/cace
-	COLUMNS=160 $(VENV)/bin/cace cace/ldo.yaml -s schematic -j 4 --parallel-parameters 2 --max-runs 1 \
+	COLUMNS=160 timeout 1500 $(VENV)/bin/cace cace/ldo.yaml -s schematic -j 4 --parallel-parameters 2 --max-runs 1 \
 	  --no-plot --no-progress-bar > build/cace/cace.log 2>&1; status=$$?; \
+	[ $$status -ne 124 ] || { tail -n 20 build/cace/cace.log; echo "make: cace ran past 25 minutes"; exit 1; }; \
 	summary=$$(ls build/cace/runs/RUN_*/summary.md 2>/dev/null); \
 	[ -n "$$summary" ] || { tail -n 20 build/cace/cace.log; echo "make: cace left no summary"; exit 1; }; \
 	cat $$summary; \
