@@ -12,7 +12,7 @@ LEMGEN   := $(wildcard lemgen/*.tcl)
 SAMPLES  := $(wildcard tests/cases/prims/*.txt)
 
 # layouts with MOS gates; the resarray and caparray samples have none
-CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_
+CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_ ls
 
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
@@ -35,7 +35,7 @@ $(VENV)/.stamp:
 	touch $@
 
 # build
-build: build/prims.stamp build/sizing/sized.sp
+build: build/prims.stamp build/sizing/sized.sp build/mag/ls.mag
 
 build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	rm -rf build/mag
@@ -45,6 +45,11 @@ build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	grep '^lemgen: drew' build/prims.log | wc -l | xargs echo "make: samples drawn:"
 	tclsh layout/benches.tcl build
 	touch $@
+
+# the prims rule empties build/mag, so the level shifter is drawn after it
+build/mag/ls.mag: build/prims.stamp build/netlist/ls.spice layout/ls.tcl $(LEMGEN)
+	$(MAGIC) layout/ls.tcl </dev/null > build/ls.log 2>&1 || { tail -n 20 build/ls.log; exit 1; }
+	grep '^ls: drew' build/ls.log
 
 build/sizing/kit_params.txt: sizing/kit_params.sp sizing/studies/spiceinit
 	rm -rf build/sizing

@@ -274,7 +274,10 @@ def strip_gates(cell, strip, polarity):
 def dummy_findings(cell, strips):
     findings = []
     for strip, ordered in strips:
-        if sum(role == "signal" for _, role, _, _, _ in ordered) < 2:
+        # one signal gate needs no dummies, but a dummy at one end only
+        # means the other was lost
+        ends = {ordered[0][1], ordered[-1][1]}
+        if sum(role == "signal" for _, role, _, _, _ in ordered) < 2 and "dummy" not in ends:
             continue
         for end, entry in (("first", ordered[0]), ("last", ordered[-1])):
             gate, role, before, after, gate_net = entry

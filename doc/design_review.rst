@@ -383,9 +383,12 @@ most of it. A gate must lie in a hole of a closed tap ring of its own kind
 diffusion strip with two or more signal gates must end in a dummy at each
 side: a gate with diffusion on both sides whose poly and both diffusion
 pieces are on one net, in KLayout's extraction from diff up to met5. A
-diode-connected end finger is therefore a signal gate. ``make check-layout``
-runs it on the 37 samples with MOS gates; the ``resarray`` and ``caparray``
-samples hold none, and the checker refuses such a layout (exit 2).
+diode-connected end finger is therefore a signal gate. A strip with one
+signal gate needs no dummy, but one that ends in a dummy at one side only
+is reported too, because lemgen draws dummies in pairs and a lone one means
+the other was lost. ``make check-layout`` runs it on the 37 samples with MOS
+gates and on ``ls``; the ``resarray`` and ``caparray`` samples hold none,
+and the checker refuses such a layout (exit 2).
 
 The cases are Magic Tcl recipes in ``tests/cases/checker/`` that plan a
 ``mos`` sample with lemgen, edit its shapes and write a GDS; tests
@@ -552,3 +555,68 @@ about 80 mV lower than ngspice's at tt 27 C (0.617 against 0.696 V), because
 the kit parameters are measured with source and bulk tied; the chain's tail
 check is optimistic by that much, and the schematic's tail is held by
 ``ldo-headroom`` instead.
+
+Review of the level shifter's layout
+------------------------------------
+
+A review of the routing procs, ``layout/ls.tcl``, their tests and the
+layout's documents before they were committed, by a reviewer who read the
+change and ran the planning procs in tclsh (spacing of met1 and met2 on the
+plan of ``ls`` and on 40 random two-row plans at 300 nm wires, a sweep of the
+wire width). Magic's DRC, the tests and the layout checker were left to the
+sign-off run and ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Wires 200 to 250 nm wide gave via pads wider than their wire, closer
+       than met1.2 and met2.2 to a neighbour, with no error. 140 to 170 nm
+       failed on the stub's area, and a port whose one exit lay at the
+       plan's edge got a track of no length at 320 nm and more.
+     - high
+     - Units and channels take no wire narrower than the via pad (260 nm). A
+       port's track is at least a width long.
+     - ``unit-width-pad``, ``channel-plan-width-pad``,
+       ``channel-plan-edge-port``; ``lslayout-spacing`` measures met1 and
+       met2 spacing on the plan of ``ls``
+   * - A net given twice in ``ports`` was painted and then refused with a
+       wrong message about port numbers.
+     - medium
+     - ``channel::check`` refuses it, and the labels are checked before
+       anything is painted.
+     - ``channel-plan-ports-bad``
+   * - The document's area was a placeholder, the time to draw and one
+       capacitance disagreed with the runs, and the capacitance study named
+       no command.
+     - medium
+     - The figures are taken from the runs named beside them, and the study
+       is ``tools/ls_wiring.tcl``, with cases.
+     - ``ls-wiring-sums`` (hand sums), ``ls-wiring-second`` (50 fF added on
+       OUT inside ``ls`` against the bench's load raised by 50 fF, within 1 %)
+   * - ``layout/ls.tcl`` took nf = 0 or 2.0 with a Tcl arithmetic error, let a
+       repeated instance overwrite the first and ignored ``m=``.
+     - low
+     - Each is refused with the instance's name.
+     - ``lslayout-nf``, ``lslayout-repeat``, ``lslayout-mult``,
+       ``lslayout-fingers``, ``lslayout-twice``, ``lslayout-empty``
+   * - Cases missing for a bad pin layer or box, a bad met2 direction, a
+       wire just under met2.6, a unit given ``at``, a bad net name, a strap
+       lower than the wire, exits within a pitch, a multi-finger pfet, and a
+       width mismatch in either direction and either row.
+     - low
+     - Added.
+     - ``route-pin-layer``, ``route-pin-garbled``, ``route-via-direction``,
+       ``route-wire-area``, ``unit-at``, ``unit-net-name``,
+       ``unit-strap-narrow``, ``unit-exits-close``, ``unit-pins-multi``,
+       ``channel-plan-width``, ``channel-plan-garbled``, ``channel-plan-steps``
+   * - Comments in capitals and whole sentences, a usage header in
+       ``layout/ls.tcl``, short names (``rk``, ``rw``, ``mosp``), semicolons
+       in the documents.
+     - low
+     - Reworded and renamed.
+     - Reading of the files; not a test

@@ -18,6 +18,7 @@ namespace eval lemgen {
     defrule nwell_ntap_enc  180 nm  difftap.10 "enclosure of n+ tap by nwell (1.8 V)"
     defrule hv_nwell_pdiff_enc 330 nm difftap.17 "enclosure of p+ diff by nwell, inside hvi"
     defrule hv_nwell_ntap_enc  330 nm difftap.19 "enclosure of n+ tap by nwell, inside hvi"
+    defrule nwell_hv_space 2000 nm  nwell.8 "spacing of an HV nwell to any other nwell"
 
     # diffusion and tap
     defrule diff_width      150 nm  difftap.1  "width of diff or tap"

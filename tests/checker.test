@@ -159,6 +159,10 @@ foreach {case status last found} {
         {{dummy missing: checker_vertical: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net S)}}
     joined 1 {checked 5 gates in 1 rings, 1 strips: 1 findings}
         {{dummy missing: checker_joined: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net D)}}
+    loneleft 1 {checked 2 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_loneleft: strip at: last gate at is a signal gate (poly on net G, diffusion beyond it on net D)}}
+    loneright 1 {checked 2 gates in 1 rings, 1 strips: 1 findings}
+        {{dummy missing: checker_loneright: strip at: first gate at is a signal gate (poly on net G, diffusion beyond it on net S)}}
     pair 0 {checked 8 gates in 2 rings, 2 strips: 0 findings} {}
     single 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
     edge 0 {checked 1 gates in 1 rings, 1 strips: 0 findings} {}
@@ -191,7 +195,7 @@ foreach {case status last found} {
 }
 
 # the end gate's location, from the recipe's own shapes
-foreach case {noleft noright joined} {
+foreach case {noleft noright joined loneleft loneright} {
     test checker-where-$case "case $case: the finding names the end gate's location" -body {
         lassign [checker_run [checker_case $case]] code out
         set at [checker_end $case]

@@ -86,3 +86,38 @@ proc simlogs {config bench args} {
     if {![dict size $logs]} { error "signoff sim $bench: no run log" }
     return $logs
 }
+
+# least spacing between pieces of one layer that do not touch, rectangles
+# that touch or overlap being one piece
+proc spacing {shapes layer} {
+    set rects [lsearch -all -inline -index 0 $shapes $layer]
+    set n [llength $rects]
+    set parent {}
+    for {set i 0} {$i < $n} {incr i} { lappend parent $i }
+    set gaps {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] - a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] - c0 d0 c1 d1
+            set dx [expr {max($c0 - $a1, $a0 - $c1, 0)}]
+            set dy [expr {max($d0 - $b1, $b0 - $d1, 0)}]
+            if {$dx == 0 && $dy == 0} {
+                set ri $i; while {[lindex $parent $ri] != $ri} { set ri [lindex $parent $ri] }
+                set rj $j; while {[lindex $parent $rj] != $rj} { set rj [lindex $parent $rj] }
+                lset parent $ri $rj
+                continue
+            }
+            set d [expr {($dx > 0 && $dy > 0) ? sqrt($dx * $dx + $dy * $dy) : max($dx, $dy)}]
+            if {$d < 1000} { lappend gaps [list $i $j $d] }
+        }
+    }
+    set least {}
+    foreach gap $gaps {
+        lassign $gap i j d
+        while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
+        while {[lindex $parent $j] != $j} { set j [lindex $parent $j] }
+        if {$i == $j} continue
+        if {$least eq {} || $d < $least} { set least $d }
+    }
+    return $least
+}

@@ -229,16 +229,20 @@ proc xschemrule {name remove args} {
     lassign [runcmd env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
                  make --no-print-directory -C $dir -f xschem/Makefile.inc {*}$args] status out
     set made {}
-    foreach path {build/netlist/ldo.spice build/bench/vout.sp} {
+    foreach path {build/netlist/ldo.spice build/netlist/ls.spice build/bench/vout.sp} {
         if {[file exists [file join $dir $path]]} { lappend made $path }
     }
     set why [lsearch -all -inline -regexp [split $out \n] {No rule to make|^xschem: }]
     return [list [expr {$status != 0}] $made $why]
 }
 
-test xschem-rule-copy "the rules build the netlist and the bench in a full copy" -body {
-    xschemrule copy {} build/netlist/ldo.spice build/bench/vout.sp
-} -result {0 {build/netlist/ldo.spice build/bench/vout.sp} {}}
+test xschem-rule-copy "the rules build the netlists and the bench in a full copy" -body {
+    xschemrule copy {} build/netlist/ldo.spice build/netlist/ls.spice build/bench/vout.sp
+} -result {0 {build/netlist/ldo.spice build/netlist/ls.spice build/bench/vout.sp} {}}
+
+test xschem-rule-no-ls "a missing ls.sch stops the shifter's netlist rule" -body {
+    xschemrule no_ls xschem/ls.sch build/netlist/ls.spice
+} -match glob -result {1 {} {*No rule to make target 'xschem/ls.sch'*}}
 
 test xschem-rule-no-schematic "a missing ldo_ota.sch stops the netlist rule" -body {
     xschemrule no_schematic xschem/ldo_ota.sch build/netlist/ldo.spice

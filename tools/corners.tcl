@@ -32,4 +32,43 @@ namespace eval corners {
         lappend lines ".temp $temp"
         return $lines
     }
+
+    # a bench deck's lines after its title, up to xschem's expansion of the
+    # cells, without its .param lines
+    proc benchbody {path} {
+        if {![file readable $path]} { fail "bench $path: cannot be read" }
+        set f [open $path]
+        set text [read $f]
+        close $f
+        set body {}
+        foreach line [lrange [split $text \n] 1 end] {
+            if {[string match "* expanding*" $line]} break
+            if {[string match -nocase ".param *" $line]} continue
+            lappend body $line
+        }
+        return $body
+    }
+
+    # write a deck into dir and run it; ngspice's output
+    proc run {dir name lines} {
+        set f [open [file join $dir $name] w]
+        puts $f [join $lines \n]
+        close $f
+        catch {exec sh -c "cd [list $dir] && ngspice -b [list $name] 2>&1"} out
+        return $out
+    }
+
+    # a tool's -name value options over their defaults
+    proc options {given defaults} {
+        if {[llength $given] % 2} { fail "options must come as -name value pairs" }
+        set out $defaults
+        foreach {key value} $given {
+            set name [string range $key 1 end]
+            if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+                fail "unknown option '$key'"
+            }
+            dict set out $name $value
+        }
+        return $out
+    }
 }

@@ -236,16 +236,7 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
 
     proc crossings {netlist bench dir limits} {
         lassign [rowlimits $limits vout] low high
-        if {![file readable $bench]} { fail "bench $bench: cannot be read" }
-        set f [open $bench]
-        set text [read $f]
-        close $f
-        set body {}
-        foreach line [lrange [split $text \n] 1 end] {
-            if {[string match "* expanding*" $line]} break
-            if {[string match -nocase ".param *" $line]} continue
-            lappend body $line
-        }
+        if {[catch {corners::benchbody $bench} body]} { fail [string map {"corners: " ""} $body] }
         rundir $dir
         set bad 0
         foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
@@ -253,10 +244,7 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
                 foreach vddl {1.62 1.98} {
                     set lines [concat [list "* vout at a crossing"] [includes $corner $rescap]]
                     lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl iload=0.02" {*}$body ".end"
-                    set f [open [file join $dir crossing.sp] w]
-                    puts $f [join $lines \n]
-                    close $f
-                    catch {exec sh -c "cd [list $dir] && ngspice -b crossing.sp 2>&1"} out
+                    set out [corners::run $dir crossing.sp $lines]
                     if {![regexp -line {^vout_v = (\S+)$} $out -> vout] || ![string is double -strict $vout]} {
                         fail "no vout_v at $corner, res and cap $rescap"
                     }

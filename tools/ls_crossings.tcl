@@ -10,27 +10,14 @@ not, 2 when it cannot run."
 proc cannot {why} { puts "ls_crossings: $why"; exit 2 }
 
 lassign $argv netlist
-set options [lrange $argv 1 end]
-if {$netlist eq "" || [llength $options] % 2} { cannot $usage }
-set bench build/bench/flip.sp
-set dir build/ls_crossings
-foreach {key value} $options {
-    switch -- $key {
-        -bench { set bench $value }
-        -dir { set dir $value }
-        default { cannot "unknown option '$key'\n$usage" }
-    }
+if {$netlist eq ""} { cannot $usage }
+set defaults {bench build/bench/flip.sp dir build/ls_crossings}
+if {[catch {corners::options [lrange $argv 1 end] $defaults} options]} {
+    cannot "[string map {"corners: " ""} $options]\n$usage"
 }
+dict with options {}
 if {![file readable $netlist]} { cannot "netlist $netlist: cannot be read" }
-if {![file readable $bench]} { cannot "bench $bench: cannot be read" }
-set f [open $bench]
-set body {}
-foreach line [lrange [split [read $f] \n] 1 end] {
-    if {[string match "* expanding*" $line]} break
-    if {[string match -nocase ".param *" $line]} continue
-    lappend body $line
-}
-close $f
+if {[catch {corners::benchbody $bench} body]} { cannot [string map {"corners: " ""} $body] }
 file mkdir $dir
 file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
     [file join $dir .spiceinit]
@@ -41,10 +28,7 @@ foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
         foreach vddl {1.62 1.98} {
             set lines [concat [list "* flip at a crossing"] [corners::includes $corner $rescap]]
             lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl" {*}$body ".end"
-            set f [open [file join $dir crossing.sp] w]
-            puts $f [join $lines \n]
-            close $f
-            catch {exec sh -c "cd [list $dir] && ngspice -b crossing.sp 2>&1"} out
+            set out [corners::run $dir crossing.sp $lines]
             if {![regexp -line {^high_frac = (\S+)$} $out -> high] || ![regexp -line {^low_frac = (\S+)$} $out -> low]
                 || ![string is double -strict $high] || ![string is double -strict $low]} {
                 cannot "no high_frac or low_frac at $corner, res and cap $rescap, VIN $vin V, VDDL $vddl V"

@@ -107,6 +107,24 @@ proc checker_without {device from to} {
     return $out
 }
 
+# a mos sample without the dummy at one end, written as CASE.gds; the
+# case's end gate is printed for the test
+proc checker_nodummy {case params side} {
+    set l [dict get $params l]
+    lassign [checker_plan $params] device labels ring ringlabels
+    set fingers [checker_fingers $device $l]
+    set nd [expr {[dict exists $params dummies] ? [dict get $params dummies] : 1}]
+    if {$side eq "left"} {
+        set signal [lindex $fingers $nd]
+        set device [checker_without $device [lindex $signal 0] inf]
+    } else {
+        set signal [lindex $fingers end-$nd]
+        set device [checker_without $device -inf [lindex $signal 1]]
+    }
+    checker_write $case [concat $device $ring] [concat $labels $ringlabels]
+    puts "checker case $case: end gate at [checker_at $device $signal]"
+}
+
 # centre of a finger's gate, as the checker prints it
 proc checker_at {device finger} {
     lassign [checker_strip $device] - sx0 sy0 sx1 sy1

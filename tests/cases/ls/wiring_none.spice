@@ -1,0 +1,3 @@
+* no capacitor at all
+.subckt ls VIN VDDL EN OUT OUTB GND
+.ends

@@ -21,7 +21,8 @@ shifter.
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
 | `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device) with five benches; `signoff run signoff/ldo.toml` holds the schematic to the dropout, line, load, iq and vout rows at all fifteen corners and both VDDL ends; the layout and the stability rows are not built yet |
-| `ls` | not built yet |
+| routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel |
+| `ls` | schematic and layout; `layout/ls.tcl` draws it from the netlist's sizes with `unit` and `channel`, and `signoff run signoff/ls.toml` holds the extracted netlist to every row at all fifteen corners and 40 samples, with the fault `ls_pmos_4x` caught |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
 
@@ -101,6 +102,28 @@ in opposite orders at the two ends. `mirror` places its fingers as a palindrome,
 so the reference sits at the centroid of the outputs for every ratio. Both keep to
 met1 and met2, and their dummies are tied to the drain or source they abut.
 
+## Routing a block
+
+`lemgen::route::via X Y ?M1DIR? ?M2DIR?` gives a via from met1 to met2 whose
+pads reach the wider enclosure along the given directions,
+`lemgen::route::wire LAYER WIDTH POINTS` a Manhattan wire on met1 or met2
+through two points or more, and `lemgen::route::pin TEXT LAYER BOX ?PORT?` a
+label, a port when PORT is 1 or more. `lemgen::route::labels` paints a list
+of them and refuses port numbers with a gap. Each returns shapes or records,
+so a block is planned whole and painted only once every check has passed.
+
+`lemgen::unit::shapes {mos PARAMS nets {D n G n S n B n} width 300}` draws a
+`mos` in its own tap ring and brings its four terminals on met2 to the ring's
+lower edge: source, bulk, gate and drain from left to right, a wire pitch
+apart. Wires are 300 nm wide by default and no narrower than a via pad
+(260 nm), so a pad never reaches past its wire's side. `lemgen::channel::draw {top UNITS bottom UNITS ports {NET SIDE ...}}`
+sets the units in two rows about one channel, the lower row mirrored, with
+the nwell.8 spacing (2 um) between neighbours. The lower row is shifted in
+50 nm steps until no exit of one row faces an exit of the other, so every
+vertical wire on met2 reaches its own met1 track without a crossing. Each net
+gets a track. A port's track runs to the channel's left or right end, where
+its label is, numbered in the order given.
+
 ## Folders
 
 ## The project's own tools
@@ -119,6 +142,7 @@ cannot finish.
     tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
     tclsh xschem/gen_ldo.tcl ?DIR?
     tclsh tools/ls_crossings.tcl NETLIST ?-bench DECK? ?-dir RUNDIR?
+    tclsh tools/ls_wiring.tcl EXTRACTED ?-nets NETS? ?-schematic NETLIST? ?-corner C? ?-vin V? ?-bench DECK? ?-dir RUNDIR?
     tclsh sizing/size_ldo.tcl PARAMS TARGETS ?OUTDIR?
     $PYTHON_EXE checker/check_layout.py FILE.gds [TOP] [--list]
 
@@ -133,13 +157,16 @@ regulator on kit parameters (lines of `kind corner name:L value unit`, as
 `sizing/targets.txt`) and writes `sized.txt`, `sized.sp` and `table.md` into
 OUTDIR (default `build/sizing`). `ls_crossings.tcl` runs the shifter's flip bench at the sixteen corner
 crossings that the corner list does not name (`tclsh tools/ls_crossings.tcl
-build/netlist/ls.spice`, outside CI). `tools/corners.tcl` holds
+build/netlist/ls.spice`, outside CI). `ls_wiring.tcl` sums an extracted
+netlist's capacitors by net and, given the schematic, runs the flip bench with
+each net's sum added to GND inside `ls`, which shows which net's wiring moves
+a delay. `tools/corners.tcl` holds
 the kit's model files of each corner for every deck the project writes.
 
 | folder | holds |
 |---|---|
-| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `sample.tcl` |
-| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
+| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `route.tcl`, `unit.tcl`, `channel.tcl`, `sample.tcl` |
+| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
 | `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner) |

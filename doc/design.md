@@ -436,3 +436,76 @@ corners, ff with high, -40 and 125 C, VIN 3.0 and 4.3 V, VDDL 1.62 and
 1.98 V), `tclsh tools/ls_crossings.tcl build/netlist/ls.spice` on 2026-12-25
 found OUT at VIN within 0.01 % after EN rose and under 5e-9 of VIN after it
 fell at each.
+
+### Layout of ls
+
+`layout/ls.tcl` draws `build/mag/ls.mag` in Magic from `build/netlist/ls.spice`,
+so each transistor has the W, L and nf that the size table gives the
+schematic. It reads the netlist by instance name and places each transistor
+as a `lemgen::unit`, which is a `mos` with one dummy at each end in its own
+tap ring (thick-oxide rings round the 5 V devices, thin ones round MLIN and
+MLIP) with its four terminals brought on met2 to the ring's edge. The units
+stand in two rows about one routing channel. Neighbours in a row are 2 um
+apart (nwell.8, the kit's spacing of an HV nwell to any other nwell, which
+also parts the VDDL nwell of MLIP from the VIN nwells), and the channel
+between the rows is 4.54 um high. The long MLY1 and MLY2 fill the upper row.
+The lower row holds MLY3, MLYN and MLK, then the inverter, then the latch
+(MLNB, MLNA, MLPA, MLPB) at the right end beside the output ports, so that
+enb, OUT and OUTB stay short. Each net runs on a met1 track of its own in the
+channel. VIN, VDDL, EN and GND leave at the left end and OUT and OUTB at the
+right, labelled on met1 with the schematic's names.
+
+| figure | value | run |
+|---|---|---|
+| size | 128.86 x 14.88 um | `make build`, 2026-12-25 |
+| area (ls.area_um2) | 1944.5 um2 | `signoff run signoff/ls.toml`, 2026-12-25 |
+| time to draw | 62 to 127 ms in Magic, 0.4 s with Magic's start-up | six runs of `layout/ls.tcl` and two of `make build`, 2026-12-25 |
+| wiring capacitance of OUT, OUTB, enb | 16.6, 10.1, 8.2 fF | `tclsh tools/ls_wiring.tcl build/extracted/ls.spice` after `signoff extract signoff/ls.toml ls`, 2026-12-25 |
+
+On the extracted netlist every row holds at all fifteen corners (`signoff run
+signoff/ls.toml` of 2026-12-25, SIGNOFF PASS). flip_high is at least 0.99996
+of VIN over 40 samples a corner (sf 125 C, VIN 3.0 V), flip_low at most 3e-7
+of VIN (ss 125 C), off_no_vddl at most 6e-8 of VIN and off_vddl_lost at most
+8e-6 of VIN. The fault `ls_pmos_4x`, which widens MLPA and MLPB in the size
+table and so in both views, fails flip_high in 310 of 1200 runs.
+
+Delays before and after extraction are given below for the worst of the
+thirty points (fifteen corners, VIN 3.0 and 4.3 V, VDDL 1.62 V) and for the
+points where extraction moves them most. The schematic's figures are from
+`signoff sim signoff/ls.toml flip --schematic --samples 0` and the layout's
+from `signoff run signoff/ls.toml`, both of 2026-12-25.
+
+| figure | schematic | layout | change |
+|---|---|---|---|
+| delay_up, worst | 6.23 ns (fs -40 C, 4.3 V) | 7.08 ns (fs 125 C, 4.3 V) | |
+| delay_up at sf 125 C, 3.0 V | 4.55 ns | 5.53 ns | +22 % |
+| delay_up at fs 125 C, 4.3 V | 6.14 ns | 7.08 ns | +15 % |
+| delay_down, worst | 2.73 ns (ss -40 C, 4.3 V) | 3.40 ns (ss -40 C, 4.3 V) | +25 % |
+| delay_down at fs 27 C, 3.0 V | 0.86 ns | 1.76 ns | +104 % |
+
+Every delay moves by more than 10 %, mostly through the wiring capacitance of
+three nets against the bench's 50 fF on each output. `tools/ls_wiring.tcl`
+names the share of each by running the schematic's bench with one net's
+extracted capacitance added to GND inside `ls` (runs with `-schematic
+build/netlist/ls.spice` at `-corner fs_27 -vin 3.0` and `-corner fs_125 -vin
+4.3`, 2026-12-25).
+
+| added to GND | delay_down at fs 27 C, 3.0 V | delay_up at fs 125 C, 4.3 V |
+|---|---|---|
+| nothing (the schematic) | 0.86 ns | 6.14 ns |
+| enb, 8.2 fF (3.1 fF of it to GND, 2.4 fF to VDDL, 1.6 fF to OUT) | 1.36 ns | 6.14 ns |
+| OUT, 16.6 fF (8.8 fF to GND) | 1.01 ns | 6.54 ns |
+| OUTB, 10.1 fF (4.6 fF to VIN, 3.5 fF to GND) | 0.86 ns | 6.37 ns |
+| all three | 1.52 ns | 6.80 ns |
+| extracted netlist | 1.76 ns | 7.08 ns |
+
+The slow thin PMOS MLIP charges enb and MLNB's gate, so enb's capacitance
+governs delay_down at fs. MLPB (1/1 um) charges OUT after MLNA has pulled
+OUTB down, so OUT's and OUTB's capacitance govern delay_up. The remainder
+between the three nets together and the extracted netlist is the dummies'
+junctions and the wires' resistance. The first floorplan had the latch at the
+left end, so OUT and OUTB crossed the whole block (32 and 26 fF by the same
+sum). Its `signoff run signoff/ls.toml` of 2026-12-25, before this floorplan
+was committed, gave delay_up 8.50 ns at fs 125 C, and putting the latch
+beside the output ports cut that to 7.08 ns. Both delays are stretch rows
+with a 100 ns limit.
