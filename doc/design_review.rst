@@ -133,7 +133,11 @@ Findings R1 to R11 of the lemgen design review of the plan.
        pinned to 2 cores with taskset on 2026-12-25: 712 s (spec 576 s, the
        faults the rest), under the 20 minutes that would call for shorter
        analyses. The whole run was not timed on 2 cores at this step. Timed
-       again at each layout step.
+       again at each layout step. At step 8, CI of commit f337cdf on a clean
+       clone with an empty HOME, 8 cores: 1830 s (set-up 17 s, build 7 s,
+       check-layout 6 s, tests 537 s, prims sign-off 21 s, ls 977 s with its
+       1200 mismatch runs and the fault's 1200 on the extracted netlist, ldo
+       265 s).
    * - R11
      - Steps 6 and 9 did not fit an issue.
      - low
