@@ -186,6 +186,7 @@ namespace eval lemgen::channel {
             lappend S {*}[lemgen::route::wire m1 $width [list [list $x0 $y] [list $x1 $y]]]
             lappend labels [lemgen::route::pin $net m1 $box $port]
         }
+        lemgen::route::check_labels $labels
         return [dict create shapes $S labels $labels bbox [lemgen::bbox $S] offset $off \
                     height $height tracks $tracks topx $topx bottomx $bottomx]
     }
@@ -194,7 +195,6 @@ namespace eval lemgen::channel {
     proc draw {args} {
         if {[llength $args] == 1} { set args [lindex $args 0] }
         set plan [plan $args]
-        lemgen::route::check_labels [dict get $plan labels]
         lemgen::paint [dict get $plan shapes]
         lemgen::route::labels [dict get $plan labels]
         return $plan

@@ -15,7 +15,7 @@ namespace eval lemgen::unit {
         if {[dict exists $mos at]} {
             error "lemgen unit: parameter mos gives at; a unit is placed by the caller"
         }
-        lemgen::mos::check [dict merge $mos {gate bottom}]
+        dict set p mos [lemgen::mos::check [dict merge $mos {gate bottom}]]
         if {[llength $nets] % 2} {
             error "lemgen unit: parameter nets = '$nets' is not terminal net pairs"
         }
@@ -45,10 +45,8 @@ namespace eval lemgen::unit {
         if {[llength $args] == 1} { set args [lindex $args 0] }
         set p [check $args]
         dict with p {}
-        set R lemgen::rule
         set half [expr {$width / 2}]
-        set device [lemgen::mos::check [dict merge $mos {gate bottom}]]
-        set g [lemgen::mos::shapes $device]
+        set g [lemgen::mos::shapes $mos]
         set S [dict get $g shapes]
         set terms [dict create]
         foreach lb [dict get $g labels] { dict set terms [lindex $lb 0] [lrange $lb 2 end] }
@@ -60,7 +58,7 @@ namespace eval lemgen::unit {
         set gatevia [lemgen::route::via $gx $gy x y]
         lappend S {*}$gatevia
 
-        set kind [dict get $device kind]
+        set kind [dict get $mos kind]
         set ringkind [lemgen::bulkring $kind]
         set hole [lemgen::ring::hole $S $ringkind]
         set ring [lemgen::ring::shapes [list box $hole kind $ringkind]]
@@ -74,8 +72,7 @@ namespace eval lemgen::unit {
         set bx [lemgen::floorgrid [expr {$rx0 + $ringwidth / 2}]]
         set by [lemgen::floorgrid [expr {$ry0 + $ringwidth / 2}]]
         lappend S {*}[lemgen::route::via $bx $by x y]
-        set padhalf [expr {[$R via_size] / 2 + [$R m2_via_enc]}]
-        set side [expr {max($padhalf, $half) + [$R m2_space] + $half}]
+        set side [pitch $width]
         set xs [lemgen::floorgrid [expr {$bx - $side}]]
         set xd [lemgen::ongrid [expr {$rx1 - $ringwidth / 2 + $side}]]
 
@@ -99,7 +96,7 @@ namespace eval lemgen::unit {
         for {set i 1} {$i < 4} {incr i} {
             set gap [expr {[lindex $sorted $i] - [lindex $sorted [expr {$i - 1}]]}]
             if {$gap < [pitch $width]} {
-                error "lemgen unit: two exits of [dict get $device name] lie $gap nm apart, below the pitch [pitch $width] nm of $width nm wires"
+                error "lemgen unit: two exits of [dict get $mos name] lie $gap nm apart, below the pitch [pitch $width] nm of $width nm wires"
             }
         }
         # origin at the lower left of the device and its ring
@@ -108,7 +105,7 @@ namespace eval lemgen::unit {
         set S [lemgen::move $S $dx [expr {-$edge}]]
         set pins [lmap pin $pins {list [lindex $pin 0] [expr {[lindex $pin 1] + $dx}]}]
         return [dict create params $p shapes $S pins $pins bbox [lemgen::bbox $S] \
-                    kind $kind ring $ringkind netline [lemgen::mos::netline $device \
+                    kind $kind ring $ringkind netline [lemgen::mos::netline $mos \
                     [lmap t {D G S B} {dict get $nets $t}]]]
     }
 }

@@ -49,12 +49,6 @@ it ran, 2 when it cannot run.}
         return $out
     }
 
-    proc rundir {dir} {
-        variable here
-        file mkdir $dir
-        file copy -force [file join $here studies spiceinit] [file join $dir .spiceinit]
-    }
-
     # operating point of the transistor netlist, one load
     # the test structures beside the regulator give one segment of each
     # resistor and one MiM unit at the same corner, because the sketch
@@ -188,7 +182,7 @@ it ran, 2 when it cannot run.}
 
     proc op {netlist corner vin vddl loads dir} {
         if {![file readable $netlist]} { fail "netlist $netlist: cannot be read" }
-        rundir $dir
+        corners::rundir $dir
         set table [table]
         set segments [list [dict get $table RZ L] [dict get $table R1 L] [dict get $table RL L] [dict get $table CC W] [dict get $table CC L]]
         if {[dict get $table R1 L] != [dict get $table R2 L]} { fail "R1 and R2 segments differ in length" }
@@ -279,7 +273,7 @@ it ran, 2 when it cannot run.}
             if {![dict exists $e $name]} { fail "no value of $name ($about)" }
             if {![number [dict get $e $name]]} { fail "$name: '[dict get $e $name]' is not a number" }
         }
-        rundir $dir
+        corners::rundir $dir
         file delete [file join $dir loop.txt]
         set log [ngspice $dir $tag [sketchdeck $e]]
         file rename -force [file join $dir loop.txt] [file join $dir $tag.txt]

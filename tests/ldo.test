@@ -68,7 +68,7 @@ test ldo-dropout-ramp "dropout at tt 27 C: bench and VIN ramp agree within 20 mV
     set v [simvalues dropout]
     set bench [dict get $v dropout_mv]
     set dir build/tests/ldo_ramp
-    ldo_op::rundir $dir
+    corners::rundir $dir
     set lines [concat [list "* dropout by a ramp of VIN"] [ldo_op::includes tt_27]]
     lappend lines ".include [file normalize $ldonet]" \
         "VIN vin 0 pwl(0 3.7 1m 3.7 11m 1.7)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \
@@ -94,7 +94,7 @@ test ldo-doc "the tt 27 C operating-point table in the design document is the on
 # the tool's operating point against a plain op run with its own deck
 proc plainop {corner vin} {
     set dir build/tests/ldo_plain_$corner
-    ldo_op::rundir $dir
+    corners::rundir $dir
     set lines [list "* plain operating point of ldo, $corner, VIN $vin V, 20 mA"]
     lappend lines {*}[corners::includes $corner] ".include [file normalize $::ldonet]" \
         "VIN vin 0 $vin" "VREF vref 0 0.9" "VDDL vddl 0 1.8" "Xdut vin vout vout 0 vref vddl vddl ldo" \
@@ -160,7 +160,7 @@ proc benchfigures {bench run} {
 }
 proc rippledeck {} {
     set dir build/tests/ldo_ripple
-    ldo_op::rundir $dir
+    corners::rundir $dir
     set lines [list "* 10 mV of 1 kHz ripple on VIN, 20 mA, tt 27 C"]
     lappend lines {*}[corners::includes tt_27] ".include [file normalize $::ldonet]" \
         "VIN vin 0 dc 3.7 sin(3.7 0.01 1k)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \

@@ -78,7 +78,7 @@ proc benchpm {iload} {
 
 proc inductorpm {} {
     set dir build/tests/stb_inductor
-    ldo_op::rundir $dir
+    corners::rundir $dir
     set lines [list "* loop broken by 1 kH and closed through 1 F, tt 27 C, 20 mA"]
     lappend lines {*}[ldo_op::includes tt_27] ".include [file normalize build/netlist/ldo.spice]" \
         "Xdut VIN VOUT VSNS 0 VREF VDDL VDDL ldo" "VIN VIN 0 3.7" "VREF VREF 0 0.9" "VDDL VDDL 0 1.8" \

@@ -1,6 +1,8 @@
 # the kit's model files of each corner, for the project's own ngspice decks
 
 namespace eval corners {
+    variable spiceinit [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit]
+
     # process, temperature, resistor and capacitor corner, as the limits files name them
     variable table {}
     foreach {process rc} {tt nom ss high ff low sf high fs low} {
@@ -49,13 +51,25 @@ namespace eval corners {
         return $body
     }
 
-    # write a deck into dir and run it; ngspice's output
+    # a run folder with the project's spiceinit
+    proc rundir {dir} {
+        variable spiceinit
+        file mkdir $dir
+        file copy -force $spiceinit [file join $dir .spiceinit]
+    }
+
+    # write a deck into dir and run it; {exit-status output}, the output
+    # also in the deck's .log
     proc run {dir name lines} {
         set f [open [file join $dir $name] w]
         puts $f [join $lines \n]
         close $f
-        catch {exec sh -c "cd [list $dir] && ngspice -b [list $name] 2>&1"} out
-        return $out
+        set log [file rootname $name].log
+        set status [catch {exec sh -c "cd [list $dir] && ngspice -b [list $name] > [list $log] 2>&1"}]
+        set f [open [file join $dir $log]]
+        set out [read $f]
+        close $f
+        return [list $status $out]
     }
 
     # a tool's -name value options over their defaults

@@ -9,7 +9,6 @@ namespace eval ldo_op {
        tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? ?-bench DECK? ?-limits FILE?
 Exit 0 when every held device keeps the limit (or every crossing meets the vout row),
 1 when one does not, 2 when it cannot run."
-    variable spiceinit [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit]
 
     # devices that are not held to the saturation margin, by hierarchical path
     # (a pattern for a whole cell), and why
@@ -84,23 +83,10 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
     }
 
     # a run folder with the project's ngspice settings
-    proc rundir {dir} {
-        variable spiceinit
-        file mkdir $dir
-        file copy -force $spiceinit [file join $dir .spiceinit]
-    }
-
     # one deck in a run folder; returns ngspice's output
     proc run {dir name text} {
-        set f [open [file join $dir $name.sp] w]
-        puts $f $text
-        close $f
-        if {[catch {exec sh -c "cd [list $dir] && ngspice -b $name.sp > $name.log 2>&1"}]} {
-            fail "ngspice failed on $name (see [file join $dir $name.log])"
-        }
-        set f [open [file join $dir $name.log]]
-        set out [read $f]
-        close $f
+        lassign [corners::run $dir $name.sp [list $text]] status out
+        if {$status} { fail "ngspice failed on $name (see [file join $dir $name.log])" }
         return $out
     }
 
@@ -123,7 +109,7 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
     proc simulate {netlist corner vin iload dir} {
         set devs [devices [subckts $netlist] ldo]
         if {![llength $devs]} { fail "no MOS device under ldo in $netlist" }
-        rundir $dir
+        corners::rundir $dir
         set log [run $dir $corner [deck $netlist $corner $vin $iload $devs]]
         if {![regexp -line {^node vout (\S+)$} $log -> vout] || ![string is double -strict $vout]} {
             fail "no operating point at $corner (see [file join $dir $corner.log])"
@@ -237,14 +223,14 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
     proc crossings {netlist bench dir limits} {
         lassign [rowlimits $limits vout] low high
         if {[catch {corners::benchbody $bench} body]} { fail [string map {"corners: " ""} $body] }
-        rundir $dir
+        corners::rundir $dir
         set bad 0
         foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
             foreach vin {3.0 4.3} {
                 foreach vddl {1.62 1.98} {
                     set lines [concat [list "* vout at a crossing"] [includes $corner $rescap]]
                     lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl iload=0.02" {*}$body ".end"
-                    set out [corners::run $dir crossing.sp $lines]
+                    lassign [corners::run $dir crossing.sp $lines] - out
                     if {![regexp -line {^vout_v = (\S+)$} $out -> vout] || ![string is double -strict $vout]} {
                         fail "no vout_v at $corner, res and cap $rescap"
                     }

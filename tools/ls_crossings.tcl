@@ -18,9 +18,7 @@ if {[catch {corners::options [lrange $argv 1 end] $defaults} options]} {
 dict with options {}
 if {![file readable $netlist]} { cannot "netlist $netlist: cannot be read" }
 if {[catch {corners::benchbody $bench} body]} { cannot [string map {"corners: " ""} $body] }
-file mkdir $dir
-file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
-    [file join $dir .spiceinit]
+corners::rundir $dir
 
 set bad 0
 foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
@@ -28,7 +26,7 @@ foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
         foreach vddl {1.62 1.98} {
             set lines [concat [list "* flip at a crossing"] [corners::includes $corner $rescap]]
             lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl" {*}$body ".end"
-            set out [corners::run $dir crossing.sp $lines]
+            lassign [corners::run $dir crossing.sp $lines] - out
             if {![regexp -line {^high_frac = (\S+)$} $out -> high] || ![regexp -line {^low_frac = (\S+)$} $out -> low]
                 || ![string is double -strict $high] || ![string is double -strict $low]} {
                 cannot "no high_frac or low_frac at $corner, res and cap $rescap, VIN $vin V, VDDL $vddl V"

@@ -103,9 +103,7 @@ if {![file readable $schematic]} { cannot "schematic $schematic: cannot be read"
 if {![string is double -strict $vin]} { cannot "VIN '$vin' is not a number" }
 if {[catch {corners::includes $corner} header]} { cannot [string map {"corners: " ""} $header] }
 if {[catch {corners::benchbody $bench} body]} { cannot [string map {"corners: " ""} $body] }
-file mkdir $dir
-file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
-    [file join $dir .spiceinit]
+corners::rundir $dir
 set runs [list none {}]
 foreach net $nets { lappend runs $net [list $net [dict get $caps $net total]] }
 lappend runs all [concat {*}[lmap net $nets {list $net [dict get $caps $net total]}]]
@@ -116,7 +114,7 @@ foreach {run added} $runs {
     close $f
     set lines [concat [list "* flip with wiring on $run"] $header]
     lappend lines ".include [file normalize [file join $dir ls_$run.spice]]" ".param vdd=$vin vddl=1.62" {*}$body ".end"
-    set out [corners::run $dir flip_$run.sp $lines]
+    lassign [corners::run $dir flip_$run.sp $lines] - out
     if {![regexp -line {^t_up_ns = (\S+)$} $out -> up] || ![regexp -line {^t_down_ns = (\S+)$} $out -> down]
         || ![string is double -strict $up] || ![string is double -strict $down]} {
         cannot "no t_up_ns or t_down_ns with wiring on $run at $corner, VIN $vin V"

@@ -50,9 +50,7 @@ proc main {argv} {
 
     # deck: the corner's model files only, one thread
     set dir [file join [dict get $opts -dir] $cell]
-    file mkdir $dir
-    file copy -force [file join [file dirname [file dirname [file normalize [info script]]]] sizing studies spiceinit] \
-        [file join $dir .spiceinit]
+    corners::rundir $dir
     set deck [concat [list "* mirror ratio of $cell, tt 27 C"] [corners::includes tt_27]]
     lappend deck ".include [file normalize $netlist]" "Xdut d1 d2 s s $cell"
     if {$pol eq "n"} {
