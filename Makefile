@@ -99,14 +99,22 @@ signoff-ldo: build
 
 # cace datasheet of ldo on the schematic: four ngspice runs at a time, the
 # report in build/cace/runs. cace exits 0 when it cannot read its datasheet, so
-# a run that leaves no summary fails here; once cace stopped after its last
-# ngspice run and never returned, so a run past 25 minutes fails too.
+# a run that leaves no summary fails here. One parameter at a time: while a
+# parameter runs its user script (cace/figures.py), cace swaps the process's
+# sys.stdout for an object that logs what it is given, and cace's console
+# writes to sys.stdout, so a line that a second parameter logs in that time
+# logs itself again without end (seen on 2026-12-25 with two parameters at a
+# time; the threads' stacks are in the Design review record, Review of the
+# plan, R10). cace/watch.py stops a run that has run no process and written
+# nothing for 5 minutes, with its threads' stacks in the log, and starts it
+# once more; a second such run fails.
 cace: setup build/gen_ldo.stamp
 	rm -rf build/cace
 	$(VENV)/bin/python cace/benches.py build/cace
-	COLUMNS=160 timeout 1500 $(VENV)/bin/cace cace/ldo.yaml -s schematic -j 4 --parallel-parameters 2 --max-runs 1 \
-	  --no-plot --no-progress-bar > build/cace/cace.log 2>&1; status=$$?; \
-	[ $$status -ne 124 ] || { tail -n 20 build/cace/cace.log; echo "make: cace ran past 25 minutes"; exit 1; }; \
+	COLUMNS=160 $(VENV)/bin/python cace/watch.py --idle 300 --tries 2 --log build/cace/cace.log -- \
+	  $(VENV)/bin/python cace/run.py cace/ldo.yaml -s schematic -j 4 --parallel-parameters 1 --max-runs 1 \
+	  --no-plot --no-progress-bar; status=$$?; \
+	[ $$status -ne 124 ] || { tail -n 40 build/cace/cace.log; echo "make: cace stopped working twice"; exit 1; }; \
 	summary=$$(ls build/cace/runs/RUN_*/summary.md 2>/dev/null); \
 	[ -n "$$summary" ] || { tail -n 20 build/cace/cace.log; echo "make: cace left no summary"; exit 1; }; \
 	cat $$summary; \

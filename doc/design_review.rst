@@ -138,6 +138,28 @@ Findings R1 to R11 of the lemgen design review of the plan.
        check-layout 6 s, tests 537 s, prims sign-off 21 s, ls 977 s with its
        1200 mismatch runs and the fault's 1200 on the extracted netlist, ldo
        265 s).
+       The project's CI of commit 830aa9f then failed: ``make test`` took
+       about 1650 s and its six tests that read the cace report failed, as
+       they would after the 25-minute limit that ``make cace`` then had. Run
+       again here under ``cace/watch.py`` (which asks a run with no process
+       and no output for 5 minutes for its threads' stacks), cace with two
+       parameters at a time stopped when the iq and pm_no_load parameters
+       collected their results in the same second. The stacks show one
+       parameter thread in a loop (cace's logger, rich's console,
+       ``sys.stdout``, cace's ``CustomPrint.write``, the logger again), the
+       other parameter thread waiting for the logger's lock and the main
+       thread waiting in ``join_parameters``. cace swaps the process's
+       ``sys.stdout`` for that object while a parameter runs its user script
+       (``cace/figures.py``) and puts back what it found afterwards; with two
+       parameters doing so at once, the object can outlive its script or
+       take the other thread's log lines, and from then on each log line is
+       handed back to the logger without end. ``make cace`` now runs one
+       parameter at a time (11 min 51 s for the whole datasheet on 8 cores on
+       2026-12-25, against 9 to 10 minutes with two) and stops a run
+       that has run no process and written nothing for 5 minutes, with its
+       stacks in ``build/cace/cace.log``, and starts it once more; a second
+       such run fails. The 25-minute limit is gone: a run beside another
+       cace run and a signoff run took 22.8 minutes here.
    * - R11
      - Steps 6 and 9 did not fit an issue.
      - low

@@ -23,6 +23,13 @@ proc cacereport {} {
     }
     lassign [runcmd make --no-print-directory cace] status out
     if {$status} { puts "cace: make cace exit status $status: [lindex [split $out \n] end]" }
+    # a run that watch.py stopped and started again is named here
+    if {![catch {open build/cace/cace.log} f]} {
+        foreach line [split [read $f] \n] {
+            if {[string match "watch: try*" $line]} { puts "cace: $line" }
+        }
+        close $f
+    }
     cacerun $::caceruns
 }
 
@@ -215,3 +222,69 @@ foreach {row bench printed scale runs} [list \
         set off
     } -result {}
 }
+
+# cace/watch.py, which stops a cace run that stopped working, on small
+# stand-ins in tests/cases/cace/watch; each returns {status log}
+proc watch {args} {
+    set log [file join [tcltest::temporaryDirectory] watch_[clock clicks].log]
+    set dir tests/cases/cace/watch
+    set cmd [lmap word $args {string map [list @ $dir/ %MARK $log.mark %LOG $log] $word}]
+    lassign [runcmd python3 cace/watch.py {*}$cmd] status out
+    set text ""
+    if {[file exists $log]} {
+        set f [open $log]
+        set text [read $f]
+        close $f
+    }
+    file delete $log $log.mark
+    list $status $text $out
+}
+test watch-hang "a run with no process and no output is killed after its stack is written, and tried again" -body {
+    lassign [watch --idle 1 --tries 2 --log %LOG -- python3 @hang.py] status text
+    list $status [regexp -all {hang: started} $text] [regexp -all {watch: try [12] of 2: python3 ran no process} $text] \
+        [regexp {File ".*hang.py", line \d+ in <module>} $text]
+} -result {124 2 2 1}
+test watch-quiet-past "silent and alone just past --idle: killed" -body {
+    lindex [watch --idle 1 --log %LOG -- python3 @quiet.py 2] 0
+} -result 124
+test watch-quiet-within "silent and alone just within --idle: its own status" -body {
+    lindex [watch --idle 2 --log %LOG -- python3 @quiet.py 1] 0
+} -result 0
+test watch-talk "a run that keeps writing is not stopped, however long it runs past --idle" -body {
+    lassign [watch --idle 1 --log %LOG -- python3 @talk.py 0.3 3] status text
+    list $status [string match "*talk: done*" $text]
+} -result {0 1}
+test watch-child "a silent run with a process of its own is not stopped" -body {
+    lassign [watch --idle 1 --log %LOG -- python3 @child.py 3] status text
+    list $status [string match "*child: done*" $text]
+} -result {0 1}
+test watch-second "a run that hangs once passes on its second try" -body {
+    lassign [watch --idle 1 --tries 2 --log %LOG -- python3 @second.py %MARK] status text
+    list $status [regexp -all {watch: try} $text] [string match "*second: done*" $text]
+} -result {0 1 1}
+test watch-status "a run's own failure is passed on, not tried again" -body {
+    lassign [watch --idle 1 --tries 2 --log %LOG -- python3 @status.py 3] status text
+    list $status [regexp -all {status: exiting} $text]
+} -result {3 1}
+foreach {case words want} {
+    nocommand {--idle 1 --log %LOG --}                       {2 {watch: no command to run}}
+    noidle    {--log %LOG -- true}                           {2 {*the following arguments are required: --idle}}
+    textidle  {--idle abc --log %LOG -- true}                {2 {*argument --idle: 'abc' is not a number}}
+    zeroidle  {--idle 0 --log %LOG -- true}                  {2 {*argument --idle: '0' is not above 0}}
+    zerotries {--idle 1 --tries 0 --log %LOG -- true}        {2 {*argument --tries: '0' is not above 0}}
+    noprogram {--idle 1 --log %LOG -- no_such_program} {2 {watch: cannot run no_such_program: No such file or directory}}
+    nofolder  {--idle 1 --log /nonexistent/dir/x.log -- true} {2 {watch: cannot write /nonexistent/dir/x.log: No such file or directory}}
+} {
+    test watch-input-$case "bad input to watch.py fails with a clear message: $case" -body {
+        lassign [watch {*}$words] status text out
+        list $status [string match [lindex $want 1] [lindex [split [string trim $out] \n] end]]
+    } -result [list [lindex $want 0] 1]
+}
+test cace-launcher "cace/run.py runs cace's command line" -body {
+    if {![file executable .venv/bin/python]} { runcmd make --no-print-directory setup }
+    runcmd .venv/bin/python cace/run.py --version
+} -result {0 {cace 2.13.0}}
+test cace-one-parameter "make cace runs one parameter at a time (two at once stop cace; see the Makefile)" -body {
+    lassign [runcmd make --no-print-directory -n cace] status out
+    list $status [regexp -all -- {--parallel-parameters 1 } $out] [regexp -all -- {--parallel-parameters} $out]
+} -result {0 1 1}

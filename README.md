@@ -50,7 +50,7 @@ Both do all the set-up they need on a fresh machine. Other targets: `make setup`
 `make build`, `make check-layout` (the layout checker on every built layout with
 MOS gates), `make signoff`, `make studies` (the small ngspice studies behind the
 design review record), `make sweep` (a wider size sweep, a score and not a
-gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner; report in `build/cace/runs/RUN_*/summary.md`, about 9 minutes on 4 cores), `make clean`.
+gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner; report in `build/cace/runs/RUN_*/summary.md`, log in `build/cace/cace.log`; one parameter at a time, 11.9 minutes on 8 cores with nothing else running on 2026-12-25), `make clean`.
 
 ## Using the primitives
 
@@ -173,6 +173,6 @@ the kit's model files of each corner for every deck the project writes.
 | `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
 | `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
 | `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
-| `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and two small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace` first when its report is missing or older than the benches |
+| `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and four small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `run.py` starts cace's command line so that it writes its threads' stacks on SIGTERM or SIGUSR1, and `watch.py` runs it with its output in `build/cace/cace.log`, stops a run that has run no process and written nothing for 5 minutes (cace stopped that way when two parameters ran their user script at once, so `make cace` runs one parameter at a time) and starts it once more; a second such run fails `make cace`. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace` first when its report is missing or older than the benches |
 | `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |
