@@ -1,6 +1,6 @@
 """Run cace's command line with every thread's stack written to stderr on
-SIGTERM (what `timeout` sends) and on SIGUSR1, so that a run that stops
-returning shows where each of cace's threads waits."""
+SIGUSR1 (what cace/watch.py sends before it kills a run) and on SIGTERM, so
+that a run that stops returning shows where each of cace's threads waits."""
 
 import faulthandler
 import signal

@@ -40,7 +40,7 @@ def positive(kind):
 
 def working_children(root):
     """The live processes below ROOT (not ROOT itself), zombies left out."""
-    parent, state = {}, {}
+    children = {}
     for name in os.listdir("/proc"):
         if not name.isdigit():
             continue
@@ -50,17 +50,14 @@ def working_children(root):
         except OSError:
             continue
         # the command name is in parentheses and may hold spaces
-        fields = stat[stat.rindex(")") + 2 :].split()
-        parent[int(name)] = int(fields[1])
-        state[int(name)] = fields[0]
+        state, ppid = stat[stat.rindex(")") + 2 :].split()[:2]
+        children.setdefault(int(ppid), []).append((int(name), state))
     found, todo = [], [root]
     while todo:
-        pid = todo.pop()
-        for child, ppid in parent.items():
-            if ppid == pid:
-                todo.append(child)
-                if state[child] != "Z":
-                    found.append(child)
+        for child, state in children.get(todo.pop(), []):
+            todo.append(child)
+            if state != "Z":
+                found.append(child)
     return found
 
 

@@ -82,7 +82,6 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         return $lines
     }
 
-    # a run folder with the project's ngspice settings
     # one deck in a run folder; returns ngspice's output
     proc run {dir name text} {
         lassign [corners::run $dir $name.sp [list $text]] status out

@@ -62,21 +62,11 @@ proc main {argv} {
     # both polarities; a current that flows the wrong way reads negative
     lappend deck ".control" "op" "let iout = i(vout)" "let vd1 = v(d1)" \
         "print iout" "print vd1" ".endc" ".end"
-    set f [open [file join $dir deck.sp] w]
-    puts $f [join $deck \n]
-    close $f
-
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b deck.sp 2>@1} out]
-    cd $here
-    set f [open [file join $dir deck.out] w]
-    puts $f $out
-    close $f
-    fail_unless {!$rc} "ngspice failed, see [file join $dir deck.out]"
+    lassign [corners::run $dir deck.sp $deck] rc out
+    fail_unless {!$rc} "ngspice failed, see [file join $dir deck.log]"
     foreach name {iout vd1} {
         fail_unless {[regexp -line "^$name = (\\S+)$" $out -> value] && [string is double -strict $value]} \
-            "no $name in the ngspice output, see [file join $dir deck.out]"
+            "no $name in the ngspice output, see [file join $dir deck.log]"
         set $name $value
     }
 
