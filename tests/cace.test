@@ -1,4 +1,4 @@
-set caceruns build/cace/runs
+set caceruns build/cace-typical/runs
 set cacecases tests/cases/cace
 
 # the newest cace run under RUNS; it must hold its summary
@@ -10,8 +10,9 @@ proc cacerun {runs} {
     return $run
 }
 
-# the report of `make cace`, run again when it is missing or older than a
-# schematic, a bench, the datasheet or the locked limits
+# the report of `make cace-typical` (the rows compared with signoff, at tt
+# 27 C), run again when it is missing or older than a schematic, a bench,
+# the datasheet or the locked limits
 proc cacereport {} {
     if {![catch {cacerun $::caceruns} run]} {
         set made [file mtime $run/summary.md]
@@ -21,10 +22,10 @@ proc cacereport {} {
         }
         if {$fresh} { return $run }
     }
-    lassign [runcmd make --no-print-directory cace] status out
-    if {$status} { puts "cace: make cace exit status $status: [lindex [split $out \n] end]" }
+    lassign [runcmd make --no-print-directory cace-typical] status out
+    if {$status} { puts "cace: make cace-typical exit status $status: [lindex [split $out \n] end]" }
     # a run that watch.py stopped and started again is named here
-    if {![catch {open build/cace/cace.log} f]} {
+    if {![catch {open build/cace-typical/cace.log} f]} {
         foreach line [split [read $f] \n] {
             if {[string match "watch: try*" $line]} { puts "cace: $line" }
         }
@@ -59,10 +60,11 @@ proc cacetable {path} {
 }
 
 # the figure of the one run at tt 27 C that has CONDITIONS; cace leaves out
-# the column of a condition that has one value only
-proc cacefigure {rows figure conditions} {
+# the column of a condition that has one value only, which FIXED gives
+proc cacefigure {rows figure conditions {fixed {}}} {
     set found {}
     foreach row $rows {
+        set row [dict merge $fixed $row]
         foreach name [list corner temperature $figure] {
             if {![dict exists $row $name]} { error "cace: no column $name" }
         }
@@ -129,6 +131,12 @@ test cace-read-conditions "the tt 27 C figure of a table with more conditions" -
     set rows [cacetable $cacecases/conditions.csv]
     list [cacefigure $rows iq {vdd 3.0}] [cacefigure $rows iq {vdd 4.3}] [errof {cacefigure $rows iq {vdd 3.3}}]
 } -result {7.211e-05 7.437e-05 {cace: 0 runs of iq at tt 27 C with {vdd 3.3}}}
+test cace-read-fixed "a table of one corner and temperature, which the datasheet fixes" -body {
+    set rows [cacetable $cacecases/fixed.csv]
+    list [cacefigure $rows pm {vdd 3.7 iload 0.0001} {corner tt temperature 27}] \
+        [errof {cacefigure $rows pm {vdd 3.7 iload 0.0001}}] \
+        [errof {cacefigure $rows pm {vdd 3.7 iload 0.0001} {corner ss temperature 27}}]
+} -result {77.202 {cace: no column corner} {cace: 0 runs of pm at tt 27 C with {vdd 3.7 iload 0.0001}}}
 test cace-read-failed "a summary with a failed row names it" -body {
     cacefailures $cacecases/summary_fail.md
 } -result {{Dropout: Fail ❌}}
@@ -192,7 +200,7 @@ if {[catch {cacereport} cacereport]} {
     set cacemissing $cacereport
     set cacereport ""
 }
-test cace-report "make cace leaves a report in which every row passes" -body {
+test cace-report "make cace-typical leaves a report in which every row passes" -body {
     if {$cacereport eq ""} { return "no report: $cacemissing" }
     cacefailures $cacereport/summary.md
 } -result {}
@@ -214,7 +222,7 @@ foreach {row bench printed scale runs} [list \
         set off {}
         foreach conditions $runs {
             set run tt_27[join [lmap {name value} $conditions {string cat _ $name _ $value}] ""]
-            set cace [expr {[cacefigure $rows $row $conditions] * $scale}]
+            set cace [expr {[cacefigure $rows $row $conditions {corner tt temperature 27}] * $scale}]
             set signoff [signofffigure $logs $run $printed]
             puts [format "cace: %s %s: cace %.6g, signoff %s" $row $run $cace $signoff]
             if {abs($cace - $signoff) > 0.01 * abs($signoff)} { lappend off $run }
@@ -288,3 +296,33 @@ test cace-one-parameter "make cace runs one parameter at a time (two at once sto
     lassign [runcmd make --no-print-directory -n cace] status out
     list $status [regexp -all -- {--parallel-parameters 1 } $out] [regexp -all -- {--parallel-parameters} $out]
 } -result {0 1 1}
+
+# the datasheet of make cace-typical
+proc typicalsheet {args} {
+    set out [file join [tcltest::temporaryDirectory] typical_[clock clicks]]
+    if {![file executable .venv/bin/python]} { runcmd make --no-print-directory setup }
+    lassign [runcmd .venv/bin/python cace/benches.py $out {*}$args] status text
+    list $status $out $text
+}
+test cace-typical-sheet "the typical datasheet holds the named rows at tt 27 C, with paths from its folder" -body {
+    lassign [typicalsheet --typical iq pm] status out
+    runcmd .venv/bin/python -c {
+import sys, yaml
+sheet = yaml.safe_load(open(sys.argv[1] + "/ldo.yaml"))
+conditions = sheet["default_conditions"]
+print(list(sheet["parameters"]), conditions["corner"]["enumerate"], conditions["temperature"]["enumerate"],
+      sheet["paths"]["root"], sheet["paths"]["runs"].endswith("/runs"), sheet["paths"]["scripts"])
+} $out
+} -result {0 {['iq', 'pm'] ['tt'] [27] ../../.. True cace}}
+test cace-typical-unknown "a parameter the datasheet lacks stops the typical datasheet" -body {
+    lassign [typicalsheet --typical iq nosuch] status out text
+    list $status $text [file exists $out/ldo.yaml]
+} -match glob -result {1 {benches: */cace/ldo.yaml has no parameter nosuch} 0}
+test cace-typical-none "the typical datasheet needs a parameter" -body {
+    lassign [typicalsheet --typical] status out text
+    list $status $text
+} -result {1 {benches: --typical needs parameters}}
+test cace-typical-flag "a wrong flag is refused" -body {
+    lassign [typicalsheet --typ] status out text
+    list $status $text
+} -result {1 {usage: python cace/benches.py OUTDIR [--typical PARAMETER ...]}}

@@ -69,7 +69,7 @@ test ldo-dropout-ramp "dropout at tt 27 C: bench and VIN ramp agree within 20 mV
     set bench [dict get $v dropout_mv]
     set dir build/tests/ldo_ramp
     corners::rundir $dir
-    set lines [concat [list "* dropout by a ramp of VIN"] [ldo_op::includes tt_27]]
+    set lines [concat [list "* dropout by a ramp of VIN"] [corners::includes tt_27]]
     lappend lines ".include [file normalize $ldonet]" \
         "VIN vin 0 pwl(0 3.7 1m 3.7 11m 1.7)" "VREF vref 0 0.9" "VDDL vddl 0 1.8" \
         "Xdut vin vout vout 0 vref vddl vddl ldo" "ILOAD vout 0 0.02" "COUT vout cx 1u" "RESR cx 0 0.03" \
@@ -142,7 +142,7 @@ foreach {case arguments want} {
     tight     {-limits tests/cases/ldo/limits_tight.toml}  {1 {*vout_v 1.7995 NOT MET*}}
     nomax     {-limits tests/cases/ldo/limits_nomax.toml}  {2 {ldo_op: limits file tests/cases/ldo/limits_nomax.toml: row vout has no numeric min and max}}
     nolimits  {-limits tests/cases/ldo/no_such.toml}       {2 {ldo_op: limits file tests/cases/ldo/no_such.toml: cannot be read}}
-    novout    {-bench tests/cases/ldo/bench_novout.sp}     {2 {ldo_op: no vout_v at ss_m40, res and cap low}}
+    novout    {-bench tests/cases/ldo/bench_novout.sp}     {2 {ldo_op: no vout_v at ss_m40, res and cap low, VIN 3.0 V, VDDL 1.62 V}}
     nobench   {-bench tests/cases/ldo/no_such.sp}          {2 {ldo_op: bench tests/cases/ldo/no_such.sp: cannot be read}}
 } {
     test ldo-crossings-$case "crossings, case $case" -body {

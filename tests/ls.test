@@ -10,7 +10,7 @@ test ls-crossings-noflip "a shifter that never flips fails at every crossing" -b
 } -result {1 16}
 test ls-crossings-nofrac "a bench that prints no fractions cannot run" -body {
     crossrun build/netlist/ls.spice -bench tests/cases/ls/bench_nofrac.sp -dir build/tests/ls_nofrac
-} -match glob -result {2 {ls_crossings: no high_frac or low_frac at ss_m40*}}
+} -match glob -result {2 {ls_crossings: no high_frac at ss_m40, res and cap low, VIN 3.0 V, VDDL 1.62 V}}
 test ls-crossings-missing "a missing netlist cannot run" -body {
     crossrun tests/cases/ls/no_such.spice
 } -match glob -result {2 {ls_crossings: netlist tests/cases/ls/no_such.spice: cannot be read}}

@@ -80,7 +80,7 @@ proc inductorpm {} {
     set dir build/tests/stb_inductor
     corners::rundir $dir
     set lines [list "* loop broken by 1 kH and closed through 1 F, tt 27 C, 20 mA"]
-    lappend lines {*}[ldo_op::includes tt_27] ".include [file normalize build/netlist/ldo.spice]" \
+    lappend lines {*}[corners::includes tt_27] ".include [file normalize build/netlist/ldo.spice]" \
         "Xdut VIN VOUT VSNS 0 VREF VDDL VDDL ldo" "VIN VIN 0 3.7" "VREF VREF 0 0.9" "VDDL VDDL 0 1.8" \
         "ILOAD VOUT 0 0.02" "COUT VOUT esr 1u" "RESR esr 0 0.03" \
         "Lbrk VOUT VSNS 1k" "Cinj VSNS inj 1" "Vinj inj 0 dc 0 ac 1" \

@@ -72,6 +72,36 @@ namespace eval corners {
         return [list $status $out]
     }
 
+    # BENCH at the crossings that the corner list does not name: ss and ff
+    # transistors against the opposite resistor and capacitor corner, at -40
+    # and 125 C, VIN 3.0 and 4.3 V, VDDL 1.62 and 1.98 V. At each crossing
+    # JUDGE is called with its words and the values of FIGURES, and returns
+    # whether it is met; returns the count of those that are not.
+    proc crossings {netlist bench dir params figures judge} {
+        set body [benchbody $bench]
+        rundir $dir
+        set bad 0
+        foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
+            foreach vin {3.0 4.3} {
+                foreach vddl {1.62 1.98} {
+                    set where "$corner, res and cap $rescap, VIN $vin V, VDDL $vddl V"
+                    set lines [concat [list "* [file rootname [file tail $bench]] at a crossing"] [includes $corner $rescap]]
+                    lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl $params" {*}$body ".end"
+                    lassign [run $dir crossing.sp $lines] - out
+                    set values {}
+                    foreach name $figures {
+                        if {![regexp -line "^$name = (\\S+)\$" $out -> value] || ![string is double -strict $value]} {
+                            fail "no $name at $where"
+                        }
+                        lappend values $value
+                    }
+                    if {![{*}$judge $where {*}$values]} { incr bad }
+                }
+            }
+        }
+        return $bad
+    }
+
     # a tool's -name value options over their defaults
     proc options {given defaults} {
         if {[llength $given] % 2} { fail "options must come as -name value pairs" }

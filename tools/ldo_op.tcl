@@ -197,8 +197,6 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         puts [join $out \n]
     }
 
-    # the vout bench at the crossings the corner list does not name:
-    # transistors against the opposite resistor and capacitor corner
     # min and max of one row of a limits file
     proc rowlimits {path row} {
         if {![file readable $path]} { fail "limits file $path: cannot be read" }
@@ -219,28 +217,22 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         fail "limits file $path: no row $row"
     }
 
+    # the vout bench at the crossings the corner list does not name:
+    # transistors against the opposite resistor and capacitor corner
     proc crossings {netlist bench dir limits} {
-        lassign [rowlimits $limits vout] low high
-        if {[catch {corners::benchbody $bench} body]} { fail [string map {"corners: " ""} $body] }
-        corners::rundir $dir
-        set bad 0
-        foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
-            foreach vin {3.0 4.3} {
-                foreach vddl {1.62 1.98} {
-                    set lines [concat [list "* vout at a crossing"] [includes $corner $rescap]]
-                    lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl iload=0.02" {*}$body ".end"
-                    lassign [corners::run $dir crossing.sp $lines] - out
-                    if {![regexp -line {^vout_v = (\S+)$} $out -> vout] || ![string is double -strict $vout]} {
-                        fail "no vout_v at $corner, res and cap $rescap"
-                    }
-                    set ok [expr {$vout >= $low && $vout <= $high}]
-                    if {!$ok} { incr bad }
-                    puts [format "crossing %s res/cap %s VIN %s VDDL %s: vout_v %.4f %s" \
-                              $corner $rescap $vin $vddl $vout [expr {$ok ? "met" : "NOT MET"}]]
-                }
-            }
+        variable row [rowlimits $limits vout]
+        if {[catch {corners::crossings $netlist $bench $dir iload=0.02 vout_v ldo_op::judge} bad]} {
+            fail [string map {"corners: " ""} $bad]
         }
         return [expr {$bad > 0}]
+    }
+
+    proc judge {where vout} {
+        variable row
+        lassign $row low high
+        set ok [expr {$vout >= $low && $vout <= $high}]
+        puts [format "crossing %s: vout_v %.4f %s" $where $vout [expr {$ok ? "met" : "NOT MET"}]]
+        return $ok
     }
 
     proc main {argv} {

@@ -17,25 +17,13 @@ if {[catch {corners::options [lrange $argv 1 end] $defaults} options]} {
 }
 dict with options {}
 if {![file readable $netlist]} { cannot "netlist $netlist: cannot be read" }
-if {[catch {corners::benchbody $bench} body]} { cannot [string map {"corners: " ""} $body] }
-corners::rundir $dir
+proc judge {where high low} {
+    set ok [expr {$high >= 0.9 && $low <= 0.1}]
+    puts [format "crossing %s: high_frac %.4f low_frac %.2g %s" $where $high $low [expr {$ok ? "met" : "NOT MET"}]]
+    return $ok
+}
 
-set bad 0
-foreach {corner rescap} {ss_m40 low ss_125 low ff_m40 high ff_125 high} {
-    foreach vin {3.0 4.3} {
-        foreach vddl {1.62 1.98} {
-            set lines [concat [list "* flip at a crossing"] [corners::includes $corner $rescap]]
-            lappend lines ".include [file normalize $netlist]" ".param vdd=$vin vddl=$vddl" {*}$body ".end"
-            lassign [corners::run $dir crossing.sp $lines] - out
-            if {![regexp -line {^high_frac = (\S+)$} $out -> high] || ![regexp -line {^low_frac = (\S+)$} $out -> low]
-                || ![string is double -strict $high] || ![string is double -strict $low]} {
-                cannot "no high_frac or low_frac at $corner, res and cap $rescap, VIN $vin V, VDDL $vddl V"
-            }
-            set ok [expr {$high >= 0.9 && $low <= 0.1}]
-            if {!$ok} { incr bad }
-            puts [format "crossing %s res/cap %s VIN %s VDDL %s: high_frac %.4f low_frac %.2g %s" \
-                      $corner $rescap $vin $vddl $high $low [expr {$ok ? "met" : "NOT MET"}]]
-        }
-    }
+if {[catch {corners::crossings $netlist $bench $dir "" {high_frac low_frac} judge} bad]} {
+    cannot [string map {"corners: " ""} $bad]
 }
 exit [expr {$bad > 0}]

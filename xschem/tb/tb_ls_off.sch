@@ -36,7 +36,8 @@ C {lab_pin.sym} 360 -30 0 1 {name=l48 lab=OB}
 C {lab_pin.sym} 360 30 0 1 {name=l49 lab=0}
 C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.62
 .control
-tran 10n 130u
+* the largest step is VDDL's 100 ns fall
+tran 10n 130u 0 100n
 meas tran vramp find v(oa) at=125u
 meas tran vbefore find v(ob) at=19u
 meas tran vlost find v(ob) at=30.1u

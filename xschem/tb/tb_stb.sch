@@ -65,31 +65,39 @@ let fpm = 0
 let gm = 1e6
 let unity = 0
 let turns = 0
+* each point is read only where the sign of the gain or the turn of the
+* phase changes, which whole-vector operations find first, because the
+* interpreted loop is most of the bench's time
+let above = mag ge 0
+let turn = floor((phase + 180) / 360)
+let edge = abs(above[1, points - 1] - above[0, points - 2]) + abs(turn[1, points - 1] - turn[0, points - 2])
 let i = 1
 while i < points
-  let a = mag[i - 1]
-  let b = mag[i]
-  if (a >= 0 and b < 0) or (a < 0 and b >= 0)
-    let x = a / (a - b)
-    let p = 180 + phase[i - 1] + x * (phase[i] - phase[i - 1])
-    let unity = unity + 1
-    if p < pm
-      let pm = p
-      let fpm = exp(ln(freq[i - 1]) + x * (ln(freq[i]) - ln(freq[i - 1])))
+  if edge[i - 1] > 0
+    let a = mag[i - 1]
+    let b = mag[i]
+    if (a >= 0 and b < 0) or (a < 0 and b >= 0)
+      let x = a / (a - b)
+      let p = 180 + phase[i - 1] + x * (phase[i] - phase[i - 1])
+      let unity = unity + 1
+      if p < pm
+        let pm = p
+        let fpm = exp(ln(freq[i - 1]) + x * (ln(freq[i]) - ln(freq[i - 1])))
+      end
     end
-  end
-  let u = floor((phase[i - 1] + 180) / 360)
-  let w = floor((phase[i] + 180) / 360)
-  if u ne w
-    let k = u
-    if w > u
-      let k = w
-    end
-    let x = (phase[i - 1] - (360 * k - 180)) / (phase[i - 1] - phase[i])
-    let g = -(a + x * (b - a))
-    let turns = turns + 1
-    if g < gm
-      let gm = g
+    let u = floor((phase[i - 1] + 180) / 360)
+    let w = floor((phase[i] + 180) / 360)
+    if u ne w
+      let k = u
+      if w > u
+        let k = w
+      end
+      let x = (phase[i - 1] - (360 * k - 180)) / (phase[i - 1] - phase[i])
+      let g = -(a + x * (b - a))
+      let turns = turns + 1
+      if g < gm
+        let gm = g
+      end
     end
   end
   let i = i + 1

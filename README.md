@@ -50,7 +50,7 @@ Both do all the set-up they need on a fresh machine. Other targets: `make setup`
 `make build`, `make check-layout` (the layout checker on every built layout with
 MOS gates), `make signoff`, `make studies` (the small ngspice studies behind the
 design review record), `make sweep` (a wider size sweep, a score and not a
-gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner; report in `build/cace/runs/RUN_*/summary.md`, log in `build/cace/cace.log`; one parameter at a time, 11.9 minutes on 8 cores with nothing else running on 2026-12-25), `make clean`.
+gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner, outside CI; report in `build/cace/runs/RUN_*/summary.md` and, committed with the run it names, in `doc/cace_ldo.md`; log in `build/cace/cace.log`; one parameter at a time), `make cace-typical` (the rows that `make test` compares with signoff, at tt 27 C alone, in `build/cace-typical`), `make clean`.
 
 ## Using the primitives
 
@@ -126,6 +126,20 @@ its label is, numbered in the order given.
 
 ## Folders
 
+| folder | holds |
+|---|---|
+| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `route.tcl`, `unit.tcl`, `channel.tcl`, `sample.tcl` |
+| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
+| `signoff/` | sign-off configurations, the locked limits files, and `pending` |
+| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner, and the loop over the corner crossings that `ldo_op.tcl` and `ls_crossings.tcl` share), `run_cost.py` (the runs and seconds a run of each bench, from a sign-off's run folders) |
+| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
+| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
+| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
+| `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and four small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `run.py` starts cace's command line so that it writes its threads' stacks on SIGTERM or SIGUSR1, and `watch.py` runs it with its output in `build/cace/cace.log`, stops a run that has run no process and written nothing for 5 minutes (cace stopped that way when two parameters ran their user script at once, so `make cace` runs one parameter at a time) and starts it once more; a second such run fails `make cace`. With `--typical PARAMETER ...`, `benches.py` also writes a datasheet of those rows at tt 27 C alone. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace-typical` first when its report is missing or older than the benches |
+| `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
+| `build/` | everything generated (not committed) |
+
 ## The project's own tools
 
 Each prints its usage when called without arguments or with a wrong one. Exit
@@ -138,6 +152,7 @@ cannot finish.
     tclsh tools/ldo_op.tcl crossings NETLIST ?-dir RUNDIR? ?-bench DECK? ?-limits FILE?
     tclsh tools/mirror_ratio.tcl NETLIST CELL KIND N ?-iref AMPS? ?-tol FRACTION? ?-dir RUNDIR?
     python3 tools/pending_check.py PENDING CONFIG.toml [CONFIG.toml ...]
+    python3 tools/run_cost.py FOLDER [FOLDER ...]
     tclsh sizing/loop_sketch.tcl op NETLIST ?-corner C? ?-vin V? ?-vddl V? ?-loads LIST? ?-dir DIR?
     tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
     tclsh xschem/gen_ldo.tcl ?DIR?
@@ -162,17 +177,8 @@ netlist's capacitors by net and, given the schematic, runs the flip bench with
 each net's sum added to GND inside `ls`, which shows which net's wiring moves
 a delay. `tools/corners.tcl` holds
 the kit's model files of each corner for every deck the project writes.
-
-| folder | holds |
-|---|---|
-| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `route.tcl`, `unit.tcl`, `channel.tcl`, `sample.tcl` |
-| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
-| `signoff/` | sign-off configurations, the locked limits files, and `pending` |
-| `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner) |
-| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
-| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
-| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design |
-| `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and four small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `run.py` starts cace's command line so that it writes its threads' stacks on SIGTERM or SIGUSR1, and `watch.py` runs it with its output in `build/cace/cace.log`, stops a run that has run no process and written nothing for 5 minutes (cace stopped that way when two parameters ran their user script at once, so `make cace` runs one parameter at a time) and starts it once more; a second such run fails `make cace`. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace` first when its report is missing or older than the benches |
-| `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
-| `build/` | everything generated (not committed) |
+`run_cost.py` reads a sign-off's run folders (`build/signoff/CELL`, or the
+`--out` folder of `signoff sim`) and prints, for each check and bench, the
+runs and the seconds a run took, from the time between each run's deck and
+the end of its log. That is the run's CPU time when no more runs than cores
+share the machine.
