@@ -29,7 +29,9 @@ C {lab_pin.sym} 360 -30 0 1 {name=l28 lab=OUTB}
 C {lab_pin.sym} 360 30 0 1 {name=l29 lab=0}
 C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.62
 .control
-* the largest step is EN's 10 ns edge; each edge is a breakpoint
+* the largest step is EN's 10 ns edge; the truncation error taken at its
+* face value (trtol 1, not 7) sets the steps inside it, where the delays lie
+option trtol=1
 tran 1n 8u 0 10n
 meas tran vhigh find v(out) at=3.01u
 meas tran vlow find v(out) at=6.02u

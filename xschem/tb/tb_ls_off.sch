@@ -36,7 +36,9 @@ C {lab_pin.sym} 360 -30 0 1 {name=l48 lab=OB}
 C {lab_pin.sym} 360 30 0 1 {name=l49 lab=0}
 C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.62
 .control
-* the largest step is VDDL's 100 ns fall
+* the largest step is VDDL's 100 ns fall; trtol 1 (not 7) keeps OUT's
+* error after it under a microvolt
+option trtol=1
 tran 10n 130u 0 100n
 meas tran vramp find v(oa) at=125u
 meas tran vbefore find v(ob) at=19u

@@ -32,7 +32,8 @@ C {res.sym} 360 100 0 0 {name=RESR m=1 value=0.03}
 C {lab_pin.sym} 360 70 0 1 {name=l18 lab=esr}
 C {lab_pin.sym} 360 130 0 1 {name=l19 lab=0}
 C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".control
-* the largest step is a hundredth of VIN's 100 us ramp
+* the largest step is a hundredth of VIN's 100 us ramp, with trtol 1 (not 7)
+option trtol=1
 tran 100n 200u 0 1u
 meas tran vend max v(vout) from=100u to=200u
 meas tran vpeak max v(vout) from=0 to=200u

@@ -36,7 +36,9 @@ C {lab_pin.sym} -300 90 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} -300 150 0 0 {name=l31 lab=0}
 C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.8
 .control
-* the largest step is EN's 1 us edge
+* the largest step is EN's 1 us edge; trtol 1 (not 7) sets the steps
+* inside it and through the overshoot
+option trtol=1
 tran 20n 200u 0 1u
 meas tran vbefore avg v(vout) from=5u to=10u
 meas tran vfinal avg v(vout) from=190u to=200u

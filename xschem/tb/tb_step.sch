@@ -35,7 +35,8 @@ C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param 
 .control
 * the step down is slow to settle: the pass device cannot sink, so VOUT
 * falls back only as fast as the light load discharges the 1 uF
-* the largest step is the load's 1 us edge
+* the largest step is the load's 1 us edge, with trtol 1 (not 7)
+option trtol=1
 tran 10n 1.3m 0 1u
 meas tran vbefore avg v(vout) from=90u to=100u
 meas tran vlow min v(vout) from=100u to=300u
