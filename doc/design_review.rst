@@ -160,6 +160,9 @@ Findings R1 to R11 of the lemgen design review of the plan.
        stacks in ``build/cace/cace.log``, and starts it once more; a second
        such run fails. The 25-minute limit is gone: a run beside another
        cace run and a signoff run took 22.8 minutes here.
+       At build step 6d, CI of commit 12e88be on a clean clone with an
+       empty HOME, pinned to 2 cores: 1,436 s, against 6,773 s at commit
+       5a8375c (Review of the layout, start-up and budget plan, L1).
    * - R11
      - Steps 6 and 9 did not fit an issue.
      - low
@@ -646,3 +649,297 @@ sign-off run and ``make test``.
      - low
      - Reworded and renamed.
      - Reading of the files; not a test
+
+Review of the layout, start-up and budget plan
+----------------------------------------------
+
+Findings L1 to L5 of the lemgen design review of the plan, section "Review
+of the layout, start-up and budget plan". L1 is handled at the first part of
+build step 6d; the others stand for the steps named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The regulator's extracted runs would not fit the CI budget: at the
+       level shifter's 4.7 times its schematic cost, about 90 minutes on 2
+       cores. CI of commit 5a8375c already took 113 minutes on 2 cores.
+     - medium
+     - Every transient bench takes its largest step from its own edges and
+       takes the truncation error at its face value (``trtol`` 1 in place
+       of 7); the stb bench reads only the points where the gain or the
+       phase turns; the whole cace datasheet runs outside CI (``make cace``,
+       its summary committed as the cace datasheet report of ldo) and
+       ``make test`` runs cace at tt 27 C alone (``make cace-typical``).
+       Tables below.
+     - ``.ci/run`` pinned to 2 cores (below); tests ``runcost-*`` (the
+       counting tool), ``cace-doc`` (the committed report names its run and
+       holds every row). The cost of an extracted regulator run is measured
+       at build step 9a.
+   * - L2
+     - The pass device of 40 fingers of 50 um breaks the latch-up rule.
+     - high
+     - Fingers of about 25 um in rows with tap rows between them (plan,
+       section 7).
+     - Not built yet: build step 9a.
+   * - L3
+     - A MiM over circuits breaks capm.10, which signoff's deck does not
+       hold.
+     - high
+     - The MiM beside the circuits; the project checks capm.10 itself.
+     - Not built yet: build steps 9a and 9b.
+   * - L4
+     - The no-load current at the resistor-low crossing.
+     - none
+     - Not a fault: signoff's decks load low resistors at ff and fs.
+     - ``make crossings`` runs the vout bench at the crossings; iq is not
+       run there yet.
+   * - L5
+     - Connecting the battery with VDDL and EN high turns the pass device
+       fully on.
+     - high
+     - A soft start reset by a power-on detector on VIN (plan, section 1.1).
+     - Not built yet: the second part of build step 6d; rows
+       ``startup_peak`` on ``signoff/pending``.
+
+Benches and their steps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A figure read from a transient is as good as the steps around the event that
+makes it. Each bench now sets its largest step from its fastest edge, and
+``trtol`` 1 lets the truncation error set the steps inside the edge. The
+reference is the same deck with a step a tenth or less of the new one, run
+once at each point below. Before: the bench of commit 5a8375c; after: commit
+f75da03. The ``flip`` and ``off`` rows of ``ls`` are on the extracted
+netlist, the others on the schematic. Figures from single runs of each deck
+with one ngspice thread on 2026-12-25, and for the worst corners from the
+sign-off runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 16 25 25
+
+   * - Bench
+     - Largest step, before and after
+     - Figure
+     - tt 27 C: before, after, reference
+     - Worst corner: before, after, reference
+   * - ``flip`` (``ls``)
+     - 1 ns (the print step); 10 ns, EN's edge
+     - ``t_up_ns``
+     - VIN 3.0 V: 6.043, 5.985, 5.983 (0.05 ns)
+     - fs 125 C, VIN 4.3 V: 7.082, 7.106, 7.106
+   * -
+     -
+     - ``t_down_ns``
+     - VIN 3.0 V: 1.834, 1.741, 1.726
+     - ss -40 C, VIN 4.3 V: 3.398, 3.394, 3.384
+   * - ``off`` (``ls``)
+     - 10 ns; 100 ns, VDDL's fall
+     - ``lost_frac``
+     - VIN 3.0 V: -3.4e-6, 7.3e-7, 5.8e-7 (5 ns)
+     - largest: 8.1e-6 (ss -40 C, 4.3 V), 6.8e-6 (ss 125 C, 3.0 V); fs 27 C, 3.0 V: reference 7.8e-7, after 5.2e-7
+   * -
+     -
+     - ``low_frac``
+     - VIN 3.0 V: 6.89e-9, 6.89e-9, 6.89e-9
+     - sf 125 C, 3.0 V: 5.936e-8, 5.935e-8, 5.936e-8
+   * - ``off`` (``ldo``)
+     - 100 ns; 1 us, a hundredth of VIN's 100 us ramp
+     - ``vout_v``
+     - VIN 4.3 V: 3.438, 3.437, 3.437 uV (10 ns)
+     - fs 125 C: 15.69, 15.73, 15.80 uV
+   * - ``startup``
+     - 50 ns; 1 us, EN's edge
+     - ``t_start_us``
+     - 38.527, 38.551, 38.517 (20 ns)
+     - fs -40 C: 53.281, 53.474, 53.269
+   * -
+     -
+     - ``vout_peak_v``
+     - 1.99451, 1.99489, 1.99452
+     - fs -40 C: 2.06889, 2.06884, 2.06884
+   * - ``step``
+     - 20 ns; 1 us, the load's edge
+     - ``undershoot_mv``
+     - 84.032, 84.066, 84.032 (20 ns)
+     - ss 125 C: 107.388, 107.420, 107.388
+
+Over seven ``flip`` decks (five corners and two mismatch samples) the old
+1 ns step was within 16 % of the reference (``t_down_ns`` 1.789 against
+1.540 at ss 125 C, sample 7) and the new bench is within 0.9 %; a 10 ns step
+without ``trtol`` 1 was off by up to 30 % (``t_down_ns`` 1.907 against 1.470
+at sf 125 C). Both the old and the new ``off`` bench of ``ls`` put OUT within
+1e-5 VIN of 0 once VDDL is lost, against the 0.1 VIN of its row; a 100 ns
+step without ``trtol`` 1 left 3e-3 VIN of noise there. Every other figure
+moved by less than a step of the new bench (at most 0.9 us of
+``t_start_us``, at ff 125 C, at a 1 us step) or by less than 0.2 %. No row's verdict changed: ``ls`` signs off
+as before, every binding row of ``ldo`` is met on the schematic at every
+corner, and of its stretch and project rows ``undershoot`` and
+``startup_peak`` are still missed at every corner and the rest met
+(``signoff run`` of both in CI of commit 12e88be, below, against the runs of
+5a8375c).
+
+Runs and their cost
+~~~~~~~~~~~~~~~~~~~
+
+Runs and CPU seconds a run of each bench, read by ``tools/run_cost.py`` from
+the run folders of CI of commit 12e88be pinned to 2 cores (so two runs shared
+two cores), and for ``ls`` on the schematic from ``signoff sim
+signoff/ls.toml flip off --schematic`` pinned to the same 2 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 16 16
+
+   * - Configuration
+     - Bench
+     - Netlist
+     - Runs, spec
+     - s a run
+     - Runs, faults
+     - s a run
+   * - ``prims``
+     - ``res``, ``cap``
+     - extracted
+     - 15, 15
+     - 0.60, 0.55
+     -
+     -
+   * - ``ls``
+     - ``flip``
+     - extracted
+     - 1230
+     - 0.51
+     - 1230 (``ls_pmos_4x``)
+     - 0.59
+   * -
+     - ``off``
+     - extracted
+     - 60
+     - 1.15
+     - 60
+     - 1.27
+   * -
+     - ``flip``, ``off``
+     - schematic
+     - 1230, 60
+     - 0.24, 0.32
+     -
+     -
+   * - ``ldo``
+     - ``vout``
+     - schematic
+     - 790
+     - 0.31
+     -
+     -
+   * -
+     - ``stb``
+     - schematic
+     - 540
+     - 0.49
+     - 135 (``no_miller``)
+     - 0.97
+   * -
+     - ``iq``
+     - schematic
+     - 135
+     - 0.30
+     -
+     -
+   * -
+     - ``dropout``
+     - schematic
+     - 45
+     - 0.56
+     - 15 (``pass_quarter``)
+     - 1.12
+   * -
+     - ``line``, ``load``
+     - schematic
+     - 45, 45
+     - 0.35, 0.34
+     -
+     -
+   * -
+     - ``psrr``
+     - schematic
+     - 30
+     - 0.30
+     -
+     -
+   * -
+     - ``step``, ``startup``, ``off``, ``iq_off``
+     - schematic
+     - 15 each
+     - 0.54, 0.38, 0.30, 0.25
+     -
+     -
+   * -
+     - all of ``ldo``
+     - schematic
+     - 1690
+     - 0.38
+     - 150
+     - 0.98
+
+About 0.25 s of every run is the loading of the corner's model files, so the
+regulator's operating-point benches (``vout``, ``iq``, ``line``, ``load``)
+have little left to save.
+
+The extracted ``flip`` run now costs 2.1 times its schematic run (0.51
+against 0.24 s), against the 4.7 times measured with the old bench, because
+the old bench's thousands of fixed steps paid for every extracted node. The
+``stb`` bench went from 0.71 to 0.39 s a run at tt 27 C with the same
+figures (its loop over every frequency point was most of its time), and
+``step`` from 11.5 to 0.5 s.
+
+CI pinned to 2 cores
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Commit 5a8375c (issue's run, ``taskset -c 6,7``)
+     - Commit 12e88be (``taskset -c 0,1``)
+   * - tools, ``make setup``, ``make build``, ``make check-layout``
+     - not given apart
+     - 29 s
+   * - ``make test``
+     - 1,555 s (with the whole cace datasheet)
+     - 145 s (cace at tt 27 C)
+   * - ``signoff run signoff/prims.toml``
+     - not given apart
+     - 41 s
+   * - ``signoff run signoff/ls.toml``
+     - 4,347 s
+     - 801 s (spec 369 s, faults 432 s)
+   * - ``signoff run signoff/ldo.toml``
+     - 782 s
+     - 420 s
+   * - whole run
+     - 6,773 s
+     - 1,436 s (23.9 minutes)
+
+Both runs on a clean clone with an empty HOME, the second on 2026-12-25 with
+other work on the machine's other cores. ``make cace``, outside CI, took about
+9 minutes on 6 cores on the same day (the run that the cace datasheet report
+names).
+
+The target of 30 minutes on 2 cores, before the regulator's extraction, is
+met with 6 minutes left of it. The ``ls`` sign-off holds most of the
+time: 2,460 ``flip`` runs on the extracted netlist (the spec and the fault
+``ls_pmos_4x``, 40 samples at each of 15 corners and both VIN ends), which
+the locked rows ask for. The regulator's sign-off on the schematic takes
+7 minutes; at the ratio that ``flip`` now shows (2.1), its extracted
+runs would take about 14 minutes on 2 cores, inside the other 30. That
+ratio is the level shifter's; build step 9a measures the regulator's own.

@@ -327,20 +327,22 @@ review).
 
 Three benches in `xschem/tb/` hold the stretch rows that need no layout; each
 prints its row's figure and the datasheet's others. Figures are from
-`signoff run signoff/ldo.toml` and `signoff sim signoff/ldo.toml step` of
-2026-12-25 on the schematic.
+`signoff run signoff/ldo.toml` on the schematic, the psrr bench's of
+2026-12-25 and the step and start-up benches' in CI of commit 12e88be, after
+their steps were set from their edges (design review record, Review of the
+layout, start-up and budget plan).
 
 | bench | what it does | tt 27 C, VIN 3.7 V | worst over the corners | row |
 |---|---|---|---|---|
 | `psrr` | AC from VIN to VOUT, 0.1 and 20 mA | 67.1 dB (0.1 mA), 62.2 dB (20 mA) at 1 kHz; 42.8 dB at 10 kHz and 46.7 dB at 100 kHz at 20 mA | 57.9 dB at 1 kHz, 39.5 dB at 10 kHz (ss 125 C, 20 mA) | `psrr_1k` (at least 40 dB): met |
-| `step` | load 0.1 to 20 mA and back, 1 us edges | 84.0 mV under, minimum 10.7 us after the step; 57.6 mV over on the way down, back within 1 % in 274 us | 107.4 mV under (ss 125 C); 72.7 mV over, 394 us | `undershoot` (at most 50 mV): missed |
-| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 38.5 us to within 2 %, peak 1.995 V | 53.3 us (fs -40 C), peak 2.069 V | `startup` (at most 100 us): met; `startup_peak` (at most 1.854 V): missed |
+| `step` | load 0.1 to 20 mA and back, 1 us edges | 84.1 mV under, minimum 10.5 us after the step; 57.8 mV over on the way down, back within 1 % in 275 us | 107.4 mV under (ss 125 C); 72.8 mV over, 395 us | `undershoot` (at most 50 mV): missed |
+| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 38.6 us to within 2 %, peak 1.995 V | 53.5 us (fs -40 C), peak 2.069 V | `startup` (at most 100 us): met; `startup_peak` (at most 1.854 V): missed |
 
 Each is held once against a second computation at tt 27 C by `make test`:
 a transient with 10 mV of 1 kHz ripple on VIN gives 61.9 dB against the
 bench's 62.2 dB (`ldo-psrr-ripple`); the charge that COUT gives up while the
-pass device's current ramps to the step, 19.9 mA x 10.7 us / 2 / 1 uF plus the
-ESR's drop, is 106.6 mV against 84.0 mV (`ldo-step-hand`); the start-up time
+pass device's current ramps to the step, 19.9 mA x 10.5 us / 2 / 1 uF plus the
+ESR's drop, is 104.7 mV against 84.1 mV (`ldo-step-hand`); the start-up time
 from the peak's time and the 90 Ohm load discharging COUT from the peak into
 the band agrees within 30 % (`ldo-startup-hand`).
 
@@ -353,8 +355,8 @@ the margins of the Loop section; the output capacitor is the specification's.
 
 Start-up is measured from the off state that the level shifter and the
 pass-gate pull-up MPU give (section Level shifter and power-down): VOUT sits
-at 0 before EN rises and reaches its band in 33 to 53 us (53.3 us at fs -40 C,
-`signoff run signoff/ldo.toml` of 2026-12-25). On the way up it overshoots to
+at 0 before EN rises and reaches its band in 33 to 54 us (53.5 us at fs -40 C,
+`signoff run signoff/ldo.toml` in CI of commit 12e88be). On the way up it overshoots to
 1.856 to 2.069 V, past the vout row's upper limit of 1.854 V at every corner,
 which the project row `startup_peak` holds and which stays pending: the error
 amplifier starts with VOUT far below its target and drives the pass gate
