@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {startup: EN rises from 0 to VDDL, VIN 3.7 V, 90 Ohm load (20 mA at 1.8 V)} -160 -160 0 0 0.4 0.4 {}
+T {startup: EN rises from 0 to VDDL in tedge, VIN 3.7 V, 90 Ohm load (20 mA at 1.8 V)} -160 -160 0 0 0.4 0.4 {}
 C {ldo.sym} 0 0 0 0 {name=Xdut}
 C {lab_pin.sym} -80 0 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -80 20 0 0 {name=l2 lab=0}
@@ -31,34 +31,37 @@ C {lab_pin.sym} 360 30 0 1 {name=l17 lab=esr}
 C {res.sym} 360 100 0 0 {name=RESR m=1 value=0.03}
 C {lab_pin.sym} 360 70 0 1 {name=l18 lab=esr}
 C {lab_pin.sym} 360 130 0 1 {name=l19 lab=0}
-C {vsource.sym} -300 120 0 0 {name=VEN value=\"pulse(0 CACE\{vddl\} 10u 1u 1u 1 2)\" savecurrent=false}
+C {vsource.sym} -300 120 0 0 {name=VEN value=\"pulse(0 CACE\{vddl\} 10u \{tedge\} \{tedge\} 1 2)\" savecurrent=false}
 C {lab_pin.sym} -300 90 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} -300 150 0 0 {name=l31 lab=0}
-C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.8
+C {code_shown.sym} -400 240 0 0 {name=measure only_toplevel=false value=".param vddl=1.8 tedge=1u
+.csparam tmid=\{10u + tedge / 2\}
+.csparam tstop=\{10u + tedge + 190u\}
+.csparam tlast=\{10u + tedge + 180u\}
 .control
-* the largest step is EN's 1 us edge; trtol 1 (not 7) sets the steps
-* inside it and through the overshoot
+* the largest step is EN's fastest edge, 1 us; trtol 1 (not 7) sets the
+* steps inside it and through the overshoot
 option trtol=1
-tran 20n 200u 0 1u
+tran 20n $&tstop 0 1u
 meas tran vbefore avg v(vout) from=5u to=10u
-meas tran vfinal avg v(vout) from=190u to=200u
-meas tran vpeak max v(vout) from=10u to=200u
+meas tran vfinal avg v(vout) from=$&tlast to=$&tstop
+meas tran vpeak max v(vout) from=10u to=$&tstop
 let lower = 0.98 * vfinal
 let upper = 1.02 * vfinal
-meas tran vmin min v(vout) from=10.5u to=200u
+meas tran vmin min v(vout) from=$&tmid to=$&tstop
 * the last time VOUT enters the 2 % band, from below or from above
-let tstart = 10.5e-6
+let tstart = tmid
 if vmin < lower
-  meas tran tin when v(vout)=$&lower rise=last from=10.5u to=200u
+  meas tran tin when v(vout)=$&lower rise=last from=$&tmid to=$&tstop
   let tstart = tin
 end
 if vpeak > upper
-  meas tran tout when v(vout)=$&upper fall=last from=10.5u to=200u
+  meas tran tout when v(vout)=$&upper fall=last from=$&tmid to=$&tstop
   if tout > tstart
     let tstart = tout
   end
 end
-let startus = (tstart - 10.5e-6) * 1e6
+let startus = (tstart - tmid) * 1e6
 echo \\"t_start_us = $&startus\\"
 echo \\"vout_peak_v = $&vpeak\\"
 echo \\"startup_vout_off_v = $&vbefore\\"
