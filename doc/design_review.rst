@@ -705,8 +705,25 @@ build step 6d; the others stand for the steps named.
        fully on.
      - high
      - A soft start reset by a power-on detector on VIN (plan, section 1.1).
-     - Not built yet: the second part of build step 6d; rows
-       ``startup_peak`` on ``signoff/pending``.
+     - Benches ``batt`` (a cell connected, VIN 0 to 3.0 or 4.3 V in 1 us or
+       1 ms with EN and VDDL high, at 20 mA and no load), ``late`` (VDDL
+       and EN together after VIN, 1 us and 1 ms) and ``startup`` with EN's
+       edge at 1 us and 1 ms, in ``signoff run signoff/ldo.toml``; project
+       rows ``startup_peak``, ``startup_peak_slow``, ``batt_peak`` and
+       ``late_peak`` hold each peak to 1.854 V. On the present schematic
+       they read 2.069, 2.070, 2.312 and 2.470 V at their worst corners
+       (``signoff sim`` of 2026-12-25), so the rows stand on
+       ``signoff/pending`` until the soft start is built.
+
+Found while working on L1 and L5, and not mended: the ``stb`` bench breaks
+the loop at VSNS only, so the local loop of M6 with node a, Rz, Cc and the
+pass gate is not held by any bench. Tian's probe at M6's gate, run in a study
+of the load step on the schematic (design document, Load step), gives the
+present design 23.0 degrees at 3.8 MHz (sf -40 C, VIN 3.0 V, 20 mA), and a
+size point near it oscillated at 4.08 MHz in a transient while ``stb`` read
+65.8 degrees. No bench holds that loop yet. It is not a row of the
+specification, so it stands here and in the design document, to be built
+with the next change of the amplifier.
 
 Benches and their steps
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -943,3 +960,7 @@ the locked rows ask for. The regulator's sign-off on the schematic takes
 7 minutes; at the ratio that ``flip`` now shows (2.1), its extracted
 runs would take about 14 minutes on 2 cores, inside the other 30. That
 ratio is the level shifter's; build step 9a measures the regulator's own.
+The start-up benches of build step 6d (``batt`` and ``late``, 120 runs each,
+and ``startup`` at a second edge, 15 more) add 255 runs of about 0.5 s each to
+the regulator's sign-off, about 65 s on 2 cores (``signoff run
+signoff/ldo.toml`` of 2026-12-25 on 4 cores, read by ``tools/run_cost.py``).

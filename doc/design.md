@@ -346,23 +346,92 @@ ESR's drop, is 104.7 mV against 84.1 mV (`ldo-step-hand`); the start-up time
 from the peak's time and the 90 Ohm load discharging COUT from the peak into
 the band agrees within 30 % (`ldo-startup-hand`).
 
-The undershoot misses by 17 to 57 mV. With the compensation of the Loop
-section the crossover at 20 mA sits at 41 kHz, so the pass device's current
-catches the step only after about 10 us. Closing it needs the loop faster
-at high load (for example a second stage whose current follows the replica,
-which raises the slew at the pass gate and the crossover together) within
-the margins of the Loop section; the output capacitor is the specification's.
+### Load step
+
+The undershoot misses by 17 to 57 mV. A probe of the step at tt 27 C shows that
+nothing slews: M7 holds 20.6 uA throughout, M6 moves by 0.8 uA and the pair uses
+0.69 uA of its 2 uA, while the pass gate falls 0.47 V as the first stage's current
+flows through Rz into Cc. The dip is set by the crossover at 20 mA. With the pass
+current lagging the load by tau = 1 / (2 pi f_c), COUT gives up I_step tau, so the
+dip is about I_step tau / COUT + I_step ESR. That estimate is 78.1 mV at tt 27 C
+(40.9 kHz) and 99.2 mV at ss 125 C (32.1 kHz), 5 to 12 % under the bench. The row
+needs tau of at most 2.48 us, a crossover of at least 64 kHz at 20 mA at every
+corner, so the 1 uF output capacitor does not put it out of reach.
+
+Three changes were run on the schematic of commit c503c04, outside the project's
+benches' configuration (a study with the bench decks of `build/bench/` and the
+corner's model files, 2026-12-25; `signoff sim signoff/ldo.toml step iq
+--schematic` for attempt 2). None is taken.
+
+| attempt | change | undershoot, tt 27 C / worst | least pm / pm_no_load / pm_vddl | gain margin | iq, fs -40 C, 4.3 V, VDDL 1.98 V | why it is not taken |
+|---|---|---|---|---|---|---|
+| none | | 84.1 / 107.4 mV (ss 125 C) | 62.5 / 53.2 / 49.9 deg | 25.2 dB | 88.9 uA | |
+| 1 | the replica's current, through 1 MOhm and 3.6 pF, into a 2/2 um tail beside M5 | 36.9 / 51.4 mV | 58.6 / 55.9 / 52.8 deg | 2.7 dB | 89.3 uA | misses by 1.4 mV; near dropout the replica carries far more than 1/2000 of the load, 21 devices fail the headroom test at VIN 2.0 V and dropout rises to 272 mV; unfiltered, it oscillates at 3.2 MHz through a loop that `stb` does not break |
+| 2 | the first stage at twice its current (M1, M2 1600/0.5 um, MC1, MC2 40/0.5, M3, M4 16/4, M5 90/2), Cc 12 units, Rz 40 segments, MZ 1/12 | 31.1 / 39.0 mV | 66.9 / 72.7 / 62.0 deg | 12.9 dB | 91.1 uA | meets the row, but below VIN 2.9 V, where MZ cannot turn on, the fixed Rz with the doubled gm1 puts the crossover at 0.9 MHz: -36 deg at sf -40 C, VIN 2.5 V, 20 mA, and a transient there oscillates at 873 kHz; the present design holds at least 70.8 deg from VIN 2.2 to 2.9 V |
+| 3 | 8 MiM units (14.6 pF) from VSNS to the cascode source d1 | 78.0 / 99.0 mV | 71.3 / 54.2 / 50.9 deg | 6.5 dB | 88.9 uA | VOUT's steepest slope, 19.9 mV/us, returns only 0.29 uA through 14.6 pF; matching the pair's 2 uA would take about 100 pF; the loaded d1 oscillates at 1.8 MHz at sf -40 C, VIN 3.0 V, no load |
+
+The best figure is attempt 2's 39.0 mV at ss 125 C. It needs the tracking zero to
+act below VIN 2.9 V (an MZ drive that does not need VIN minus two thresholds, or a
+first-stage current that falls with the headroom), so the row stays pending with
+that figure.
+
+The same study placed Tian's probe at M6's gate, where it breaks every loop through
+M6 (node a, Rz, Cc and the pass gate), which the `stb` bench, breaking the loop at
+VSNS only, does not see. The present design holds 23.0 degrees there at 3.8 MHz
+(sf -40 C, VIN 3.0 V, 20 mA) and 15.5 degrees at ss -40 C, VIN 2.2 V. A size point
+between attempt 2 and the present design (Rz 20 segments) oscillated at 4.08 MHz
+while `stb` reported 65.8 degrees. No bench holds this local loop yet (design
+review record, Review of the layout, start-up and budget plan).
+
+On release (20 to 0.1 mA) VOUT overshoots, because the pass device cannot sink and
+only the light load, RL's 47 uA and the divider's 5 uA discharge COUT (0.15 V/ms):
+
+| corner | overshoot | back within 1 % | back under 1.854 V |
+|---|---|---|---|
+| tt 27 C | 57.8 mV | 274.7 us | 33.0 us |
+| ss 125 C (worst) | 72.8 mV | 394.7 us | 140.1 us |
+| sf 125 C | 68.4 mV | 366.6 us | 109.4 us |
+| ff -40 C | 46.2 mV | 186.2 us | never above |
+
+Times run from the end of the load's falling edge, from the step bench (`signoff run
+signoff/ldo.toml` in CI of commit 12e88be, the overshoot and the time within 1 %)
+and the same study (the time back under 1.854 V). Ten of the fifteen corners leave
+the vout row for up to 140 us after a full release; a load behind the regulator sees
+that as part of this datasheet.
+
+### Start-up
 
 Start-up is measured from the off state that the level shifter and the
 pass-gate pull-up MPU give (section Level shifter and power-down): VOUT sits
 at 0 before EN rises and reaches its band in 33 to 54 us (53.5 us at fs -40 C,
-`signoff run signoff/ldo.toml` in CI of commit 12e88be). On the way up it overshoots to
-1.856 to 2.069 V, past the vout row's upper limit of 1.854 V at every corner,
-which the project row `startup_peak` holds and which stays pending: the error
-amplifier starts with VOUT far below its target and drives the pass gate
-down at the second stage's slew, and the loop, 41 kHz at 20 mA, stops the pass
-device only after VOUT has passed 1.8 V. A soft start (VREF or the pass
-gate's release ramped over tens of microseconds) would close it; none is built.
+`signoff run signoff/ldo.toml` in CI of commit 12e88be). On the way up it
+overshoots to 1.856 to 2.069 V, past the vout row's upper limit of 1.854 V at
+every corner: the error amplifier starts with VOUT far below its target and
+drives the pass gate down, and the loop, 41 kHz at 20 mA, stops the pass
+device only after VOUT has passed 1.8 V.
+
+Three benches cover the ways a product powers the regulator up, each at a
+fast and a slow edge, and print VOUT's peak after the event and the time to
+settle within 2 % of the value at the end of the run:
+
+| bench | event | project row | peak on the present schematic |
+|---|---|---|---|
+| `startup` | EN rises in 1 us or 1 ms, VIN 3.7 V, 90 Ohm | `startup_peak`, `startup_peak_slow` | 1.856 to 2.070 V (fs -40 C) |
+| `batt` | a cell is connected: VIN 0 to 3.0 or 4.3 V in 1 us or 1 ms with EN and VDDL high, 20 mA or no load | `batt_peak` | 1.818 to 2.312 V (ff -40 C, no load, 1 us to 4.3 V) |
+| `late` | VDDL and EN rise together in 1 us or 1 ms with VIN at 3.0 or 4.3 V, 20 mA or no load | `late_peak` | 1.800 to 2.470 V (ff 125 C, no load, 1 ms, 4.3 V) |
+
+Peaks from `signoff sim signoff/ldo.toml batt late startup` of 2026-12-25 on
+the schematic. The bench `batt` uses a 10 us ramp when it runs alone, about
+what a cell's contact with the input capacitor and the wiring gives; the rows
+take the 1 us and 1 ms ends. With no load an overshoot decays only through
+RL's 47 uA and the divider (about 0.15 V/ms from 1 uF), so after such a peak
+the run ends before VOUT is back and the settle time it prints is measured
+against a value that is still falling. In the battery order the bias, fed
+from VDDL, is already on, the shifter holds MPU off, and M7 pulls the pass
+gate to ground, so VOUT follows VIN until the amplifier has headroom; a ramp
+on VREF or on the reference current cannot act there. Each row stays on
+`signoff/pending` until a soft start, reset and released by a power-on
+detector of the VIN domain, holds all of them; none is built yet.
 
 ## Mismatch beyond VOUT
 
