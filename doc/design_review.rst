@@ -713,7 +713,9 @@ build step 6d; the others stand for the steps named.
        ``late_peak`` hold each peak to 1.854 V. On the present schematic
        they read 2.069, 2.070, 2.312 and 2.470 V at their worst corners
        (``signoff sim`` of 2026-12-25), so the rows stand on
-       ``signoff/pending`` until the soft start is built.
+       ``signoff/pending`` until the soft start is built. A soft start that
+       holds them stands as a design study (the soft start study document),
+       not yet in the regulator.
 
 Found while working on L1 and L5, and not mended: the ``stb`` bench breaks
 the loop at VSNS only, so the local loop of M6 with node a, Rz, Cc and the
@@ -963,4 +965,7 @@ ratio is the level shifter's; build step 9a measures the regulator's own.
 The start-up benches of build step 6d (``batt`` and ``late``, 120 runs each,
 and ``startup`` at a second edge, 15 more) add 255 runs of about 0.5 s each to
 the regulator's sign-off, about 65 s on 2 cores (``signoff run
-signoff/ldo.toml`` of 2026-12-25 on 4 cores, read by ``tools/run_cost.py``).
+signoff/ldo.toml`` of 2026-12-25 on 4 cores, read by ``tools/run_cost.py``). CI
+of commit dfb529b, with those benches, on a clean clone with an empty HOME
+pinned to 2 cores: 1,504 s (set-up, build and check-layout 32 s, ``make
+test`` 143 s, ``prims`` 41 s, ``ls`` 800 s, ``ldo`` 488 s).

@@ -431,7 +431,13 @@ from VDDL, is already on, the shifter holds MPU off, and M7 pulls the pass
 gate to ground, so VOUT follows VIN until the amplifier has headroom; a ramp
 on VREF or on the reference current cannot act there. Each row stays on
 `signoff/pending` until a soft start, reset and released by a power-on
-detector of the VIN domain, holds all of them; none is built yet.
+detector of the VIN domain, holds all of them. One is designed in a study on
+the schematic (the soft start study document, with its change of the sources
+in `sizing/studies/soft_start.diff`): an RC section on each input of the pair,
+precharged while reset, a tail boost while the ramp runs, and a detector cell
+`ldo_por` on VIN and VDDL. It holds every case at every corner to 1.819 V, at
+a cost of 1 to 4 degrees of phase margin and up to 2.7 uA of iq, and is not yet
+built into the regulator.
 
 ## Mismatch beyond VOUT
 
