@@ -321,6 +321,101 @@ the changed plan, on 2026-12-25. The findings and what was done:
        ``dropout/schematic`` (664.8 mV).
 
 
+Fourth review: the soft start
+-----------------------------
+
+The change of step 6d (the soft start on both inputs of the pair, the tail
+boost, the power-on detector ``ldo_por`` and its one-shot) was reviewed once
+by a reviewer who saw only the specification and the changed plan (the plan
+of the regulator with a section on the soft start), on 2026-12-25, and who
+ran the schematic netlist at the corners in transients and loop-gain decks
+of its own (about 680 runs). Its findings, and what was found here while
+acting on them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. A fast rise of VIN while the regulator runs fires the one-shot
+       that should fire only when EN rises: CQK hung on ON, which follows
+       VIN. VIN 3.0 to 4.3 V in 1 us gave a partial reset (RSTB at 1.6 to
+       2.7 V) and VOUT 3.67 V at sf -40 C, 20 mA, 2.31 V at tt 125 C.
+     - high
+     - CQK now hangs on OFF, which falls when EN rises and stays at 0 while
+       EN is high; OFF's fall takes ``kick`` below ground and MQRK, gate on
+       RT and source on ``kick``, pulls RSTB low until RQK brings ``kick``
+       back up to RT (2.9 to 3.7 us at five corners). A first version with
+       RQK and MQRK's gate on VDDL failed the operating point at ss -40 C,
+       VDDL 1.98 V, and ngspice's transient fallback returned a wrong state
+       (dropout 5,238 mV); the check ``tools/op_fallback.py`` caught it.
+     - Bench ``vinstep`` and project row ``vin_step_peak`` (at most 1.8136 V
+       now, 3.61 V with the old one-shot); planted fault ``kick_on`` (the
+       one-shot on ON again), caught by ``vin_step_peak``; the CI step
+       ``op fallback`` with tests ``opfallback-*``. The reviewer's 625
+       transient decks run again on the final netlist: every case but S2's
+       at or under 1.832 V.
+   * - S2. A dip of VIN that stays above the reset level restarts the
+       regulator when VIN comes back fast (RSTB low at 120.4 us, VOUT down
+       to 1.31 V at sf -40 C).
+     - medium
+     - Same cause as S1, and gone with it. It hid a worse fault: after a
+       sag into dropout, VOUT follows VIN back up. With the one-shot on OFF
+       the reviewer's case (1.85 V for 100 us, back to 4.3 V in 1 us, 20 mA)
+       peaks at 2.64 to 3.72 V; the old one-shot's false reset had cut off
+       only the 1 us return, and returns in 5, 20 and 100 us gave 3.70, 3.33
+       and 2.11 V at sf -40 C on the schematic before the change. The pass
+       gate is wound to ground in dropout and Cc lets the first stage lift it
+       only at 0.08 V/us.
+     - Open: bench ``sag`` and project row ``sag_peak``, missed at all
+       fifteen corners at 20 mA (3.62 V at sf -40 C), on ``signoff/pending``.
+       An anti-windup of the pass gate is not built yet (design document,
+       Recovery from dropout).
+   * - S3. The load step misses its stretch row at every corner, and the
+       soft start adds about 4.6 mV to it (107.6 mV at ss 125 C without the
+       sections, 112.3 mV with them).
+     - low
+     - Three attempts are recorded in the design document (Load step); the
+       row stays on ``signoff/pending`` with its best figure.
+     - Stretch row ``undershoot``, noted by ``signoff run``.
+   * - S4 (not shown to do harm). The VDDL fault has no hysteresis and
+       chatters three times in 2.2 us at VDDL 1.451 to 1.455 V on a 1 ms
+       ramp at sf -40 C, while VOUT is still 0. A 1 ms fall of VDDL gave one
+       clean edge and 1.801 V.
+     - low
+     - Not mended: a second fold of hysteresis made the operating point fail
+       (soft start study document, Convergence of the operating point).
+       Each release there restarts from a full precharge, so the peak is
+       held by the rows.
+     - Bench ``late`` with 1 ms edges at every corner, rows ``late_peak``.
+   * - Found here: a Monte Carlo run of the start-up benches (40 and 200
+       samples at tt 27 C) let the reset go at VDDL 1.04 V in 3 of 200
+       samples of the 1 ms ``late`` case, and VOUT reached 1.864 V: the VDDL
+       fault's tail, sink and mirror were small for the weak bias there.
+     - high
+     - W and L doubled on the comparators' tails, sinks and mirrors (ratios
+       unchanged): 1.8256 V at most over 200 samples.
+     - The run of the design document (Mismatch beyond VOUT), outside CI;
+       the peak rows run without mismatch in CI.
+   * - The plan holds the sinks off during reset; the detector's comparators
+       run from NB, so here the sinks stay on.
+     - low
+     - MSG (20/0.5 um) pulls the pass gate to VIN against M7's 20 uA while
+       reset is held. A version that turned NB off gave no lower peak and
+       needed a bias of its own for the detector (soft start study document).
+     - Rows ``startup_peak``, ``batt_peak`` and ``late_peak``.
+
+Checked and found sound by the reviewer: every DC row at 15 corners, both
+VIN ends and both VDDL ends, ``sref`` and ``sfb`` within 0.2 mV of VREF and
+the boost off at DC; phase margin at least 48.7 degrees at no load and 54.1
+under load, with 1.1 to 3.4 degrees lost to the sections; EN rising, a cell
+connected and VDDL with EN after VIN at 1 us and 1 ms at every corner (peaks
+at most 1.8284 V); VDDL lost while EN stays high, EN toggling, dips to 1.5 V
+and steps of 0.6 to 0.7 V; iq with EN low and PSRR.
+
 Primitives
 ----------
 
@@ -655,7 +750,7 @@ Review of the layout, start-up and budget plan
 
 Findings L1 to L5 of the lemgen design review of the plan, section "Review
 of the layout, start-up and budget plan". L1 is handled at the first part of
-build step 6d; the others stand for the steps named.
+build step 6d and L5 at its second; the others stand for the steps named.
 
 .. list-table::
    :header-rows: 1
@@ -710,12 +805,15 @@ build step 6d; the others stand for the steps named.
        and EN together after VIN, 1 us and 1 ms) and ``startup`` with EN's
        edge at 1 us and 1 ms, in ``signoff run signoff/ldo.toml``; project
        rows ``startup_peak``, ``startup_peak_slow``, ``batt_peak`` and
-       ``late_peak`` hold each peak to 1.854 V. On the present schematic
+       ``late_peak`` hold each peak to 1.854 V. Before the soft start
        they read 2.069, 2.070, 2.312 and 2.470 V at their worst corners
-       (``signoff sim`` of 2026-12-25), so the rows stand on
-       ``signoff/pending`` until the soft start is built. A soft start that
-       holds them stands as a design study (the soft start study document),
-       not yet in the regulator.
+       (``signoff sim`` of 2026-12-25). With the soft start and its
+       power-on detector ``ldo_por`` (design document, Soft start) every one
+       is met at every corner (``signoff run signoff/ldo.toml``, figures in
+       the design document, Start-up), and the rows stand on
+       ``signoff/pending`` only for the layout. The plan holds the sinks
+       off during reset; the detector's comparators run from NB, so the
+       sinks stay on and MSG overrides M7 (fourth review, below).
 
 Found while working on L1 and L5, and not mended: the ``stb`` bench breaks
 the loop at VSNS only, so the local loop of M6 with node a, Rz, Cc and the

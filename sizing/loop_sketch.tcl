@@ -16,7 +16,7 @@ it ran, 2 when it cannot run.}
         gm4   "mirror output"
         ra    "node a"
         ca    "node a to ground"
-        cm2   "M2 drain to gate (the divider tap)"
+        cm2   "M2 drain to gate (sfb)"
         gm6   "second stage"
         cm6   "M6 gate to drain"
         rg    "pass gate node"
@@ -31,7 +31,13 @@ it ran, 2 when it cannot run.}
         cc    "Miller capacitor"
         cbp   "MiM bottom plate, Rz's node to ground"
         beta  "divider ratio"
-        cfb   "divider tap, pair gate"
+        rsf   "soft start, divider tap to sfb"
+        csf   "across RSF"
+        rss   "soft start, VREF to sref"
+        css   "sref to ground"
+        cg2   "M2 gate (sfb) to ground and to its drain"
+        cg1   "M1 gate (sref) to ground and to its drain"
+        cpair "sfb to sref, through the pair's common source"
         rdiv  "divider, VOUT to ground"
         rl    "minimum load, VOUT to ground"
         cout  "output capacitor"
@@ -51,8 +57,8 @@ it ran, 2 when it cannot run.}
 
     # operating point of the transistor netlist, one load
     # the test structures beside the regulator give one segment of each
-    # resistor and one MiM unit at the same corner, because the sketch
-    # counts segments and units from the size table.
+    # resistor and one unit of each MiM at the same corner, because the
+    # sketch counts segments and units from the size table.
     variable devices {
         m1 xdut.xota.xm1 nfet_g5v0d10v5
         m2 xdut.xota.xm2 nfet_g5v0d10v5
@@ -70,7 +76,7 @@ it ran, 2 when it cannot run.}
     proc opdeck {netlist corner vin vddl iload segments} {
         variable devices
         variable quantities
-        lassign $segments rzl divl rll ccw ccl
+        lassign $segments rzl divl rll ccw ccl ssl csw csl
         set lines [list "* loop sketch: operating point at $corner, VIN $vin V, $iload A"]
         lappend lines {*}[ldo_op::includes $corner]
         lappend lines ".include [file normalize $netlist]" \
@@ -79,7 +85,9 @@ it ran, 2 when it cannot run.}
             "Vrz rzt 0 1" "XRZ rzt 0 0 sky130_fd_pr__res_high_po_0p35 L=$rzl mult=1" \
             "Vdv dvt 0 1" "XDV dvt 0 0 sky130_fd_pr__res_high_po_0p35 L=$divl mult=1" \
             "Vrl rlt 0 1" "XRL rlt 0 0 sky130_fd_pr__res_high_po_0p35 L=$rll mult=1" \
+            "Vss sst 0 1" "XSS sst 0 0 sky130_fd_pr__res_high_po_0p35 L=$ssl mult=1" \
             "Vcc cct 0 dc 0 ac 1" "XCC cct 0 sky130_fd_pr__cap_mim_m3_1 W=$ccw L=$ccl MF=1" \
+            "Vcs cst 0 dc 0 ac 1" "XCS cst 0 sky130_fd_pr__cap_mim_m3_1 W=$csw L=$csl MF=1" \
             "Vrc rct 0 dc 0 ac 1" "XRC rct rct 0 sky130_fd_pr__res_high_po_0p35 L=$rzl mult=1" \
             ".control" "op"
         foreach {key path kind} $devices {
@@ -89,17 +97,26 @@ it ran, 2 when it cannot run.}
             lappend lines "echo \"dev $key [join $words]\""
         }
         lappend lines "echo \"seg rz \$&i(vrz)\"" "echo \"seg div \$&i(vdv)\"" "echo \"seg rl \$&i(vrl)\"" \
+            "echo \"seg ss \$&i(vss)\"" \
             "ac lin 1 1meg 1meg" "let ccunit = abs(imag(i(vcc))) / (2 * pi * 1e6)" \
+            "let csunit = abs(imag(i(vcs))) / (2 * pi * 1e6)" \
             "let rzunit = abs(imag(i(vrc))) / (2 * pi * 1e6)" \
-            "echo \"unit cc \$&ccunit\"" "echo \"unit crz \$&rzunit\"" ".endc" ".end"
+            "echo \"unit cc \$&ccunit\"" "echo \"unit cs \$&csunit\"" "echo \"unit crz \$&rzunit\"" ".endc" ".end"
         return [join $lines \n]
     }
 
     proc get {dev key name} { expr {abs([dict get $dev $key $name])} }
 
+    proc rows {table} {
+        foreach name {RZ CC R1 R2 RL RSS RSF CSS CSF} {
+            if {![dict exists $table $name]} { fail "size table has no $name row" }
+        }
+    }
+
     # sketch element values from one operating point
     proc elements {log table} {
         variable quantities
+        rows $table
         set dev [dict create]
         foreach line [split $log \n] {
             if {[regexp {^dev (\S+) (.*)$} $line -> key rest]} {
@@ -110,16 +127,15 @@ it ran, 2 when it cannot run.}
                 }
             } elseif {[regexp {^seg (\S+) (\S+)$} $line -> key v] && [number $v] && $v != 0} {
                 dict set dev seg $key [expr {1.0 / abs($v)}]
-            } elseif {[regexp {^unit (cc|crz) (\S+)$} $line -> key v] && [number $v]} {
+            } elseif {[regexp {^unit (cc|cs|crz) (\S+)$} $line -> key v] && [number $v]} {
                 dict set dev unit $key $v
             }
         }
         foreach key {m1 m2 m3 m4 mc1 mc2 mz m6 m7 mp} {
             if {![dict exists $dev $key]} { fail "no operating point of $key" }
         }
-        if {![dict exists $dev seg rz] || ![dict exists $dev seg div] || ![dict exists $dev seg rl] || ![dict exists $dev unit cc]
-            || ![dict exists $dev unit crz]} {
-            fail "no resistor segment or MiM unit value"
+        foreach {kind key} {seg rz seg div seg rl seg ss unit cc unit cs unit crz} {
+            if {![dict exists $dev $kind $key]} { fail "no resistor segment or MiM unit value ($kind $key)" }
         }
 
         # intrinsic charges as the model gives them at this point; the
@@ -162,8 +178,20 @@ it ran, 2 when it cannot run.}
         set r1 [expr {[dict get $table R1 count] * [dict get $dev seg div]}]
         set r2 [expr {[dict get $table R2 count] * [dict get $dev seg div]}]
         dict set e beta [expr {$r1 / ($r1 + $r2)}]
-        # the pair's common source follows half of the tap's signal
-        dict set e cfb [expr {[get $dev m2 cgg] - [get $dev m2 cgs] / 2 - [get $dev m2 cgd] + [get $dev m2 cgso] / 2}]
+        foreach name {RSS RSF} {
+            dict set e [string tolower $name] [expr {[dict get $table $name count] * [dict get $dev seg ss]}]
+        }
+        foreach name {CSS CSF} {
+            dict set e [string tolower $name] [expr {[dict get $table $name count] * [dict get $dev unit cs]}]
+        }
+
+        # pair gates; the common source follows the mean of both gates, so
+        # each gate's cgs and cgso reach the other gate halved. The drain sits
+        # on the cascode's source, an AC ground, so cgd and cgdo go to ground:
+        # behind RSF's 1.1 MOhm they cost about a degree.
+        dict set e cg1 [expr {[get $dev m1 cgg] - [get $dev m1 cgs] + [get $dev m1 cgdo]}]
+        dict set e cg2 [expr {[get $dev m2 cgg] - [get $dev m2 cgs] + [get $dev m2 cgdo]}]
+        dict set e cpair [expr {([get $dev m1 cgs] + [get $dev m1 cgso] + [get $dev m2 cgs] + [get $dev m2 cgso]) / 4}]
         set rl [expr {[dict get $table RL count] * [dict get $dev seg rl]}]
         dict set e rdiv [expr {$r1 + $r2}]
         dict set e rl $rl
@@ -182,10 +210,19 @@ it ran, 2 when it cannot run.}
 
     proc op {netlist corner vin vddl loads dir} {
         if {![file readable $netlist]} { fail "netlist $netlist: cannot be read" }
-        corners::rundir $dir
         set table [table]
-        set segments [list [dict get $table RZ L] [dict get $table R1 L] [dict get $table RL L] [dict get $table CC W] [dict get $table CC L]]
-        if {[dict get $table R1 L] != [dict get $table R2 L]} { fail "R1 and R2 segments differ in length" }
+        rows $table
+        foreach {one other} {R1 R2 RSS RSF} {
+            if {[dict get $table $one L] != [dict get $table $other L]} { fail "$one and $other segments differ in length" }
+        }
+        foreach {one other} {CSS CSF} {
+            if {[dict get $table $one W] != [dict get $table $other W] || [dict get $table $one L] != [dict get $table $other L]} {
+                fail "$one and $other units differ in size"
+            }
+        }
+        set segments {}
+        foreach {name key} {RZ L R1 L RL L CC W CC L RSS L CSS W CSS L} { lappend segments [dict get $table $name $key] }
+        corners::rundir $dir
         set out {}
         foreach iload $loads {
             set name op_[string map {. p - m} $iload]
@@ -211,13 +248,16 @@ it ran, 2 when it cannot run.}
 
     # the sketch of one load
     # the loop is broken at VSNS: the test source drives the divider ratio
-    # into the pair, and a resistor of the divider's value loads VOUT.
+    # through the soft start into the pair, and a resistor of the divider's
+    # value loads VOUT. VREF is an AC ground at the far end of RSS.
     proc sketchdeck {e} {
         dict with e {}
         set lines [list "* loop sketch" \
-            "Vt t 0 dc 0 ac 1" "R2 t fb [expr {$rdiv * (1 - $beta)}]" "R1 fb 0 [expr {$rdiv * $beta}]" "Cfb fb 0 $cfb" \
-            "G1 a1 0 fb 0 [expr {-$gm1 / 2}]" "Ra1 a1 0 $ra1" "Ca1 a1 0 $ca1" \
-            "G2 a 0 fb 0 [expr {$gm1 / 2}]" "Cm2 fb a $cm2" "G4 a 0 a1 0 $gm4" "Ra a 0 $ra" "Ca a 0 $ca" \
+            "Vt t 0 dc 0 ac 1" "R2 t fb [expr {$rdiv * (1 - $beta)}]" "R1 fb 0 [expr {$rdiv * $beta}]" \
+            "Rsf fb sfb $rsf" "Csf sfb fb $csf" "Cg2 sfb 0 $cg2" \
+            "Rss sref 0 $rss" "Css sref 0 $css" "Cg1 sref 0 $cg1" "Cpair sfb sref $cpair" \
+            "G1 a1 0 sfb sref [expr {-$gm1 / 2}]" "Ra1 a1 0 $ra1" "Ca1 a1 0 $ca1" \
+            "G2 a 0 sfb sref [expr {$gm1 / 2}]" "Cm2 sfb a $cm2" "G4 a 0 a1 0 $gm4" "Ra a 0 $ra" "Ca a 0 $ca" \
             "G6 g 0 a 0 $gm6" "Cm6 a g $cm6" "Rg g 0 $rg" "Cg g 0 $cg" \
             {*}[ladder $rz $crz] "Cc g c $cc" "Cbp c 0 [expr {max($cbp, 1e-18)}]" \
             "Gp out 0 g 0 $gmp" "Cmp g out $cmp" "Rout out 0 $rout" "Cpar out 0 $cpar" \

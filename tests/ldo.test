@@ -190,16 +190,40 @@ test ldo-step-hand "undershoot within 40 % of the charge that COUT gives up whil
     puts [format "ldo: undershoot printed %.1f mV, hand %.1f mV (minimum %.2f us after the step)" $printed $hand [expr {$time * 1e6}]]
     expr {$printed > 0.6 * $hand && $printed < 1.4 * $hand}
 } -result 1
-test ldo-startup-hand "t_start within 30 % of the 90 Ohm load discharging COUT from the peak into the band, plus the time to the peak" -body {
+# the soft start's time constant by hand: the kit's nominal sheet resistance
+# of res_high_po (325 ohm a square, 0.35 um wide) and MiM density (2 fF/um2
+# and 0.19 fF/um of edge), with the segment and unit counts of the size table
+proc softstart_tau {{path xschem/gen_ldo.tcl}} {
+    set f [open $path]
+    set table [read $f]
+    close $f
+    if {![regexp -line {^\s*\{\{RSS RSF\}\s+res_high_po_0p35\s+-\s+(\S+)\s+-\s+(\d+)\}} $table -> rl rn]
+        || ![regexp -line {^\s*\{\{CSS CSF\}\s+cap_mim_m3_1\s+(\S+)\s+(\S+)\s+-\s+(\d+)\}} $table -> cw cl cn]} {
+        error "no RSS/RSF or CSS/CSF row in the size table"
+    }
+    set r [expr {$rn * 325.0 * $rl / 0.35}]
+    set c [expr {$cn * (2e-15 * $cw * $cl + 0.19e-15 * 2 * ($cw + $cl))}]
+    return [expr {$r * $c}]
+}
+test ldo-startup-hand "start-up at tt 27 C: from 90 % into the 2 % band in ln 5 soft-start time constants, within 20 %, and no peak above the final value" -body {
     set v [benchfigures startup tt_27_vdd_3.7]
+    set tau [softstart_tau]
+    # fb = VREF (1 - exp(-t/RC)): VOUT takes RC ln(0.1/0.02) from 90 % to 98 %
+    set printed [expr {[dict get $v t_start_us] - [dict get $v startup_t90_us]}]
+    set hand [expr {$tau * log(5) * 1e6}]
+    # the pass device delivers COUT 2 VREF / RC and the load at the start of the
+    # ramp; the loop follows the exponential, so the peak is the final value
     set peak [dict get $v vout_peak_v]
     set final [dict get $v startup_vout_final_v]
-    set upper [expr {1.02 * $final}]
-    set current [expr {($peak + $upper) / 2 / 90.0}]
-    set log [dict get [simlogs signoff/ldo.toml startup --schematic] tt_27_vdd_3.7]
-    if {![regexp -line {^vpeak\s+=\s+\S+\s+at=\s+(\S+)} $log -> tpeak]} { error "no time of the peak" }
-    set hand [expr {($tpeak - 10.5e-6 + 1e-6 * ($peak - $upper) / $current) * 1e6}]
-    set printed [dict get $v t_start_us]
-    puts [format "ldo: t_start printed %.1f us, hand %.1f us (peak %.3f V at %.1f us)" $printed $hand $peak [expr {$tpeak * 1e6}]]
-    expr {$peak > $upper && abs($printed - $hand) < 0.3 * $hand}
+    set current [expr {1e-6 * $final / $tau + $final / 90.0}]
+    puts [format "ldo: start-up from 90 %% into the band %.1f us, hand %.1f us (RC %.1f us); peak %.4f V, final %.4f V; charging current by hand %.0f mA" \
+        $printed $hand [expr {$tau * 1e6}] $peak $final [expr {$current * 1e3}]]
+    expr {abs($printed - $hand) < 0.2 * $hand && $peak - $final < 0.001}
 } -result 1
+test ldo-startup-hand-table "the hand time constant reads the size table: a missing row or file fails" -body {
+    set f [open xschem/gen_ldo.tcl]
+    set table [read $f]
+    close $f
+    set copy [tcltest::makeFile [regsub -line {^\s*\{\{CSS CSF\}.*$} $table {}] gen_ldo_nocss.tcl]
+    list [catch {softstart_tau $copy} msg] $msg [catch {softstart_tau [file join [tcltest::temporaryDirectory] nosuch.tcl]}]
+} -result {1 {no RSS/RSF or CSS/CSF row in the size table} 1}

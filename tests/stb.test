@@ -122,6 +122,15 @@ test stb-sketch "the sketch's phase margin is within 5 degrees of the bench at 0
 test stb-sketch-garbled "a garbled device line fails the sketch" -body {
     errof {sketch::elements "dev m2 1e-5 nan" [sketch::table]}
 } -match glob -result {loop_sketch: garbled device line*}
+test stb-sketch-rows "a size table without the soft start's RSS or CSS row fails the sketch" -body {
+    set table [sketch::table]
+    list [errof {sketch::elements "" [dict remove $table RSS]}] [errof {sketch::elements "" [dict remove $table CSS]}]
+} -result {{loop_sketch: size table has no RSS row} {loop_sketch: size table has no CSS row}}
+test stb-sketch-old-params "parameters without the soft start's elements fail the sketch" -body {
+    set e {}
+    foreach {name about} $sketch::elements { dict set e $name 1 }
+    errof {sketch::loop [dict remove $e rss] build/tests/stb_sketch}
+} -result {loop_sketch: no value of rss (soft start, VREF to sref)}
 test stb-sketch-missing "a parameters file that is missing fails the sketch" -body {
     lindex [runcmd tclsh sizing/loop_sketch.tcl loop $stbcases/missing.txt] 0
 } -result 2

@@ -1,7 +1,7 @@
 source [file join $::root xschem gen_ldo.tcl]
 
 set ldonet build/netlist/ldo.spice
-set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div ls}
+set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div ldo_por ls}
 
 proc readtext {path} {
     set f [open $path]
@@ -91,9 +91,9 @@ test xschem-subckts "ldo.spice: the subcircuits and port orders of the reference
     }
     list [lsort [dict keys $net]] $out
 } -result [list [lsort $ldocells] [list \
-    ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN OFF NB GND} \
-    ldo_ota {VIN GND INP INN OUT NB ZG} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND} \
-    ls {VIN VDDL EN OUT OUTB GND}]]
+    ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN OFF NB GND RT} \
+    ldo_ota {VIN GND INP INN OUT NB ZG BOOST} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND} \
+    ldo_por {VIN VDDL VREF NB OFF ON RT RST RSTB GND} ls {VIN VDDL EN OUT OUTB GND}]]
 
 # device counts from the size table
 set expected [dict create]

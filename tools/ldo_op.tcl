@@ -23,6 +23,15 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         xdut.xmpu        "switch: the pass gate's pull-up, off while EN is high"
         xdut.xls.*       "level shifter: logic gates and a latch, each in one state or the other"
         xdut.xzero.xmrs  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
+        xdut.xms?        "soft start: switches of the reset, off while released"
+        xdut.xmb?        "boost control: logic levels; the boost is off at DC"
+        xdut.xota.xmb?   "boost: off at DC, where sref is at VREF"
+        xdut.xpor.xmqd   "detector: switch of the VIN divider, on while EN is high"
+        xdut.xpor.xmqah  "detector: hysteresis switch, off while released"
+        xdut.xpor.xmq?z  "detector: switches, off while EN is high"
+        xdut.xpor.xmq?s  "detector: sinks that hold a fault node or the one-shot at 0 while released"
+        xdut.xpor.xmqr?  "detector: the reset line's pull-up and pull-downs, in one state or the other"
+        xdut.xpor.xmqi?  "detector: inverter"
     }
 
     proc fail {msg} { return -code error -errorcode LDO_OP "ldo_op: $msg" }

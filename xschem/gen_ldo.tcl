@@ -30,27 +30,79 @@ namespace eval ldo {
         {{MLY1 MLY2 MLY3} pfet_g5v0d10v5 0.42 20 1  1}
         {MLYN      nfet_g5v0d10v5    1     0.5  1  1}
         {MLK       nfet_g5v0d10v5    1     0.5  1  1}
+        {{MSV MSF} pfet_g5v0d10v5    2     0.5  1  1}
+        {MSG       pfet_g5v0d10v5    20    0.5  1  1}
+        {MSZ       nfet_g5v0d10v5    1     1    1  1}
+        {MBQ       nfet_g5v0d10v5    2     1    1  1}
+        {MBN       nfet_g5v0d10v5    0.42  8    1  1}
+        {{MBD MBP} pfet_g5v0d10v5    1     2    1  1}
+        {MBR       pfet_g5v0d10v5    1     0.5  1  1}
+        {MBI       nfet_g5v0d10v5    1     0.5  1  1}
+        {MBJ       pfet_g5v0d10v5    1     0.5  1  1}
+        {MBS       nfet_g5v0d10v5    2     1    1  1}
+        {MBC       nfet_g5v0d10v5    100   2    4  1}
+        {MQD       pfet_g5v0d10v5    2     0.5  1  1}
+        {MQAH      nfet_g5v0d10v5    2     0.5  1  1}
+        {{MQA1 MQA2 MQE1 MQE2} nfet_g5v0d10v5 100 0.5 4 1}
+        {{MQAT MQET} nfet_g5v0d10v5  20    4    1  1}
+        {{MQAV MQAW} pfet_01v8       8     4    1  1}
+        {{MQEV MQEW} pfet_g5v0d10v5  8     4    1  1}
+        {{MQAS MQES} nfet_g5v0d10v5  14    4    1  1}
+        {{MQAZ MQEZ} nfet_g5v0d10v5  1     1    1  1}
+        {MQRN      nfet_g5v0d10v5    3     2    1  1}
+        {{MQRD MQRW} pfet_g5v0d10v5  1     2    1  1}
+        {MQRU      pfet_g5v0d10v5    1     0.5  1  1}
+        {{MQRA MQRE MQRK MQIN} nfet_g5v0d10v5 1 0.5 1 1}
+        {MQIP      pfet_g5v0d10v5    2     0.5  1  1}
         {RB        res_high_po_0p35  -     50   -  4}
         {RZ        res_high_po_0p35  -     100  -  28}
         {R2        res_high_po_0p35  -     10   -  16}
         {R1        res_high_po_0p35  -     10   -  16}
         {RL        res_high_po_0p35  -     13   -  3}
         {CC        cap_mim_m3_1      30    30   -  17}
+        {{RSS RSF} res_high_po_0p35  -     100  -  11}
+        {{CSS CSF} cap_mim_m3_1      30    30   -  8}
+        {RQA1      res_high_po_0p35  -     100  -  23}
+        {RQA2      res_high_po_0p35  -     100  -  17}
+        {RQAH      res_high_po_0p35  -     100  -  4}
+        {RQE1      res_high_po_0p35  -     200  -  2}
+        {RQE2      res_high_po_0p35  -     200  -  3}
+        {CQK       cap_mim_m3_1      30    30   -  2}
+        {RQK       res_high_po_0p35  -     100  -  10}
     }
 
     # ports are given as name, direction and side of the symbol. A part is a
     # device of the size table or an instance of a cell, with its nets.
+    # The soft start puts matched RC sections on both inputs of the pair
+    # (sref from VREF, sfb from fb), charged to VIN while ldo_por holds reset,
+    # so that the pair starts balanced and VOUT follows 1.8 V (1 - exp(-t/RC))
+    # from whatever it was. MBS adds MBC to the tail while sref is a threshold
+    # above VREF, so the first stage slews faster early in the ramp; at DC
+    # sref is VREF and the boost is off.
+    # In ldo_por, each fault node is pulled up by a mirror of the pair's VREF
+    # side against a sink of 0.7 of the tail, so an unbiased detector rests
+    # released: ngspice's source and gmin stepping then meet no fold of the
+    # hysteresis. The VIN fault is raised from VDDL, so it holds at any VIN;
+    # the VDDL fault from VIN, and it has no hysteresis because a second
+    # fold made the operating point fail to converge at sf -40 C.
+    # When EN rises, OFF's fall pulls kick through CQK below ground, and MQRK
+    # (gate on RT) holds reset until RQK brings kick back up to RT, a few us
+    # for the precharge. OFF stays at 0 while EN is high, so a step of VIN
+    # does not fire it; a one-shot from ON did, and left a partial reset.
+    # Both ends on RT rather than VDDL keep the unbiased detector released;
+    # on VDDL the operating point failed at ss -40 C, VDDL 1.98 V.
     # In ls, MLK holds OUT low whenever EN is low, with VDDL or without: y
     # follows VIN through the long MLY stack, and MLYN pulls it down only
     # while EN is high, so the stack's 0.3 uA flows only then.
     variable cells {
         ldo_bias {
-            ports {VDDL inout left  EN in left  OFF in left  NB out right  GND inout right}
+            ports {VDDL inout left  EN in left  OFF in left  NB out right  GND inout right
+                   RT out right}
             parts {
                 MIP  {enb EN VDDL VDDL}
                 MIN  {enb EN GND GND}
-                MEN  {rt enb VDDL VDDL}
-                RB   {rt NB GND}
+                MEN  {RT enb VDDL VDDL}
+                RB   {RT NB GND}
                 M8   {NB NB GND GND}
                 MOFF {NB OFF GND GND}
             }
@@ -74,7 +126,7 @@ namespace eval ldo {
         }
         ldo_ota {
             ports {VIN inout left  GND inout left  INP in left  INN in left
-                   OUT out right  NB in left  ZG in left}
+                   OUT out right  NB in left  ZG in left  BOOST in left}
             parts {
                 M1   {d1 INP s GND}
                 M2   {d2 INN s GND}
@@ -92,6 +144,46 @@ namespace eval ldo {
                 RZ   {a c GND}
                 MZ   {a ZG c VIN}
                 CC   {OUT c}
+                MBS  {s BOOST bs GND}
+                MBC  {bs NB GND GND}
+            }
+        }
+        ldo_por {
+            ports {VIN inout left  VDDL inout left  VREF in left  NB in left  OFF in left
+                   ON in left  RT in left  RST out right  RSTB out right  GND inout left}
+            parts {
+                MQD  {dt OFF VIN VIN}
+                RQA1 {dt tv GND}
+                RQA2 {tv th GND}
+                RQAH {th GND GND}
+                MQAH {th fa GND GND}
+                RQE1 {RT te GND}
+                RQE2 {te GND GND}
+                MQA1 {VIN tv as GND}
+                MQA2 {av VREF as GND}
+                MQAT {as NB GND GND}
+                MQAV {av av VDDL VDDL}
+                MQAW {fa av VDDL VDDL}
+                MQAS {fa NB GND GND}
+                MQAZ {fa OFF GND GND}
+                MQE1 {VIN te es GND}
+                MQE2 {ev VREF es GND}
+                MQET {es NB GND GND}
+                MQEV {ev ev VIN VIN}
+                MQEW {fe ev VIN VIN}
+                MQES {fe NB GND GND}
+                MQEZ {fe OFF GND GND}
+                CQK  {OFF kick}
+                RQK  {RT kick GND}
+                MQRN {pr NB GND GND}
+                MQRD {pr pr VIN VIN}
+                MQRW {RSTB pr VIN VIN}
+                MQRU {RSTB ON VIN VIN}
+                MQRA {RSTB fa GND GND}
+                MQRE {RSTB fe GND GND}
+                MQRK {RSTB RT kick GND}
+                MQIN {RST RSTB GND GND}
+                MQIP {RST RSTB VIN VIN}
             }
         }
         ldo_zero {
@@ -116,9 +208,25 @@ namespace eval ldo {
                    VREF in left  EN in left  VDDL inout left}
             parts {
                 xls   {ls VIN VDDL EN on off GND}
-                xbias {ldo_bias VDDL EN off nb GND}
+                xbias {ldo_bias VDDL EN off nb GND rt}
                 MPU   {g on VIN VIN}
-                xota  {ldo_ota VIN GND VREF fb g nb zg}
+                xpor  {ldo_por VIN VDDL VREF nb off on rt rst rstb GND}
+                RSS   {VREF sref GND}
+                CSS   {sref GND}
+                RSF   {sfb fb GND}
+                CSF   {sfb fb}
+                MSV   {sref rstb VIN VIN}
+                MSF   {sfb rstb VIN VIN}
+                MSG   {g rstb VIN VIN}
+                MSZ   {fb rst GND GND}
+                MBQ   {bq sref VREF GND}
+                MBN   {bqn nb GND GND}
+                MBD   {bqn bqn VIN VIN}
+                MBP   {bq bqn VIN VIN}
+                MBR   {bq on VIN VIN}
+                MBI   {boost bq GND GND}
+                MBJ   {boost bq VIN VIN}
+                xota  {ldo_ota VIN GND sref sfb g nb zg boost}
                 xzero {ldo_zero VIN g zg GND}
                 xdiv  {ldo_div VSNS fb GND}
                 MP    {VOUT g VIN VIN}

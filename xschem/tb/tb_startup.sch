@@ -62,8 +62,14 @@ if vpeak > upper
   end
 end
 let startus = (tstart - tmid) * 1e6
+* the first time VOUT reaches 90 % of its final value: from there to t_start
+* VOUT follows the soft start's exponential (the hand check of its RC)
+let v90 = 0.9 * vfinal
+meas tran t90 when v(vout)=$&v90 rise=1 from=$&tmid to=$&tstop
+let t90us = (t90 - tmid) * 1e6
 echo \\"t_start_us = $&startus\\"
 echo \\"vout_peak_v = $&vpeak\\"
 echo \\"startup_vout_off_v = $&vbefore\\"
 echo \\"startup_vout_final_v = $&vfinal\\"
+echo \\"startup_t90_us = $&t90us\\"
 .endc"}

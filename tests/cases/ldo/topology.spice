@@ -2,18 +2,18 @@
 * The bracketed Tcl commands take their sizes from the table in xschem/gen_ldo.tcl.
 * Every device is a kit device, and every res_high_po body is on GND.
 
-.subckt ldo_bias VDDL EN OFF NB GND
+.subckt ldo_bias VDDL EN OFF NB GND RT
 * EN inverted on VDDL; the reference current from VDDL through Rb into the
 * diode M8, switched by EN, and the sinks held off while EN is low
 XMIP enb EN VDDL VDDL [fet MIP]
 XMIN enb EN GND GND [fet MIN]
-XMEN rt enb VDDL VDDL [fet MEN]
-[chain RB rt NB GND]
+XMEN RT enb VDDL VDDL [fet MEN]
+[chain RB RT NB GND]
 XM8 NB NB GND GND [fet M8]
 XMOFF NB OFF GND GND [fet MOFF]
 .ends ldo_bias
 
-.subckt ldo_ota VIN GND INP INN OUT NB ZG
+.subckt ldo_ota VIN GND INP INN OUT NB ZG BOOST
 XM1 d1 INP s GND [fet M1]
 XM2 d2 INN s GND [fet M2]
 * cascodes on the pair, their gate one diode above the tail, fed from VIN
@@ -26,6 +26,9 @@ XMPB2 vc pb VIN VIN [fet MPB2]
 XM3 a1 a1 VIN VIN [fet M3]
 XM4 a a1 VIN VIN [fet M4]
 XM5 s NB GND GND [fet M5]
+* more tail while the soft start runs
+XMBS s BOOST bs GND [fet MBS]
+XMBC bs NB GND GND [fet MBC]
 XM6 OUT a VIN VIN [fet M6]
 XM7 OUT NB GND GND [fet M7]
 * Miller compensation across the second stage: Rz then Cc
@@ -63,12 +66,73 @@ XMD2 ZG ZG zd VIN [fet MD2]
 [chain R1 FB GND GND]
 .ends ldo_div
 
+* power-on detector: a fault on a low VIN (with hysteresis) or a low VDDL,
+* or the few microseconds after EN rises, pull RSTB low
+.subckt ldo_por VIN VDDL VREF NB OFF ON RT RST RSTB GND
+* VIN against VREF, the fault node fa pulled up from VDDL
+XMQD dt OFF VIN VIN [fet MQD]
+[chain RQA1 dt tv GND]
+[chain RQA2 tv th GND]
+[chain RQAH th GND GND]
+XMQAH th fa GND GND [fet MQAH]
+XMQA1 VIN tv as GND [fet MQA1]
+XMQA2 av VREF as GND [fet MQA2]
+XMQAT as NB GND GND [fet MQAT]
+XMQAV av av VDDL VDDL [fet MQAV]
+XMQAW fa av VDDL VDDL [fet MQAW]
+XMQAS fa NB GND GND [fet MQAS]
+XMQAZ fa OFF GND GND [fet MQAZ]
+* VDDL (through the bias switch) against VREF, the fault node fe pulled up from VIN
+[chain RQE1 RT te GND]
+[chain RQE2 te GND GND]
+XMQE1 VIN te es GND [fet MQE1]
+XMQE2 ev VREF es GND [fet MQE2]
+XMQET es NB GND GND [fet MQET]
+XMQEV ev ev VIN VIN [fet MQEV]
+XMQEW fe ev VIN VIN [fet MQEW]
+XMQES fe NB GND GND [fet MQES]
+XMQEZ fe OFF GND GND [fet MQEZ]
+* one-shot after EN: OFF's fall takes kick below ground, and kick returns
+* to RT through RQK
+[units CQK OFF kick]
+[chain RQK RT kick GND]
+* reset line
+XMQRN pr NB GND GND [fet MQRN]
+XMQRD pr pr VIN VIN [fet MQRD]
+XMQRW RSTB pr VIN VIN [fet MQRW]
+XMQRU RSTB ON VIN VIN [fet MQRU]
+XMQRA RSTB fa GND GND [fet MQRA]
+XMQRE RSTB fe GND GND [fet MQRE]
+XMQRK RSTB RT kick GND [fet MQRK]
+XMQIN RST RSTB GND GND [fet MQIN]
+XMQIP RST RSTB VIN VIN [fet MQIP]
+.ends ldo_por
+
 .subckt ldo VIN VOUT VSNS GND VREF EN VDDL
 xls VIN VDDL EN on off GND ls
-xbias VDDL EN off nb GND ldo_bias
-* the pass gate held at VIN while EN is low
+xbias VDDL EN off nb GND rt ldo_bias
+xpor VIN VDDL VREF nb off on rt rst rstb GND ldo_por
+* the pass gate held at VIN while EN is low or reset is held
 XMPU g on VIN VIN [fet MPU]
-xota VIN GND VREF fb g nb zg ldo_ota
+XMSG g rstb VIN VIN [fet MSG]
+* soft start: an RC section on each input of the pair, both charged to VIN
+* and fb held at 0 while reset is held
+[chain RSS VREF sref GND]
+[units CSS sref GND]
+[chain RSF sfb fb GND]
+[units CSF sfb fb]
+XMSV sref rstb VIN VIN [fet MSV]
+XMSF sfb rstb VIN VIN [fet MSF]
+XMSZ fb rst GND GND [fet MSZ]
+* tail boost while sref is a threshold above VREF
+XMBQ bq sref VREF GND [fet MBQ]
+XMBN bqn nb GND GND [fet MBN]
+XMBD bqn bqn VIN VIN [fet MBD]
+XMBP bq bqn VIN VIN [fet MBP]
+XMBR bq on VIN VIN [fet MBR]
+XMBI boost bq GND GND [fet MBI]
+XMBJ boost bq VIN VIN [fet MBJ]
+xota VIN GND sref sfb g nb zg boost ldo_ota
 xzero VIN g zg GND ldo_zero
 xdiv VSNS fb GND ldo_div
 XMP VOUT g VIN VIN [fet MP]

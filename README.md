@@ -20,7 +20,7 @@ shifter.
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
-| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter) with thirteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; the start-up peaks in every order of the supplies and the load step's undershoot are missed and pending (no soft start yet); the layout is not built yet |
+| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies, and the load step's undershoot is missed and pending with three recorded attempts; the layout is not built yet |
 | routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel |
 | `ls` | schematic and layout; `layout/ls.tcl` draws it from the netlist's sizes with `unit` and `channel`, and `signoff run signoff/ls.toml` holds the extracted netlist to every row at all fifteen corners and 40 samples, with the fault `ls_pmos_4x` caught |
 
@@ -132,10 +132,10 @@ its label is, numbered in the order given.
 | `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner, and the loop over the corner crossings that `ldo_op.tcl` and `ls_crossings.tcl` share), `run_cost.py` (the runs and seconds a run of each bench, from a sign-off's run folders) |
-| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
-| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record, and `soft_start.diff`, the source change of the soft start study |
-| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design; `cace_ldo.md`, the summary of the last `make cace`; `soft_start_study.md`, a design study of the soft start, not yet built |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner, and the loop over the corner crossings that `ldo_op.tcl` and `ls_crossings.tcl` share), `run_cost.py` (the runs and seconds a run of each bench, from a sign-off's run folders), `op_fallback.py` (the bench runs whose operating point came from ngspice's transient fallback, from a sign-off's run logs) |
+| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, the power-on detector `ldo_por`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
+| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
+| `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design; `cace_ldo.md`, the summary of the last `make cace`; `soft_start_study.md`, the design study that chose the soft start |
 | `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and four small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `run.py` starts cace's command line so that it writes its threads' stacks on SIGTERM or SIGUSR1, and `watch.py` runs it with its output in `build/cace/cace.log`, stops a run that has run no process and written nothing for 5 minutes (cace stopped that way when two parameters ran their user script at once, so `make cace` runs one parameter at a time) and starts it once more; a second such run fails `make cace`. With `--typical PARAMETER ...`, `benches.py` also writes a datasheet of those rows at tt 27 C alone. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace-typical` first when its report is missing or older than the benches |
 | `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |

@@ -58,6 +58,80 @@ segments of 0.35 x 13 um from VOUT to ground, is the minimum load: about
 load. The level shifter `ls` and the pass gate's pull-up MPU hold the regulator
 off while EN is low (section Level shifter and power-down).
 
+### Soft start
+
+Each input of the pair has one RC section. M1's gate (`sref`) is fed from
+VREF through RSS, with CSS to ground, and M2's gate (`sfb`) from the divider
+tap `fb` through RSF, with CSF from `sfb` to `fb`. Each section is 11 segments
+of `res_high_po_0p35` 0.35 x 100 um (1.1 MOhm) and 8 `cap_mim_m3_1` units of
+30 x 30 um (14.5 pF), about 16 us at tt 27 C. While reset is held, MSV and MSF
+charge both gates to VIN, MSZ holds `fb` at 0 and MSG (20/0.5 um) pulls the
+pass gate to VIN against M7's 20 uA. After release both sections decay with
+the same time constant, one toward VREF and one toward `fb`, so the loop sets
+`fb` = VREF (1 - exp(-t/RC)) and VOUT rises along that exponential whatever
+VIN is. The pair starts balanced near VIN, so it is never cut off, and at DC
+no current flows in either section. While `sref` is more than a threshold
+above VREF, MBQ (gate on `sref`, source on VREF) and the inverter behind it
+switch MBC (100/2 um from NB, five times M5's current) onto the tail through
+MBS, so that the first stage can slew the pass gate at fs -40 C within the
+start-up row; at DC MBQ has VGS = 0 and the boost is off.
+
+The power-on detector `ldo_por` holds the reset:
+
+| pin | role |
+|---|---|
+| VIN, VDDL, GND | supplies |
+| VREF | reference of both comparators |
+| NB | bias of the tails and sinks, present while EN is high |
+| OFF, ON | level shifter outputs |
+| RT | VDDL through the bias switch MEN while EN is high (a port of `ldo_bias`) |
+| RST, RSTB | reset, active high and active low |
+
+A VIN divider, switched on by MQD while EN is high, feeds the NMOS pair MQA1,
+MQA2 (100/0.5 um, 0.5 uA tail), which compares its tap with VREF. The tap's
+upper section has a part of 4 segments that MQAH shorts while the VIN fault
+is set, which gives the hysteresis. The same comparator on a VDDL divider
+from RT raises a VDDL fault, without hysteresis. Either fault pulls RSTB low;
+otherwise a 0.15 uA mirror holds it up, and MQRU pulls it to VIN while EN is
+low. A one-shot holds the reset for a few microseconds after EN rises, which
+lets the bias and both comparators settle and the precharge finish: when EN
+rises, the shifter's OFF falls from VIN to 0 and pulls node `kick` through
+CQK (two 30 x 30 um MiM units) below ground, so MQRK, whose gate is on RT
+and whose source is `kick`, pulls RSTB low until RQK (10 segments, about
+1 MOhm) brings `kick` back up to RT. With both on VDDL instead of RT the
+operating point failed at ss -40 C, VDDL 1.98 V, and ngspice's transient
+fallback gave a wrong state, which `tools/op_fallback.py` caught. OFF stays at 0 while EN is high, so
+no step of VIN fires the one-shot. A first version fed CQK from ON, which
+follows VIN while EN is high: a step of VIN from 3.0 to 4.3 V in 1 us then
+fired a partial reset and carried VOUT to 3.67 V at sf -40 C (design review
+record, fourth review, S1); the project row `vin_step_peak` and the planted
+fault `kick_on` hold this. The detector
+rests released when it has no bias, so ngspice's operating point never has
+to cross the hysteresis (soft start study document, Convergence of the
+operating point), and `tools/op_fallback.py` fails CI if any bench run falls
+back to ngspice's transient operating point.
+
+| threshold | rising (release) | falling (reset) |
+|---|---|---|
+| VIN, VDDL 1.62 to 1.98 V | 1.838 to 1.944 V | 1.674 to 1.749 V |
+| VDDL, VIN 3.0 to 3.7 V | 1.411 to 1.448 V | 1.409 to 1.446 V |
+
+Thresholds from VIN and VDDL ramps of 4 ms at every corner in the soft start
+study. The VIN release lies below 2.0 V, so the dropout bench near VIN 2.06 V
+sees a released regulator, and high enough that a 1 ms cell ramp ends the
+soft start after VIN has passed the dropout point. Every new device in the
+VIN domain is thick oxide; MQAV and MQAW are `pfet_01v8` with their source on
+VDDL. The plan holds the sinks off during reset; here they stay on, because
+the detector's comparators run from NB, and MSG overrides M7 instead. A
+version that turned NB off during reset gave no lower peak and needed a bias
+of its own for the detector.
+
+While reset is held, RSS carries (VIN - 0.9 V) / 1.1 MOhm, up to 3.1 uA, into
+the VREF pin, for the 3 to 4 us of the one-shot after EN and for as long as a
+cell's ramp stays under the release (under 1 uA there). VREF is an ideal
+source in every bench; the on-chip reference of the next release must sink
+this current or RSS needs a switch.
+
 ## Devices at tt 27 C
 
 VIN 3.7 V, 20 mA, VDDL = EN = 1.8 V. The table is written by
@@ -80,24 +154,62 @@ and the test `ldo-doc` holds this copy to the tool's output.
 | xls.xmlk | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
 | xbias.xmip | pfet_01v8 | 1 | 0.5 | 1 | 0.000 | 0.000 | 1.800 | 0.042 | 0.00 |
 | xbias.xmin | nfet_01v8 | 0.5 | 0.5 | 1 | 0.000 | 1.800 | 0.000 | 0.695 | 0.00 |
-| xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 5.054 | 1.800 | 0.005 | 0.693 | 5.41 |
-| xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.054 | 0.770 | 0.770 | 0.053 | 93.61 |
+| xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 6.840 | 1.800 | 0.006 | 0.693 | 7.32 |
+| xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.046 | 0.770 | 0.770 | 0.053 | 93.46 |
 | xbias.xmoff | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.770 | 0.037 | 0.00 |
 | xmpu | pfet_g5v0d10v5 | 4 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.042 | 0.00 |
-| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.959 | 0.592 | 0.197 | 0.043 | 18.57 |
-| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.958 | 0.592 | 0.197 | 0.043 | 18.56 |
-| xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.959 | 0.756 | 2.030 | 0.045 | 18.82 |
-| xota.xmc2 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.958 | 0.755 | 2.049 | 0.045 | 18.81 |
-| xota.xmcd | nfet_g5v0d10v5 | 1.75 | 1 | 1 | 0.565 | 0.952 | 0.952 | 0.077 | 9.77 |
-| xota.xmnb | nfet_g5v0d10v5 | 10 | 2 | 1 | 0.521 | 0.770 | 2.612 | 0.053 | 9.62 |
-| xota.xmpb1 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.521 | 1.088 | 1.088 | 0.113 | 6.90 |
-| xota.xmpb2 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.565 | 1.088 | 2.440 | 0.113 | 7.31 |
-| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.959 | 1.166 | 1.166 | 0.152 | 10.92 |
-| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.958 | 1.166 | 1.147 | 0.152 | 10.92 |
-| xota.xm5 | nfet_g5v0d10v5 | 50 | 2 | 1 | 2.483 | 0.770 | 0.308 | 0.053 | 45.97 |
-| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.613 | 1.146 | 1.348 | 0.140 | 256.76 |
-| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.612 | 0.770 | 2.352 | 0.053 | 380.85 |
+| xpor.xmqd | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.836 | 3.700 | 0.003 | 1.623 | 0.18 |
+| xpor.xmqah | nfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 0.336 | 0.042 | 0.00 |
+| xpor.xmqa1 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.519 | 0.733 | 2.668 | 0.045 | 10.67 |
+| xpor.xmqa2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.000 | 0.132 | 0.274 | 0.045 | 0.00 |
+| xpor.xmqat | nfet_g5v0d10v5 | 20 | 4 | 1 | 0.519 | 0.770 | 1.032 | 0.058 | 9.48 |
+| xpor.xmqav | pfet_01v8 | 8 | 4 | 1 | 0.000 | 0.494 | 0.494 | 0.040 | 0.00 |
+| xpor.xmqaw | pfet_01v8 | 8 | 4 | 1 | 0.000 | 0.494 | 1.800 | 0.040 | 0.00 |
+| xpor.xmqas | nfet_g5v0d10v5 | 14 | 4 | 1 | 0.000 | 0.770 | 0.000 | 0.058 | 0.00 |
+| xpor.xmqaz | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.000 | 0.037 | 0.00 |
+| xpor.xmqe1 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.501 | 0.610 | 3.234 | 0.044 | 9.87 |
+| xpor.xmqe2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.011 | 0.434 | 2.332 | 0.044 | 0.22 |
+| xpor.xmqet | nfet_g5v0d10v5 | 20 | 4 | 1 | 0.513 | 0.770 | 0.466 | 0.058 | 9.37 |
+| xpor.xmqev | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.011 | 0.902 | 0.902 | 0.044 | 0.22 |
+| xpor.xmqew | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.013 | 0.902 | 3.698 | 0.044 | 0.25 |
+| xpor.xmqes | nfet_g5v0d10v5 | 14 | 4 | 1 | 0.013 | 0.770 | 0.002 | 0.058 | 0.20 |
+| xpor.xmqez | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.002 | 0.037 | 0.00 |
+| xpor.xmqrn | nfet_g5v0d10v5 | 3 | 2 | 1 | 0.155 | 0.770 | 2.656 | 0.054 | 2.84 |
+| xpor.xmqrd | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.155 | 1.044 | 1.044 | 0.122 | 2.07 |
+| xpor.xmqrw | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.000 | 1.044 | 0.000 | 0.122 | 0.00 |
+| xpor.xmqru | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 0.000 | 0.044 | 0.00 |
+| xpor.xmqra | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
+| xpor.xmqre | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.002 | 3.700 | 0.042 | 0.00 |
+| xpor.xmqrk | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 1.907 | 0.046 | 0.00 |
+| xpor.xmqin | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 3.700 | 0.000 | 1.042 | 0.00 |
+| xpor.xmqip | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
+| xmsv | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xmsf | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xmsg | pfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.041 | 0.00 |
+| xmsz | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.900 | 0.037 | 0.00 |
+| xmbq | nfet_g5v0d10v5 | 2 | 1 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xmbn | nfet_g5v0d10v5 | 0.42 | 8 | 1 | 0.006 | 0.770 | 2.841 | 0.061 | 0.11 |
+| xmbd | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.006 | 0.859 | 0.859 | 0.048 | 0.12 |
+| xmbp | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.000 | 0.859 | 0.000 | 0.048 | 0.00 |
+| xmbr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 0.000 | 0.044 | 0.00 |
+| xmbi | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 3.700 | 0.000 | 1.042 | 0.00 |
+| xmbj | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.044 | 0.00 |
+| xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.957 | 0.592 | 0.197 | 0.043 | 18.54 |
+| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.957 | 0.592 | 0.197 | 0.043 | 18.53 |
+| xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.957 | 0.755 | 2.030 | 0.045 | 18.79 |
+| xota.xmc2 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.957 | 0.755 | 2.049 | 0.045 | 18.78 |
+| xota.xmcd | nfet_g5v0d10v5 | 1.75 | 1 | 1 | 0.564 | 0.952 | 0.952 | 0.077 | 9.76 |
+| xota.xmnb | nfet_g5v0d10v5 | 10 | 2 | 1 | 0.520 | 0.770 | 2.612 | 0.053 | 9.60 |
+| xota.xmpb1 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.520 | 1.088 | 1.088 | 0.113 | 6.89 |
+| xota.xmpb2 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.564 | 1.088 | 2.440 | 0.113 | 7.30 |
+| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.957 | 1.166 | 1.166 | 0.152 | 10.91 |
+| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.957 | 1.166 | 1.146 | 0.152 | 10.91 |
+| xota.xm5 | nfet_g5v0d10v5 | 50 | 2 | 1 | 2.479 | 0.770 | 0.308 | 0.053 | 45.90 |
+| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.579 | 1.146 | 1.348 | 0.140 | 256.48 |
+| xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.578 | 0.770 | 2.352 | 0.053 | 380.25 |
 | xota.xmz | pfet_g5v0d10v5 | 1 | 8 | 1 | 0.000 | 1.898 | 0.000 | 0.575 | 0.00 |
+| xota.xmbs | nfet_g5v0d10v5 | 2 | 1 | 1 | 0.000 | 0.000 | 0.308 | 0.038 | 0.00 |
+| xota.xmbc | nfet_g5v0d10v5 | 100 | 2 | 4 | 0.000 | 0.770 | 0.000 | 0.053 | 0.00 |
 | xzero.xmr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 12.744 | 1.341 | 2.374 | 0.438 | 42.09 |
 | xzero.xmrd | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.744 | 1.311 | 1.310 | 0.374 | 46.21 |
 | xzero.xmrs | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.293 | 1.311 | 0.653 | 0.374 | 44.03 |
@@ -115,8 +227,15 @@ moves with the tail. Not held: the pass device, in triode at VIN 2.0 V by
 design (the dropout row holds it), and its replica MR, which follows it; MZ,
 a resistor with no DC current; MRS, the sink of the zero's drive, which
 leaves saturation below VIN of about 2.9 V by design (see Loop); the EN
-switch, the inverter and MOFF. Least margins of the held amplifier and bias
-devices (`tclsh tools/ldo_op.tcl headroom`, 2026-12-25):
+switch, the inverter and MOFF. Of the soft start and `ldo_por` it does not
+hold the switches of the reset (MSV, MSF, MSG, MSZ, MQD, MQAH and the holds
+gated by OFF), the boost and its control (off at DC, logic levels), the sinks
+that hold a fault node at 0 while released (MQAS, MQES), the reset line's
+pull-up, pull-downs and inverter, each in one state or the other; each
+exemption is listed with its reason in `tools/ldo_op.tcl`. It holds the
+comparators' pairs, tails and mirrors. Least margins of the held devices
+(`tclsh tools/ldo_op.tcl headroom`, 2026-12-25, on the schematic with the
+soft start; 162 margins):
 
 | device | least VDS - VDSAT (mV) | corner |
 |---|---|---|
@@ -131,6 +250,9 @@ devices (`tclsh tools/ldo_op.tcl headroom`, 2026-12-25):
 | M8 | 506 | sf 125 C |
 | MCD, MNB, MPB1, MPB2 | 471 | MPB2, sf 125 C |
 | MRD, MD1, MD2 | 696 | MD1, fs 125 C |
+| MQA1, MQA2, MQE1, MQE2 | 307 | MQA2, sf 125 C |
+| MQAT, MQET | 99 | MQAT, fs -40 C |
+| MQAV, MQAW, MQEV, MQEW | 628 | MQEV, fs 125 C |
 
 The tail M5 and the cascodes share the room under node a. At fs -40 C the
 pair's threshold lies above VREF, so the pair runs deep in weak inversion
@@ -282,32 +404,45 @@ of each resistor, its capacitance to the substrate and one MiM unit at the
 same corner. `loop` puts these into an ngspice deck of controlled sources
 (the pair with its mirror, node a, MZ beside Rz, Rz as four sections with
 its capacitance spread along them, M6, the pass gate, Cc, the pass device,
-the divider with the pair's gate on its tap, RL, COUT and ESR), runs AC and
+the divider, the soft start's two sections, RL, COUT and ESR), runs AC and
 the pole-zero analysis, and reads the crossings as the bench does. Corners of
 Rz, Cc or any other element are set with `-set`. The test `stb-sketch` holds
 it to the bench within 5 degrees at four loads.
 
+The pair is driven by the difference of its gates. M2's gate (`sfb`) is tied
+to the divider tap through RSF with CSF across it, and M1's gate (`sref`) to
+VREF, an AC ground, through RSS with CSS to ground. Each gate carries
+cgg - cgs and its drain overlap to ground, since the drain sits on the
+cascode's source, and (cgs + cgso)/2 sits between the two gates, because the
+common source follows their mean. RSF and CSF add a pole-zero doublet between
+9.2 and 9.9 kHz, which costs the sketch 1.7 to 2.1 degrees at tt 27 C and the
+bench 1.9 to 2.8.
+
 | load | sketch (deg) | bench (deg) | sketch gain margin (dB) | bench gain margin (dB) |
 |---|---|---|---|---|
-| 0 | 66.0 | 64.6 | 38.0 | 52.8 |
-| 0.1 mA | 78.3 | 77.2 | 31.9 | 45.1 |
-| 1 mA | 80.3 | 78.9 | 34.2 | 40.2 |
-| 20 mA | 71.4 | 69.0 | 41.3 | 40.2 |
+| 0 | 64.3 | 62.7 | 39.7 | 53.5 |
+| 0.1 mA | 75.8 | 74.3 | 34.2 | 45.7 |
+| 1 mA | 78.3 | 76.6 | 36.4 | 40.8 |
+| 20 mA | 69.3 | 66.7 | 43.7 | 40.9 |
 
-The sketch's gain margin is low by up to 14 dB at light loads; four sections
-spread Rz's capacitance coarsely. On the first schematic it matched the
-bench within 0.3 degrees and 1.1 dB.
+Sketch from `tclsh sizing/loop_sketch.tcl` on the netlist with the soft start
+(2026-12-25), bench from `signoff run signoff/ldo.toml` of the same day. The
+sketch's gain margin is low by up to 14 dB at light loads, because four
+sections spread Rz's capacitance coarsely. On the first schematic it matched
+the bench within 0.3 degrees and 1.1 dB.
 
-Poles and zeros of the sketch at tt 27 C, VIN 3.7 V (`make sketch`,
-2026-12-25), in Hz. ngspice's pole-zero search does not always report every
-root far above the crossover.
+Poles and zeros of the sketch at tt 27 C, VIN 3.7 V (`tclsh
+sizing/loop_sketch.tcl`, 2026-12-25, with the soft start), in Hz. Every load
+also has the soft start's poles at 9.24 k and 9.59 k and zeros at 9.59 k and
+9.9 k. ngspice's pole-zero search does not always report every root far
+above the crossover.
 
 | load | low poles | zero of Rz beside MZ with Cc | poles near the crossover's decade and above | unity gain |
 |---|---|---|---|---|
-| 0 | 3.2, 7.6 | 1.86 k | 2.54 M (complex pair), 3.7 M | 4.16 k |
-| 0.1 mA | 3.0, 14 | 2.09 k | 2.65 M (complex pair), 3.7 M | 10.1 k |
-| 1 mA | 2.7, 59 | 4.5 k | 3.7 M, 8.3 M | 26.7 k |
-| 20 mA | 2.2, 498 | 15.1 k | 3.7 M, 6.7 M (complex pair) | 44.4 k |
+| 0 | 3.2, 7.6 | 1.86 k | 2.54 M (complex pair), 2.56 M | 4.11 k |
+| 0.1 mA | 3.0, 14 | 2.09 k | 2.56 M, 2.65 M (complex pair) | 9.71 k |
+| 1 mA | 2.7, 59 | 4.5 k | 2.56 M, 3.79 M (complex pair) | 25.1 k |
+| 20 mA | 2.2, 498 | 15.1 k | 2.56 M, 7.2 M | 41.8 k |
 
 The zero now follows the load, 1.86 kHz to 15.1 kHz, so the crossover stays
 between 4 and 45 kHz, a decade and more under the ring, which moved from
@@ -325,30 +460,32 @@ review).
 
 ## Ripple, load step and start-up
 
-Three benches in `xschem/tb/` hold the stretch rows that need no layout; each
-prints its row's figure and the datasheet's others. Figures are from
-`signoff run signoff/ldo.toml` on the schematic, the psrr bench's of
-2026-12-25 and the step and start-up benches' in CI of commit 12e88be, after
-their steps were set from their edges (design review record, Review of the
-layout, start-up and budget plan).
+Three benches in `xschem/tb/` hold the stretch rows that need no layout;
+each prints its row's figure and the datasheet's others. Figures are from
+`signoff run signoff/ldo.toml` on the schematic with the soft start, of
+2026-12-25; their steps are set from their edges (design review record,
+Review of the layout, start-up and budget plan).
 
 | bench | what it does | tt 27 C, VIN 3.7 V | worst over the corners | row |
 |---|---|---|---|---|
-| `psrr` | AC from VIN to VOUT, 0.1 and 20 mA | 67.1 dB (0.1 mA), 62.2 dB (20 mA) at 1 kHz; 42.8 dB at 10 kHz and 46.7 dB at 100 kHz at 20 mA | 57.9 dB at 1 kHz, 39.5 dB at 10 kHz (ss 125 C, 20 mA) | `psrr_1k` (at least 40 dB): met |
-| `step` | load 0.1 to 20 mA and back, 1 us edges | 84.1 mV under, minimum 10.5 us after the step; 57.8 mV over on the way down, back within 1 % in 275 us | 107.4 mV under (ss 125 C); 72.8 mV over, 395 us | `undershoot` (at most 50 mV): missed |
-| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 38.6 us to within 2 %, peak 1.995 V | 53.5 us (fs -40 C), peak 2.069 V | `startup` (at most 100 us): met; `startup_peak` (at most 1.854 V): missed |
+| `psrr` | AC from VIN to VOUT, 0.1 and 20 mA | 67.0 dB (0.1 mA), 62.1 dB (20 mA) at 1 kHz; 42.2 dB at 10 kHz and 46.6 dB at 100 kHz at 20 mA | 57.8 dB at 1 kHz, 38.9 dB at 10 kHz (ss 125 C, 20 mA) | `psrr_1k` (at least 40 dB): met |
+| `step` | load 0.1 to 20 mA and back, 1 us edges | 88.7 mV under, minimum 10.9 us after the step; 61.1 mV over on the way down, back within 1 % in 297 us | 112.3 mV under (ss 125 C); 76.3 mV over, 419 us | `undershoot` (at most 50 mV): missed |
+| `startup` | EN rises from 0 to VDDL, 90 Ohm load | 61.7 us to within 2 %, peak 1.7999 V | 84.0 us (sf 125 C), peak 1.8000 V | `startup` (at most 100 us): met; `startup_peak` (at most 1.854 V): met |
 
 Each is held once against a second computation at tt 27 C by `make test`:
-a transient with 10 mV of 1 kHz ripple on VIN gives 61.9 dB against the
-bench's 62.2 dB (`ldo-psrr-ripple`); the charge that COUT gives up while the
-pass device's current ramps to the step, 19.9 mA x 10.5 us / 2 / 1 uF plus the
-ESR's drop, is 104.7 mV against 84.1 mV (`ldo-step-hand`); the start-up time
-from the peak's time and the 90 Ohm load discharging COUT from the peak into
-the band agrees within 30 % (`ldo-startup-hand`).
+a transient with 10 mV of 1 kHz ripple on VIN against the bench's psrr at
+1 kHz within 3 dB (`ldo-psrr-ripple`); the charge that COUT gives up while the
+pass device's current ramps to the step, 19.9 mA x 10.9 us / 2 / 1 uF plus the
+ESR's drop, 108.6 mV against the bench's 88.7 mV (`ldo-step-hand`); and the
+start-up against the soft start's time constant (`ldo-startup-hand`, section
+Start-up).
 
 ### Load step
 
-The undershoot misses by 17 to 57 mV. A probe of the step at tt 27 C shows that
+The undershoot misses by 22 to 62 mV (72.0 to 112.3 mV). The soft start
+added 4 to 5 mV to it, because the feedback now reaches M2 through CSF; the
+study below was run before it, when the bench read 67.5 to 107.4 mV. A probe
+of the step at tt 27 C shows that
 nothing slews: M7 holds 20.6 uA throughout, M6 moves by 0.8 uA and the pair uses
 0.69 uA of its 2 uA, while the pass gate falls 0.47 V as the first stage's current
 flows through Rz into Cc. The dip is set by the crossover at 20 mA. With the pass
@@ -394,50 +531,97 @@ only the light load, RL's 47 uA and the divider's 5 uA discharge COUT (0.15 V/ms
 | ff -40 C | 46.2 mV | 186.2 us | never above |
 
 Times run from the end of the load's falling edge, from the step bench (`signoff run
-signoff/ldo.toml` in CI of commit 12e88be, the overshoot and the time within 1 %)
-and the same study (the time back under 1.854 V). Ten of the fifteen corners leave
+signoff/ldo.toml` in CI of commit 12e88be, before the soft start, the overshoot and the
+time within 1 %) and the same study (the time back under 1.854 V). With the soft start
+the bench gives 61.1 mV and 297 us at tt 27 C, and 76.3 mV and 419 us at ss 125 C
+(`signoff run signoff/ldo.toml` of 2026-12-25). Ten of the fifteen corners leave
 the vout row for up to 140 us after a full release; a load behind the regulator sees
 that as part of this datasheet.
 
 ### Start-up
 
-Start-up is measured from the off state that the level shifter and the
-pass-gate pull-up MPU give (section Level shifter and power-down): VOUT sits
-at 0 before EN rises and reaches its band in 33 to 54 us (53.5 us at fs -40 C,
-`signoff run signoff/ldo.toml` in CI of commit 12e88be). On the way up it
-overshoots to 1.856 to 2.069 V, past the vout row's upper limit of 1.854 V at
-every corner: the error amplifier starts with VOUT far below its target and
-drives the pass gate down, and the loop, 41 kHz at 20 mA, stops the pass
-device only after VOUT has passed 1.8 V.
+Start-up runs from the off state that the level shifter and the pass-gate
+pull-up MPU give (section Level shifter and power-down), through the reset of
+`ldo_por` and the soft start (section Soft start). Three benches cover the
+ways a product powers the regulator up, each at a fast and a slow edge, and
+print VOUT's peak after the event and the time to settle within 2 % of the
+value at the end of the run. Every peak row is met at every corner:
 
-Three benches cover the ways a product powers the regulator up, each at a
-fast and a slow edge, and print VOUT's peak after the event and the time to
-settle within 2 % of the value at the end of the run:
+| bench | event | project row | peak with the soft start | peak before it | settling, greatest |
+|---|---|---|---|---|---|
+| `startup` | EN rises in 1 us or 1 ms, VIN 3.7 V, 90 Ohm | `startup_peak`, `startup_peak_slow` | 1.7995 to 1.8000 V | 1.856 to 2.070 V | 84.0 us (1 us edge, sf 125 C); 236 us (1 ms edge, ss -40 C) |
+| `batt` | a cell is connected: VIN 0 to 3.0 or 4.3 V in 1 us or 1 ms with EN and VDDL high, 20 mA or no load | `batt_peak` | 1.7995 to 1.8138 V (ff 125 C, no load, 1 ms to 3.0 V) | 1.818 to 2.312 V | 84.5 us (1 us); 729 us (1 ms) |
+| `late` | VDDL and EN rise together in 1 us or 1 ms with VIN at 3.0 or 4.3 V, 20 mA or no load | `late_peak` | 1.7995 to 1.8325 V (fs 125 C, no load, 1 ms, 3.0 V) | 1.800 to 2.470 V | 87.0 us (1 us); 891 us (1 ms) |
+| `vinstep` | VIN steps from 3.0 to 4.3 V and back in 1 us while the regulator runs, 20 mA or no load | `vin_step_peak` | 1.8006 to 1.8136 V (sf 125 C, 20 mA); least 1.7884 V after the step down (tt 125 C) | 1.7997 to 3.6122 V (sf -40 C, 20 mA), with the one-shot fed from ON | |
 
-| bench | event | project row | peak on the present schematic |
-|---|---|---|---|
-| `startup` | EN rises in 1 us or 1 ms, VIN 3.7 V, 90 Ohm | `startup_peak`, `startup_peak_slow` | 1.856 to 2.070 V (fs -40 C) |
-| `batt` | a cell is connected: VIN 0 to 3.0 or 4.3 V in 1 us or 1 ms with EN and VDDL high, 20 mA or no load | `batt_peak` | 1.818 to 2.312 V (ff -40 C, no load, 1 us to 4.3 V) |
-| `late` | VDDL and EN rise together in 1 us or 1 ms with VIN at 3.0 or 4.3 V, 20 mA or no load | `late_peak` | 1.800 to 2.470 V (ff 125 C, no load, 1 ms, 4.3 V) |
+Figures with the soft start are from `signoff run signoff/ldo.toml` of
+2026-12-25; those before it from `signoff sim signoff/ldo.toml batt late
+startup` of the same day on the schematic of commit 0e31a24. Settling runs
+from EN's mid-edge in `startup` and from the start of the ramp in `batt` and
+`late`. On a 1 ms ramp the detector releases when VIN passes about 1.9 V, or
+VDDL about 1.44 V, and the soft start then takes the time it takes after EN.
+The bench `batt` uses a 10 us ramp when it runs alone, about what a cell's
+contact with the input capacitor and the wiring gives; the rows take the 1 us
+and 1 ms ends. The highest peaks are at no load, where the ramp's last
+millivolts are not pulled back: only RL's 47 uA and the divider discharge
+COUT (about 0.15 V/ms from 1 uF), so the settle time printed after such a
+peak is measured against a value that is still falling.
 
-Peaks from `signoff sim signoff/ldo.toml batt late startup` of 2026-12-25 on
-the schematic. The bench `batt` uses a 10 us ramp when it runs alone, about
-what a cell's contact with the input capacitor and the wiring gives; the rows
-take the 1 us and 1 ms ends. With no load an overshoot decays only through
-RL's 47 uA and the divider (about 0.15 V/ms from 1 uF), so after such a peak
-the run ends before VOUT is back and the settle time it prints is measured
-against a value that is still falling. In the battery order the bias, fed
-from VDDL, is already on, the shifter holds MPU off, and M7 pulls the pass
-gate to ground, so VOUT follows VIN until the amplifier has headroom; a ramp
-on VREF or on the reference current cannot act there. Each row stays on
-`signoff/pending` until a soft start, reset and released by a power-on
-detector of the VIN domain, holds all of them. One is designed in a study on
-the schematic (the soft start study document, with its change of the sources
-in `sizing/studies/soft_start.diff`): an RC section on each input of the pair,
-precharged while reset, a tail boost while the ramp runs, and a detector cell
-`ldo_por` on VIN and VDDL. It holds every case at every corner to 1.819 V, at
-a cost of 1 to 4 degrees of phase margin and up to 2.7 uA of iq, and is not yet
-built into the regulator.
+VOUT follows the exponential of the soft start. At tt 27 C the one-shot
+holds the reset from 0.2 to 3.3 us after EN's mid-edge (2.9 to 3.7 us long
+over five corners, in runs of the bench's deck with RSTB written out), the
+pass gate then falls from VIN, and VOUT takes 36.8 us to 90 % and 61.7 us
+into the 2 % band. From 90 % to the band the loop follows `fb` = VREF (1 -
+exp(-t/RC)), which takes RC ln 5. The hand time constant from the kit's
+nominal sheet resistance of `res_high_po` (325 ohm a square, 0.35 um wide)
+and MiM density (2 fF/um2 and 0.19 fF/um of edge), with the size table's 11
+segments and 8 units, is 14.9 us, so the hand figure is 24.0 us against the
+bench's 24.9 us. The kit's models give 100.5
+kOhm a segment and 1.818 pF a unit, 16.1 us, because the model narrows the
+0.35 um body. At the start of the ramp COUT takes 2 VREF / RC x 1 uF, about
+121 mA by hand, and the 90 Ohm load 20 mA more. The pass device delivers that
+from a gate near ground (VOUT's steepest slope in the run, 0.35 V/us at
+release, is about 355 mA, in a run of the bench's deck with VOUT written out
+before the one-shot was fed from OFF), so the loop is never slew limited after the first
+microseconds and VOUT approaches its final value from below: the hand peak is
+the final value, and the bench reads 1.79987 V against a final 1.79986 V. The
+test `ldo-startup-hand` holds the band time within 20 % of the hand figure and
+the peak within 1 mV of the final value.
+
+The bench `vinstep` steps VIN from 3.0 to 4.3 V in 1 us while the regulator
+runs, and back 150 us later. With the one-shot fed from ON, the step fired a
+partial reset at four corners (3.61 V at sf -40 C, 20 mA); with it fed from
+OFF, no corner moves VOUT by more than 14 mV. The planted fault `kick_on`
+puts the one-shot back on ON, and `vin_step_peak` catches it (3.56 V at sf
+-40 C, `signoff run signoff/ldo.toml` of 2026-12-25).
+
+### Recovery from dropout
+
+The bench `sag` takes VIN from 3.7 to 1.85 V in 1 us, holds it there for
+100 us and brings it back to 4.3 V in 10 us. 1.85 V lies between the VIN
+detector's two thresholds, so the regulator stays released and in dropout.
+At 20 mA VOUT then follows VIN back up and peaks at 3.04 V at tt 27 C and
+3.62 V at sf -40 C; with no load the pass device stays out of dropout and the
+peak is at most 1.804 V (`signoff run signoff/ldo.toml` of 2026-12-25). The
+project row `sag_peak` (1.854 V) is missed at all fifteen corners at 20 mA
+and stands on `signoff/pending`.
+
+In dropout the amplifier drives the pass gate to ground through M7, and Cc
+holds the charge of that state. When VIN comes back, the pass device is fully
+on and VOUT follows VIN; the first stage pulls the gate up only at its tail
+current over Cc, about 2.5 uA / 31 pF = 0.08 V/us, so the gate needs some
+30 us to close. The same schematic before the one-shot was moved gave the
+same peaks for a return in 5 to 100 us (3.70, 3.33 and 2.11 V at sf -40 C for
+5, 20 and 100 us, runs of the fourth review's decks of 2026-12-25); only a
+return in 1 us was cut short there, by the false reset of the one-shot. The
+soft start cannot act, because the detector stays released. The fix is an
+anti-windup of the pass gate, not yet built: a comparator from a tap of VOUT
+at about 1.83 V that pulls the gate to VIN. It must answer within about
+100 ns to hold a 10 us return, since VOUT follows VIN at 0.25 V/us, and its
+threshold must sit above the highest regulated VOUT over mismatch (1.815 V)
+and under 1.854 V at every temperature, which an offset set by a W ratio
+(proportional to absolute temperature) does not give; a tap of the divider
+does.
 
 ## Mismatch beyond VOUT
 
@@ -453,6 +637,28 @@ the loop and 4.3 V for iq):
 | iq | 71.8 uA | 73.5 uA | | |
 
 Every sample meets its row, so none becomes a row of its own.
+
+The start-up peaks were run over 40 samples at tt 27 C in the same way
+(`signoff sim` of 2026-12-25, rows of a scratch configuration with
+`samples = 40`), at no load where the peaks are highest:
+
+| bench and case | before the detector's devices grew | now |
+|---|---|---|
+| `startup`, EN in 1 us, 90 Ohm | | 1.7876 to 1.8097 V |
+| `batt`, 1 us and 1 ms to 3.0 and 4.3 V | 1.787 to 1.8202 V | 1.791 to 1.8155 V |
+| `late`, 1 us and 1 ms, VIN 3.0 V | 1.7901 to 1.8637 V | 1.7939 to 1.8201 V |
+| `late`, 1 ms, VIN 3.0 V, 200 samples | 1.7957 to 1.8637 V, 1 over 1.854 V | 1.7936 to 1.8256 V |
+
+In the first run the VDDL fault let the reset go as early as VDDL 1.04 V in
+3 of 200 samples: while NB is weak, the tail, the sink at 0.7 of it and the
+PMOS mirror of the comparator (10/2, 7/2 and 2/1 um) were small enough that
+their mismatch outweighed the 30 % margin between mirror and sink. The soft
+start then ran with a weak bias and VOUT overshot to 1.864 V. With W and L
+doubled on MQAT, MQET, MQAS, MQES, MQAV, MQAW, MQEV and MQEW (W/L and
+currents unchanged) VOUT enters its 2 % band between 825 and 877 us of the
+run over 200 samples, against 642 to 922 us before, the early entries being
+the early releases. The
+one-shot, later fed from OFF, was in place for the "now" column.
 
 ## Level shifter and power-down
 

@@ -1,6 +1,6 @@
 # Soft start of ldo: design study
 
-The soft start holds VOUT's peak to 1.8189 V or less in every power-up case of the study, at all fifteen corners, against 1.855 to 2.441 V on the present schematic. The start-up time after EN rises is 45 to 85 us. Every DC row stays met, iq rises by at most 2.7 uA to 91.4 uA, and the phase margins fall by 1 to 4 degrees and stay above 45 degrees. The circuit is not in the regulator yet. It stands as a change of `xschem/gen_ldo.tcl`, `xschem/Makefile.inc` and `tools/ldo_op.tcl` in `sizing/studies/soft_start.diff` (made against commit c503c04; `git apply` it and `make build` netlists it). The figures below are from ngspice on that schematic netlist at the kit's corner models, without mismatch or layout, in a study of 2026-12-25 whose scripts and run folders are not in the repository.
+The soft start holds VOUT's peak to 1.8189 V or less in every power-up case of the study, at all fifteen corners, against 1.855 to 2.441 V on the present schematic. The start-up time after EN rises is 45 to 85 us. Every DC row stays met, iq rises by at most 2.7 uA to 91.4 uA, and the phase margins fall by 1 to 4 degrees and stay above 45 degrees. The circuit has since been built into the regulator as recommended below; the design document describes it, with the figures of `signoff run signoff/ldo.toml` on it. This document keeps the study that chose it. One change followed the study: a Monte Carlo run of the start-up benches found the VDDL fault too weak at low bias, so the detector's tails, sinks and mirrors (MQAT, MQET, MQAS, MQES, MQAV, MQAW, MQEV, MQEW) now have twice the W and twice the L given in the tables below (design document, Mismatch beyond VOUT). The figures below are from ngspice on that schematic netlist at the kit's corner models, without mismatch or layout, in a study of 2026-12-25 whose scripts and run folders are not in the repository.
 
 ## Circuit
 
@@ -36,7 +36,7 @@ The VIN release is below 2.0 V at every corner, temperature and VDDL (highest 1.
 
 ### The change
 
-`sizing/studies/soft_start.diff` holds the change of the sources; `make build` writes the schematics and symbols from it.
+The change of the sources, now in the regulator:
 
 | file | change |
 |---|---|
@@ -254,7 +254,7 @@ Each variant was a netlist edit of the present netlist, with a behavioural reset
 
 ## Recommendation
 
-Adopt the matched two-input soft start with the tail boost and `ldo_por` as in `sizing/studies/soft_start.diff`, with 8 units x 11 segments per section. The recommendation covers the `tools/ldo_op.tcl` exemptions as well. It meets the start-up peak at every corner in every way of powering up that was run, with a greatest peak of 1.8189 V (vddl1m at no load, fs 125 C). In the cases with a load the peak is at most 1.8056 V. Start-up takes at most 84.8 us, and the VIN release is at most 1.944 V with at least 164 mV of hysteresis. iq stays at or under 91.41 uA, and iq with EN low at or under 0.048 uA. The phase margins stay at 48.7 degrees or more, 1.2 to 4.0 degrees under the present ones.
+Adopt the matched two-input soft start with the tail boost and `ldo_por` with 8 units x 11 segments per section. The recommendation covers the `tools/ldo_op.tcl` exemptions as well. It meets the start-up peak at every corner in every way of powering up that was run, with a greatest peak of 1.8189 V (vddl1m at no load, fs 125 C). In the cases with a load the peak is at most 1.8056 V. Start-up takes at most 84.8 us, and the VIN release is at most 1.944 V with at least 164 mV of hysteresis. iq stays at or under 91.41 uA, and iq with EN low at or under 0.048 uA. The phase margins stay at 48.7 degrees or more, 1.2 to 4.0 degrees under the present ones.
 
 Before sign-off, six points need work:
 
