@@ -1067,3 +1067,50 @@ signoff/ldo.toml`` of 2026-12-25 on 4 cores, read by ``tools/run_cost.py``). CI
 of commit dfb529b, with those benches, on a clean clone with an empty HOME
 pinned to 2 cores: 1,504 s (set-up, build and check-layout 32 s, ``make
 test`` 143 s, ``prims`` 41 s, ``ls`` 800 s, ``ldo`` 488 s).
+
+The soft start (build step 6d, commit 853ad4d) adds ``ldo_por``, the two RC
+sections and the boost to every regulator run, two benches (``vinstep`` and
+``sag``, 30 runs each), the fault ``kick_on`` (30 runs of ``vinstep``) and the
+step ``op fallback``. CI of commit 853ad4d on a clean clone with an empty
+HOME, pinned to cores 0 and 1, on 2026-12-26, with ``make cace`` running on
+cores 2 to 7 at the same time: 2,246 s (37.4 minutes), green.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Commit dfb529b
+     - Commit 853ad4d
+   * - tools, ``make setup``, ``make build``, ``make check-layout``
+     - 32 s
+     - 33 s
+   * - ``make test``
+     - 143 s
+     - 221 s
+   * - ``signoff run signoff/prims.toml``
+     - 41 s
+     - 47 s
+   * - ``signoff run signoff/ls.toml``
+     - 800 s
+     - 847 s
+   * - ``signoff run signoff/ldo.toml``
+     - 488 s
+     - 1,097 s
+   * - ``op fallback``
+     -
+     - under 1 s
+   * - whole run
+     - 1,504 s
+     - 2,246 s
+
+Read by ``tools/run_cost.py`` from the same CI's run folders, the regulator's
+2,185 runs cost 1.01 s each on average, against 0.38 s before: ``vout`` 0.68
+s a run (0.31 before), ``stb`` 1.14 s (0.49), ``batt`` 0.95 s, ``late`` 1.16 s,
+``vinstep`` 0.92 s, ``sag`` 0.87 s; the faults ``kick_on`` 2.13 s, ``no_miller``
+2.29 s and ``pass_quarter`` 3.40 s a run. The netlist has 39 transistors and
+81 resistor segments and 18 MiM units more than before, most of them in
+the detector's dividers and the soft start's sections. At twice the cost a
+run, the estimate for the extracted regulator of build step 9a (L1) doubles
+as well; the slower runs of ``make cace`` on the other cores may have added
+to these figures, which were not timed apart.

@@ -188,7 +188,7 @@ it ran, 2 when it cannot run.}
         # pair gates; the common source follows the mean of both gates, so
         # each gate's cgs and cgso reach the other gate halved. The drain sits
         # on the cascode's source, an AC ground, so cgd and cgdo go to ground:
-        # behind RSF's 1.1 MOhm they cost about a degree.
+        # behind RSF's 1.1 MOhm they cost about half a degree.
         dict set e cg1 [expr {[get $dev m1 cgg] - [get $dev m1 cgs] + [get $dev m1 cgdo]}]
         dict set e cg2 [expr {[get $dev m2 cgg] - [get $dev m2 cgs] + [get $dev m2 cgdo]}]
         dict set e cpair [expr {([get $dev m1 cgs] + [get $dev m1 cgso] + [get $dev m2 cgs] + [get $dev m2 cgso]) / 4}]

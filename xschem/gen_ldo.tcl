@@ -89,8 +89,8 @@ namespace eval ldo {
     # (gate on RT) holds reset until RQK brings kick back up to RT, a few us
     # for the precharge. OFF stays at 0 while EN is high, so a step of VIN
     # does not fire it; a one-shot from ON did, and left a partial reset.
-    # Both ends on RT rather than VDDL keep the unbiased detector released;
-    # on VDDL the operating point failed at ss -40 C, VDDL 1.98 V.
+    # Both ends sit on RT, not VDDL: on VDDL the operating point failed at
+    # ss -40 C, VDDL 1.98 V.
     # In ls, MLK holds OUT low whenever EN is low, with VDDL or without: y
     # follows VIN through the long MLY stack, and MLYN pulls it down only
     # while EN is high, so the stack's 0.3 uA flows only then.
