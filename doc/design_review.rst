@@ -1074,6 +1074,9 @@ sections and the boost to every regulator run, two benches (``vinstep`` and
 step ``op fallback``. CI of commit 853ad4d on a clean clone with an empty
 HOME, pinned to cores 0 and 1, on 2026-12-26, with ``make cace`` running on
 cores 2 to 7 at the same time: 2,246 s (37.4 minutes), green.
+CI of commit c26acea (the same circuit; comments and documents changed) with
+nothing else on the machine: 2,141 s, green (set-up, build and check-layout
+33 s, ``make test`` 216 s, ``prims`` 43 s, ``ls`` 810 s, ``ldo`` 1,039 s).
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ shifter.
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
-| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies, and the load step's undershoot is missed and pending with three recorded attempts; the layout is not built yet |
+| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies; the load step's undershoot is missed and pending with three recorded attempts, and the recovery from a sag of VIN into dropout (row `sag_peak`) is missed and pending until an anti-windup of the pass gate is built; the layout is not built yet |
 | routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel |
 | `ls` | schematic and layout; `layout/ls.tcl` draws it from the netlist's sizes with `unit` and `channel`, and `signoff run signoff/ls.toml` holds the extracted netlist to every row at all fifteen corners and 40 samples, with the fault `ls_pmos_4x` caught |
 

@@ -113,11 +113,17 @@ back to ngspice's transient operating point.
 
 | threshold | rising (release) | falling (reset) |
 |---|---|---|
-| VIN, VDDL 1.62 to 1.98 V | 1.838 to 1.944 V | 1.674 to 1.749 V |
-| VDDL, VIN 3.0 to 3.7 V | 1.411 to 1.448 V | 1.409 to 1.446 V |
+| VIN, VDDL 1.62 to 1.98 V | 1.838 to 1.946 V | 1.662 to 1.743 V |
+| VDDL with EN, VIN 3.0 and 3.7 V | 1.388 to 1.437 V | |
 
-Thresholds from VIN and VDDL ramps of 4 ms at every corner in the soft start
-study. The VIN release lies below 2.0 V, so the dropout bench near VIN 2.06 V
+Thresholds where RSTB crosses, from ramps of VIN (0 to 2.4 V and back in
+4 ms, 90 Ohm, at VDDL 1.62, 1.8 and 1.98 V) and of VDDL with EN (0 to 1.98 V
+in 2 ms) at every corner, on the schematic of commit c26acea (ngspice runs of
+2026-12-26 with the corner's model files). The VIN hysteresis is at least
+172 mV (ff 125 C, VDDL 1.62 V). With EN falling with VDDL, MQRU holds RSTB
+at VIN and the shifter turns the regulator off, so the VDDL ramp has no
+falling threshold of the reset; the study measured 1.409 to 1.446 V with EN
+held. The VIN release lies below 2.0 V, so the dropout bench near VIN 2.06 V
 sees a released regulator, and high enough that a 1 ms cell ramp ends the
 soft start after VIN has passed the dropout point. Every new device in the
 VIN domain is thick oxide; MQAV and MQAW are `pfet_01v8` with their source on
@@ -263,8 +269,9 @@ MC1 lost 57 mV below its saturation voltage there.
 
 ## DC results on the schematic
 
-`signoff run signoff/ldo.toml` of 2026-12-25 (the compensated design) holds
-the schematic to every DC row at the fifteen corners (the layout is not built
+`signoff run signoff/ldo.toml` of 2026-12-25 (with the soft start, the
+schematic of commit c26acea) holds the schematic to every DC row at the
+fifteen corners (the layout is not built
 yet, so the rows themselves stay on the pending list). The netlist it
 simulates carries the kit symbols' junction areas, perimeters and diffusion
 squares; without them the model puts a square of diffusion in series with
@@ -273,21 +280,23 @@ every source and drain.
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
 | dropout | at most 300 mV | 180.6 mV | sf 125 C |
-| line_reg | at most 10 mV/V | 0.12 mV/V | ff 125 C |
-| load_reg | at most 0.5 mV/mA | 0.003 mV/mA | tt 125 C |
-| iq | at most 100 uA | 83.9 uA | fs -40 C, VIN 4.3 V |
-| vout, 40 samples a corner | 1.746 to 1.854 V | 1.7901 to 1.8174 V (600 values) | ss 125 C |
-| dropout at VDDL 1.62 and 1.98 V | at most 300 mV | 180.6 mV | sf 125 C, VDDL 1.98 V |
-| iq at VDDL 1.98 V | at most 100 uA | 88.6 uA | fs -40 C, VIN 4.3 V |
+| line_reg | at most 10 mV/V | 0.11 mV/V | ff 125 C |
+| load_reg | at most 0.5 mV/mA | 0.0035 mV/mA | fs 125 C |
+| iq | at most 100 uA | 86.6 uA | fs 27 C, VIN 4.3 V |
+| vout, 40 samples a corner | 1.746 to 1.854 V | 1.7869 to 1.81 V (600 values) | ss 125 C |
+| dropout at VDDL 1.62 and 1.98 V | at most 300 mV | 180.7 mV | sf 125 C, VDDL 1.62 V |
+| iq at VDDL 1.98 V | at most 100 uA | 91.6 uA | fs -40 C, VIN 4.3 V |
 | vout at VDDL 1.62 and 1.98 V | 1.746 to 1.854 V | 1.7995 to 1.8000 V | ff 125 C, ss -40 C |
 
 Most of iq is RL's 47 uA (54 uA at the low resistor corner); the rest is the
-bias, the amplifier and the divider.
+bias, the amplifier, the divider and the power-on detector (its VIN divider
+and the VIN comparator's tail, about 1.5 uA at VIN 4.3 V).
 
 At the sixteen crossings that the corner list does not name (ss and ff
 transistors with the opposite resistor and capacitor corner, -40 and 125 C,
 VIN 3.0 and 4.3 V, VDDL 1.62 and 1.98 V), `make crossings` gave VOUT from
-1.7995 to 1.8000 V on 2026-12-25, all within the vout row.
+1.7995 to 1.8000 V on 2026-12-25 and again on 2026-12-26 with the soft start,
+all within the vout row.
 
 ## Where the sizes differ from the sizing script
 
@@ -314,18 +323,21 @@ negative feedback at DC or never crosses 0 dB prints no `pm_deg`, so its row
 fails as not measured. A resonance narrower than the point spacing can fall
 between two points and go unseen.
 
-At tt 27 C, VIN 3.7 V (`signoff run signoff/ldo.toml`, 2026-12-25, the
-compensated design):
+At tt 27 C, VIN 3.7 V (`signoff run signoff/ldo.toml`, 2026-12-25, with the
+soft start):
 
 | load | phase margin (deg) | unity gain (Hz) | gain margin (dB) | worst phase margin over the corners and VIN | where | worst gain margin (dB) | where |
 |---|---|---|---|---|---|---|---|
-| 0 | 64.6 | 3.91 k | 52.8 | 53.2 | fs 125 C, VIN 4.3 V | 48.9 | sf -40 C, VIN 3.0 V |
-| 0.1 mA | 77.2 | 9.39 k | 45.1 | 68.8 | fs -40 C, VIN 4.3 V | 41.9 | sf -40 C, VIN 3.0 V |
-| 1 mA | 78.9 | 24.8 k | 40.2 | 70.8 | fs -40 C, VIN 4.3 V | 35.9 | sf 125 C, VIN 3.0 V |
-| 20 mA | 69.0 | 40.9 k | 40.2 | 62.5 | fs -40 C, VIN 4.3 V | 26.8 | sf -40 C, VIN 3.0 V |
+| 0 | 62.7 | 3.87 k | 53.6 | 51.9 | fs 125 C, VIN 4.3 V | 49.8 | sf -40 C, VIN 3.0 V |
+| 0.1 mA | 74.3 | 9.03 k | 45.8 | 65.4 | fs -40 C, VIN 4.3 V | 42.7 | sf 27 C, VIN 3.0 V |
+| 1 mA | 76.6 | 23.1 k | 40.8 | 67.1 | fs -40 C, VIN 4.3 V | 36.6 | sf 125 C, VIN 3.0 V |
+| 20 mA | 66.7 | 38.1 k | 40.9 | 59.3 | fs -40 C, VIN 4.3 V | 27.2 | sf -40 C, VIN 3.0 V |
 
-At VDDL 1.62 and 1.98 V the least phase margin is 49.9 degrees (fs 125 C, no
-load, VDDL 1.62 V, where the bias and with it gm1 are lowest). Every `pm`,
+Before the soft start the same run gave 64.6, 77.2, 78.9 and 69.0 degrees at
+tt 27 C and 53.2, 68.8, 70.8 and 62.5 at worst; the sections cost 1 to 4
+degrees (soft start study document). At VDDL 1.62 and 1.98 V the least phase
+margin is 48.7 degrees (fs 125 C, no load, VIN 4.3 V, VDDL 1.62 V, where the
+bias and with it gm1 are lowest), 49.9 before. Every `pm`,
 `pm_no_load` and `pm_vddl` value is met on the schematic, and `gain_margin`
 (a stretch row) too. At tt 27 C and 20 mA a loop broken by 1 kH and closed
 through 1 F gives the probe's figure within 0.01 degrees (test
