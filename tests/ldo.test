@@ -194,15 +194,21 @@ test ldo-step-hand "undershoot within 40 % of the charge that COUT gives up whil
 # of res_high_po (325 ohm a square, 0.35 um wide) and MiM density (2 fF/um2
 # and 0.19 fF/um of edge), with the segment and unit counts of the size table
 proc softstart_tau {{path xschem/gen_ldo.tcl}} {
-    set f [open $path]
-    set table [read $f]
-    close $f
-    if {![regexp -line {^\s*\{\{RSS RSF\}\s+res_high_po_0p35\s+-\s+(\S+)\s+-\s+(\d+)\}} $table -> rl rn]
-        || ![regexp -line {^\s*\{\{CSS CSF\}\s+cap_mim_m3_1\s+(\S+)\s+(\S+)\s+-\s+(\d+)\}} $table -> cw cl cn]} {
-        error "no RSS/RSF or CSS/CSF row in the size table"
+    # the generator's own reader of its size table, in an interpreter of its
+    # own so that a copy does not replace the table the other tests read
+    set child [interp create]
+    set fail [catch {
+        $child eval [list source $path]
+        set table [$child eval ldo::table]
+    } msg]
+    interp delete $child
+    if {$fail} { error $msg }
+    foreach name {RSS RSF CSS CSF} {
+        if {![dict exists $table $name]} { error "no RSS/RSF or CSS/CSF row in the size table" }
     }
-    set r [expr {$rn * 325.0 * $rl / 0.35}]
-    set c [expr {$cn * (2e-15 * $cw * $cl + 0.19e-15 * 2 * ($cw + $cl))}]
+    set r [expr {[dict get $table RSS count] * 325.0 * [dict get $table RSS L] / 0.35}]
+    set c [expr {[dict get $table CSS count] * (2e-15 * [dict get $table CSS W] * [dict get $table CSS L]
+                                              + 0.19e-15 * 2 * ([dict get $table CSS W] + [dict get $table CSS L]))}]
     return [expr {$r * $c}]
 }
 test ldo-startup-hand "start-up at tt 27 C: from 90 % into the 2 % band in ln 5 soft-start time constants, within 20 %, and no peak above the final value" -body {

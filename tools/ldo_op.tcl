@@ -29,7 +29,7 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
         xdut.xpor.xmqd   "detector: switch of the VIN divider, on while EN is high"
         xdut.xpor.xmqah  "detector: hysteresis switch, off while released"
         xdut.xpor.xmq?z  "detector: switches, off while EN is high"
-        xdut.xpor.xmq?s  "detector: sinks that hold a fault node or the one-shot at 0 while released"
+        xdut.xpor.xmq?s  "detector: sinks that hold a fault node at 0 while released"
         xdut.xpor.xmqr?  "detector: the reset line's pull-up and pull-downs, in one state or the other"
         xdut.xpor.xmqi?  "detector: inverter"
     }
