@@ -11,13 +11,13 @@ CACE_VERSION ?= 2.13.0
 LEMGEN   := $(wildcard lemgen/*.tcl)
 SAMPLES  := $(wildcard tests/cases/prims/*.txt)
 
-# layouts with MOS gates; the resarray and caparray samples have none
-CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_ ls
+# every layout: gates, MiM plates and resistor bars are checked
+CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_ prim_resarray_ prim_caparray_ ls ldo_
 
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc
 
-.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo cace cace-typical clean studies sweep crossings sketch
+.PHONY: all setup build test check-layout signoff signoff-prims signoff-ls signoff-ldo-parts signoff-ldo cace cace-typical clean studies sweep crossings sketch sketch-parts parts-runs
 
 all:
 	@$(call timed,$(MAKE) --no-print-directory setup,setup)
@@ -35,7 +35,7 @@ $(VENV)/.stamp:
 	touch $@
 
 # build
-build: build/prims.stamp build/sizing/sized.sp build/mag/ls.mag
+build: build/prims.stamp build/sizing/sized.sp build/mag/ls.mag build/ldo_parts.stamp
 
 build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 	rm -rf build/mag
@@ -50,6 +50,12 @@ build/prims.stamp: $(LEMGEN) layout/prims.tcl layout/benches.tcl $(SAMPLES)
 build/mag/ls.mag: build/prims.stamp build/netlist/ls.spice layout/ls.tcl $(LEMGEN)
 	$(MAGIC) layout/ls.tcl </dev/null > build/ls.log 2>&1 || { tail -n 20 build/ls.log; exit 1; }
 	grep '^ls: drew' build/ls.log
+
+# the regulator's parts, one cell each, from the netlist of the size table
+build/ldo_parts.stamp: build/prims.stamp build/netlist/ldo.spice layout/ldo.tcl $(LEMGEN)
+	$(MAGIC) layout/ldo.tcl </dev/null > build/ldo.log 2>&1 || { tail -n 20 build/ldo.log; exit 1; }
+	grep '^ldo: ' build/ldo.log
+	touch $@
 
 build/sizing/kit_params.txt: sizing/kit_params.sp sizing/studies/spiceinit
 	rm -rf build/sizing
@@ -75,6 +81,7 @@ check-layout: build
 	$(MAGIC) checker/gds.tcl </dev/null > build/gds.log 2>&1 || { tail -n 20 build/gds.log; exit 1; }
 	@fail=0; n=0; \
 	for prefix in $(CHECKED); do \
+	  ls build/gds/$$prefix*.gds >/dev/null 2>&1 || { echo "check-layout: no layout build/gds/$$prefix*.gds"; fail=1; continue; }; \
 	  for f in build/gds/$$prefix*.gds; do \
 	    n=$$((n + 1)); cell=$$(basename "$$f" .gds); \
 	    $(PYTHON_EXE) checker/check_layout.py "$$f" > "build/gds/$$cell.check" 2>&1; rc=$$?; \
@@ -86,13 +93,16 @@ check-layout: build
 	exit $$fail
 
 # sign-off
-signoff: signoff-prims signoff-ls signoff-ldo
+signoff: signoff-prims signoff-ls signoff-ldo-parts signoff-ldo
 
 signoff-prims: build
 	signoff run signoff/prims.toml
 
 signoff-ls: build
 	signoff run signoff/ls.toml
+
+signoff-ldo-parts: build
+	signoff run signoff/ldo_parts.toml
 
 signoff-ldo: build
 	signoff run signoff/ldo.toml
@@ -162,6 +172,31 @@ sketch: build
 	mkdir -p build/sketch
 	tclsh sizing/loop_sketch.tcl op build/netlist/ldo.spice -dir build/sketch > build/sketch/params.txt
 	tclsh sizing/loop_sketch.tcl loop build/sketch/params.txt -dir build/sketch
+
+# the sketch with the wiring capacitance of the extracted parts added, at
+# tt 27 C and at the corners where the pm, pm_no_load, pm_vddl and
+# gain_margin rows are least on the schematic, outside CI
+SKETCH_POINTS := tt_27:3.7:1.8 fs_m40:4.3:1.8 fs_125:4.3:1.8 fs_125:4.3:1.62 sf_m40:3.0:1.8
+
+sketch-parts: build
+	signoff extract signoff/ldo_parts.toml ldo_ota ldo_comp ldo_pass ldo_zero ldo_ss > /dev/null
+	@add="$$(python3 tools/wiring_caps.py build/extracted)" || { echo "$$add"; exit 1; }; \
+	echo "sketch-parts: added from the extracted parts: $$add"; \
+	for point in $(SKETCH_POINTS); do \
+	  IFS=: read corner vin vddl <<< "$$point"; dir=build/sketch_parts/$$corner-$$vin-$$vddl; mkdir -p $$dir; \
+	  tclsh sizing/loop_sketch.tcl op build/netlist/ldo.spice -corner $$corner -vin $$vin -vddl $$vddl \
+	    -loads "0 1e-4 0.02" -dir $$dir > $$dir/params.txt || exit 1; \
+	  echo "schematic:"; tclsh sizing/loop_sketch.tcl loop $$dir/params.txt -dir $$dir | grep pm_deg || exit 1; \
+	  echo "with the parts' wiring:"; tclsh sizing/loop_sketch.tcl loop $$dir/params.txt -dir $$dir -add "$$add" | grep pm_deg || exit 1; \
+	done
+
+# the regulator's benches at tt 27 C with the extracted parts in place of
+# their subcircuits, and their CPU seconds; reads the run folders of the
+# last signoff run of signoff/ldo.toml, outside CI (each run takes minutes)
+parts-runs: build
+	@test -d build/signoff/ldo/spec || { echo "parts-runs: no build/signoff/ldo/spec: run signoff run signoff/ldo.toml first"; exit 1; }
+	signoff extract signoff/ldo_parts.toml > /dev/null
+	python3 tools/parts_runs.py build/signoff/ldo/spec build/extracted build/parts_runs
 
 # size sweep, a score and not a gate
 sweep:

@@ -12,13 +12,21 @@ LAYERS = {
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
+    "res": (66, 13),
 }
 
 # conductors from li1 up, each touching the next
 STACK = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
           "met4": (71, 5), "met5": (72, 5)}
+
+# capm.10 (SkyWater SKY130 PDK, Periphery Rules, section capm.-, MiM
+# capacitor): capm must not straddle these. A capm wholly over a plane of one
+# passes, but a shape lying wholly under a capm still has its edge under it
+# and fails. The rule's exemption for capm over capm_2t.dg is not taken,
+# because lemgen draws no such layer.
+UNDER_CAPM = ["nwell", "diff", "tap", "poly", "li1", "met1"]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -90,16 +98,20 @@ class FlatCell:
             region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
             self.flat[name] = region.merged()
         self.sd = (self.flat["diff"] - self.flat["poly"]).merged()
+        self.ends = (self.flat["poly"] - self.flat["res"]).merged()
 
         # connectivity
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         deep = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
-                for name in ["diff", "tap", "poly", "licon"] + STACK}
+                for name in ["diff", "tap", "poly", "res", "licon"] + STACK}
         sd = deep["diff"] - deep["poly"]
         l2n.register(sd, "sd")
-        for region in [sd, deep["tap"], deep["poly"], deep["licon"]] + [deep[name] for name in STACK]:
+        # poly cut at each resistor body, else both ends of a bar are one net
+        poly = deep["poly"] - deep["res"]
+        l2n.register(poly, "poly_cut")
+        for region in [sd, deep["tap"], poly, deep["licon"]] + [deep[name] for name in STACK]:
             l2n.connect(region)
-        for lower in (sd, deep["tap"], deep["poly"], deep["li1"]):
+        for lower in (sd, deep["tap"], poly, deep["li1"]):
             l2n.connect(lower, deep["licon"])
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(deep[lower], deep[upper])
@@ -108,7 +120,7 @@ class FlatCell:
             l2n.connect(deep[metal], texts)
         l2n.extract_netlist()
         self.l2n = l2n
-        self.probe = {"sd": sd, "poly": deep["poly"]}
+        self.probe = {"sd": sd, "poly": poly}
 
     def net(self, layer, polygon):
         """(id, name) of the net under a polygon of the layer."""
@@ -138,14 +150,15 @@ def spread(polygons, axis):
     return max(values) - min(values) if values else 0
 
 
-def kinds(cell):
+def kinds(cell, rows):
     """Each gate with its polarity, and the tap rings of each polarity."""
     flat = cell.flat
     gates = (flat["poly"] & flat["diff"]).merged()
-    if gates.is_empty():
+    if gates.is_empty() and flat["capm"].is_empty() and not rows:
         missing = [layer_name(name) for name in ("diff", "poly") if flat[name].is_empty()]
         why = f" (no {' or '.join(missing)})" if missing else ""
-        raise CannotRun(f"{cell.top.name}: no MOS gate (poly over diff){why}")
+        raise CannotRun(f"{cell.top.name}: no MOS gate (poly over diff){why}, no MiM ({layer_name('capm')}) "
+                        f"and no resistor bar (poly under {layer_name('res')})")
 
     polarity = []
     for gate in gates.each():
@@ -294,11 +307,75 @@ def dummy_findings(cell, strips):
     return findings
 
 
+def resistor_rows(cell):
+    """Rows of resistor bars in order: (outline, [(body, role, end nets)])."""
+    bars = []
+    for body in (cell.flat["res"] & cell.flat["poly"]).merged().each():
+        box = body.bbox()
+        ends = list(cell.ends.interacting(db.Region(body)).each())
+        reach = db.Region([end.bbox() for end in ends]).bbox()
+        # a bar's ends lie above and below its body, or left and right of it
+        axis = 1 if ends and (reach.bottom < box.bottom or reach.top > box.top) else 0
+        ends.sort(key=lambda end: centre(end, axis))
+        nets = [cell.net("poly", end) for end in ends]
+        role = "dummy" if len({net for net, _ in nets}) == 1 else "signal"
+        span = (box.bottom, box.top) if axis == 1 else (box.left, box.right)
+        bars.append(((axis,) + span, body, role, [name for _, name in nets]))
+
+    rows = {}
+    for key, body, role, names in bars:
+        rows.setdefault(key, []).append((body, role, names))
+    ordered = []
+    for (axis, _, _), row in rows.items():
+        row.sort(key=lambda bar: centre(bar[0], 1 - axis))
+        region = db.Region([body for body, _, _ in row])
+        ordered.append((db.Polygon(region.bbox()), row))
+    ordered.sort(key=lambda entry: (entry[0].bbox().bottom, entry[0].bbox().left))
+    return ordered
+
+
+def resistor_findings(cell, rows):
+    findings = []
+    for outline, row in rows:
+        # as for gates, a lone signal bar needs no dummies, but a dummy at
+        # one end only means the other was lost
+        ends = {row[0][1], row[-1][1]}
+        if sum(role == "signal" for _, role, _ in row) < 2 and "dummy" not in ends:
+            continue
+        for end, (body, role, names) in (("first", row[0]), ("last", row[-1])):
+            if role == "dummy":
+                continue
+            if names:
+                why = f"its ends on nets {' and '.join(names)}"
+            else:
+                why = "no poly beyond its body"
+            findings.append(f"dummy missing: {cell.top.name}: resistor row at {cell.at(outline)}: "
+                            f"{end} bar at {cell.at(body)} is a signal bar ({why})")
+    return findings
+
+
+def mim_findings(cell, plates):
+    findings = []
+    for plate in plates:
+        region = db.Region(plate)
+        for name in UNDER_CAPM:
+            under = region & cell.flat[name]
+            inside = under.edges() - region.edges()
+            if inside.is_empty():
+                continue
+            where = cell.at(lowest(under.interacting(inside)))
+            findings.append(f"mim straddle: {cell.top.name}: capm at {cell.at(plate)} straddles "
+                            f"{layer_name(name)} at {where} (the capm must lie wholly inside "
+                            f"or wholly outside {name})")
+    return findings
+
+
 def run(argv):
     path, name, listing = arguments(argv)
     layout, top = read(path, name)
     cell = FlatCell(layout, top)
-    polarity, taps = kinds(cell)
+    rows = resistor_rows(cell)
+    polarity, taps = kinds(cell, rows)
 
     findings, ring_count = ring_findings(cell, polarity, taps)
 
@@ -309,13 +386,26 @@ def run(argv):
     strips.sort(key=lambda entry: (entry[0].bbox().bottom, entry[0].bbox().left))
     findings += dummy_findings(cell, strips)
 
+    plates = sorted(cell.flat["capm"].each(), key=lambda plate: (plate.bbox().bottom, plate.bbox().left))
+    findings += mim_findings(cell, plates)
+    findings += resistor_findings(cell, rows)
+
     if listing:
         for strip, ordered in strips:
             roles = " ".join(role for _, role, _, _, _ in ordered)
             print(f"strip at {cell.at(strip)}: {len(ordered)} gates: {roles}")
+        for plate in plates:
+            box = plate.bbox()
+            print(f"capm at {cell.at(plate)}: {box.width() * cell.dbu:.3f} x {box.height() * cell.dbu:.3f} um")
+        for outline, row in rows:
+            roles = " ".join(role for _, role, _ in row)
+            print(f"resistor row at {cell.at(outline)}: {len(row)} bars: {roles}")
     for line in findings:
         print(line)
-    print(f"checked {len(polarity)} gates in {ring_count} rings, {len(strips)} strips: "
+    plate_count = f", {len(plates)} capm plates" if plates else ""
+    bar_count = sum(len(row) for _, row in rows)
+    bar_count = f", {bar_count} resistor bars" if bar_count else ""
+    print(f"checked {len(polarity)} gates in {ring_count} rings, {len(strips)} strips{plate_count}{bar_count}: "
           f"{len(findings)} findings")
     return 1 if findings else 0
 

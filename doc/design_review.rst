@@ -510,9 +510,13 @@ pieces are on one net, in KLayout's extraction from diff up to met5. A
 diode-connected end finger is therefore a signal gate. A strip with one
 signal gate needs no dummy, but one that ends in a dummy at one side only
 is reported too, because lemgen draws dummies in pairs and a lone one means
-the other was lost. ``make check-layout`` runs it on the 37 samples with MOS
-gates and on ``ls``; the ``resarray`` and ``caparray`` samples hold none,
-and the checker refuses such a layout (exit 2).
+the other was lost. A row of resistor bars (poly under the resistor marker,
+bodies sharing their lower and upper edges) is held to the same rule, a bar
+being a dummy when both its ends are on one net. A MiM plate must lie wholly
+inside or wholly outside nwell, diff, tap, poly, li1 and met1 (capm.10).
+``make check-layout`` runs it on every built layout: the 51 samples, ``ls``
+and the eight parts of the regulator. A layout with no gate, no MiM and no
+resistor bar is refused (exit 2).
 
 The cases are Magic Tcl recipes in ``tests/cases/checker/`` that plan a
 ``mos`` sample with lemgen, edit its shapes and write a GDS; tests
@@ -775,20 +779,43 @@ build step 6d and L5 at its second; the others stand for the steps named.
        Tables below.
      - ``.ci/run`` pinned to 2 cores (below); tests ``runcost-*`` (the
        counting tool), ``cace-doc`` (the committed report names its run and
-       holds every row). The cost of an extracted regulator run is measured
-       at build step 9a.
+       holds every row). The cost of a regulator run with the parts
+       extracted was measured at build step 9a (``tools/parts_runs.py``,
+       tests ``partsruns-*``; design document, The regulator's benches with
+       the parts extracted): with Magic's R and C a run costs 6 to 139 times
+       its schematic run, 94 CPU s on average over the sign-off's 2,005 runs
+       against about 1.9, and with capacitance only 1.9 to 5.5 times at four
+       points. Open for build step 9b: the row ``ldo:pex:ldo`` on
+       ``signoff/pending`` says so.
    * - L2
      - The pass device of 40 fingers of 50 um breaks the latch-up rule.
      - high
      - Fingers of about 25 um in rows with tap rows between them (plan,
-       section 7).
-     - Not built yet: build step 9a.
+       section 7). Built at step 9a with the finger count raised in the size
+       table and W unchanged: MP has 100 fingers of 20 um in one ring on VIN,
+       which puts no point more than about 12 um from a tap, so no tap row is
+       needed inside it; M3/M4, MRD/MRS and the detector's mirrors have two
+       fingers. lemgen's refusal names LU.2 for n diffusion and LU.3 for p
+       diffusion.
+     - lemgen's ring check on every block of ``make build`` (a block that
+       breaks LU.2 or LU.3 is not drawn); tests ``checks-latchup-*``;
+       ``signoff run signoff/ldo_parts.toml`` (full DRC deck, LVS with sizes,
+       SIGNOFF PASS); ``make check-layout`` on the eight parts;
+       ``pass_quarter`` still cuts MP to a quarter (500 um in 25 fingers)
+       and builds.
    * - L3
      - A MiM over circuits breaks capm.10, which signoff's deck does not
        hold.
      - high
-     - The MiM beside the circuits; the project checks capm.10 itself.
-     - Not built yet: build steps 9a and 9b.
+     - The MiM beside the circuits; the project checks capm.10 itself. At
+       step 9a the MiM arrays of ``ldo_comp``, ``ldo_ss`` and ``ldo_por``
+       stand in the upper row over nothing, with no shield under them.
+     - ``make check-layout`` (finding "mim straddle") on every layout with a
+       MiM, with the cases ``mimdiff`` (a diffusion edge under a capm, must
+       fail), ``mimpoly``, ``mimmet1``, ``mimmos``, ``miminside``,
+       ``mimplane`` and ``mimclean``; the ``tool:`` row ``deck:capm.10`` on
+       ``signoff/pending``. The top cell's wiring under the MiM is build step
+       9b's.
    * - L4
      - The no-load current at the resistor-low crossing.
      - none
@@ -1117,3 +1144,123 @@ the detector's dividers and the soft start's sections. At twice the cost a
 run, the estimate for the extracted regulator of build step 9a (L1) doubles
 as well; the slower runs of ``make cace`` on the other cores may have added
 to these figures, which were not timed apart.
+
+Review of the regulator's parts
+-------------------------------
+
+The floorplan of the parts (design document, Layout of the regulator's parts,
+with its subsections) was reviewed by a reviewer who read only the
+specification (the locked limits of ``ldo`` and ``ls``), the plan and that
+section, and ran nothing. Findings P1 to P10, in the reviewer's order; the
+last column says what covers each now, or what is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - The margins with the parts' wiring come from the loop sketch, at
+       points where the rows are least on the schematic, and the section
+       explained the sketch's rise of 0.3 to 0.5 degrees by the added Cc,
+       which moves the zero by 0.36 % only.
+     - high
+     - The explanation was wrong and is replaced: with each addition alone
+       (tt 27 C, ``loop_sketch.tcl loop -add``), Rz's node (cbp) gives 0.2
+       to 0.3 degrees and Cc's 0.1; node a (ca) takes 2 to 4 dB of gain
+       margin and no phase. The sketch is within 5 degrees of the bench at
+       tt 27 C (test ``stb-sketch``); at the worst corners it reads 1.7 to
+       3.1 degrees above the bench. The ``stb`` bench itself was then run
+       with the parts' extracted netlists at the worst point of each margin
+       row and at tt 27 C: at 20 mA the margin falls by 2.3 to 2.7 degrees
+       (59.4 to 56.7 at fs -40 C, VIN 4.3 V), which the sketch, holding
+       capacitance only, does not show; 1.5 degrees of it is ``ldo_pass``'s
+       resistance. With no load nothing moves (51.9 and 48.7 degrees).
+     - ``tools/parts_runs.py --point`` (design document, The regulator's
+       benches with the parts extracted), outside CI; ``make sketch-parts``
+       (outside CI); every corner on the extracted top is build step 9b.
+   * - P2
+     - Node a and the pass gate will run between parts at the top level,
+       and no budget of their wiring capacitance exists.
+     - high
+     - Budget from the sketch at the points where gain margin and
+       pm_vddl are least: 200 fF more on node a than the parts' 58.6 fF
+       leaves 13.2 dB of gain margin at sf -40 C, VIN 3.0 V, 20 mA, and 500
+       fF leaves 8.5 dB against the stretch row's 10; 10 pF more on the pass
+       gate moves no phase margin by more than 0.6 degrees. Node a's top
+       wiring is held under 200 fF at build step 9b.
+     - Open: build step 9b (top cell and its extraction).
+   * - P3
+     - The planted faults follow the netlist into the layout; a fault that
+       opens the divider could pass LVS with the layout drawn from it.
+     - high
+     - The layout is drawn from the netlist that the size table writes, so
+       a patch of the table changes the layout too. ``divider_open`` and
+       ``no_guard_ring`` must patch the layout or the LVS netlist, and are
+       not built yet.
+     - ``no_miller``, ``kick_on`` and ``pass_quarter`` build and are caught
+       in ``signoff run signoff/ldo.toml``; ``divider_open_lvs``,
+       ``divider_open_vout`` and ``no_guard_ring`` stand on
+       ``signoff/pending`` for build step 9c.
+   * - P4
+     - The cost of a run with the parts extracted was not measured.
+     - high
+     - Measured: see L1 above.
+     - ``tools/parts_runs.py`` (tests ``partsruns-*``), table in Runs and
+       their cost.
+   * - P5
+     - The pass device's wiring drop is read at every temperature with the
+       same resistance, and the current-density ratings are the LEF's 90 C
+       figures.
+     - medium
+     - True: signoff's extraction writes plain resistors. Scaled by the
+       kit's tc1 of met3, the drop at sf 125 C is 23.9 mV against the
+       project's 20 mV. The ratings at 125 C and the currents in li1,
+       licon, mcon and via1 of the fingers nearest the pins are not checked.
+     - Test ``passwiring-hot`` (a listed miss); the ``tool:`` row
+       ``ldo_parts:spec:pass_wiring``; the rest open.
+   * - P6
+     - The loop near dropout (VIN 2.1 to 2.9 V, where only the fixed Rz
+       acts) is not run after the parts' wiring, which takes 3 to 5 dB of
+       gain margin.
+     - medium
+     - No bench runs ``stb`` below VIN 3.0 V; the specification's rows
+       start at 3.0 V.
+     - Open: not run.
+   * - P7
+     - LU.3 holds with about 3 um to spare in MP, and the p+ drain on VOUT
+       injects when VIN falls below VOUT.
+     - medium
+     - Every block is held to LU.2 and LU.3 by lemgen. No collector ring
+       about the pass device's nwell is drawn and no bench drives VIN
+       below VOUT with the well diode's current read.
+     - Tests ``checks-latchup-*``; the injection is open.
+   * - P8
+     - No met2 shield under the MiM, and the top's met1 could cross a MiM.
+     - medium
+     - The plan's shield was not drawn; Rz's node carries 232.5 fF of
+       bottom plate to the substrate, which the sketch holds. The capm.10
+       check runs on every layout, the top's included, when it is drawn.
+     - ``make check-layout`` ("mim straddle"); the shield is open.
+   * - P9
+     - The pair's wiring differs (d1 189.7 against d2 194.2 fF, INP 80.3
+       against INN 77.7 fF, INP alone to NB and node a), and the vout row
+       with mismatch was not run on the parts.
+     - low
+     - The centroid is shared (0.00 nm); the wiring is not mirrored.
+     - Test ``symmetry-ldo-ota-centroid``; ``symmetry-ldo-ota-wiring`` (a
+       listed miss); vout with mismatch after extraction is build step 9b.
+   * - P10
+     - The area row is out of reach, and the rules between parts (nwell
+       spacing between the VIN and VDDL domains, capm spacing) are not yet
+       checked.
+     - low
+     - The parts add up to 0.163 mm2 against 0.02 mm2; the row stands on
+       ``signoff/pending``. The rules between parts are checked when the
+       top is drawn.
+     - ``signoff run signoff/ldo_parts.toml`` (each part's area); open:
+       build step 9b.

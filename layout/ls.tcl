@@ -9,60 +9,6 @@ namespace eval ls {
     }
 }
 
-# the subcircuit's ports, pin directions and transistors from xschem's netlist
-proc ls::read_netlist {path cell} {
-    set f [open $path]
-    set text [string map [list "\n+" " "] [read $f]]
-    close $f
-    set ports {}
-    set dirs [dict create]
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            set inside [expr {$name eq $cell}]
-            if {$inside} { set ports $rest }
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp -nocase {^\.ends} $line]} break
-        if {[regexp {^\*\.PININFO\s+(.*)$} $line -> info]} {
-            foreach item $info {
-                lassign [split $item :] port dir
-                dict set dirs $port $dir
-            }
-            continue
-        }
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+(.*)$} \
-                  $line -> name d g s b kind params]} {
-            error "$path: no transistor of the kit in: $line"
-        }
-        set sizes [dict create]
-        foreach {key} {L W nf} {
-            if {![regexp "(?:^|\\s)$key=(\[0-9.eE+-\]+)(?:\\s|$)" $params -> value]} {
-                error "$path: $name has no plain $key= in: $line"
-            }
-            dict set sizes $key $value
-        }
-        if {![regexp {^[1-9][0-9]*$} [dict get $sizes nf]]} {
-            error "$path: $name has nf = [dict get $sizes nf], not a whole number of fingers"
-        }
-        # one unit draws one device
-        foreach key {m mult} {
-            if {[regexp "(?:^|\\s)$key=(\\S+)" $params -> value] && $value ne "1"} {
-                error "$path: $name has $key = $value; repeat the instance instead"
-            }
-        }
-        if {[dict exists $devices $name]} { error "$path: $name is given twice" }
-        dict set devices $name [dict create kind $kind nets [list D $d G $g S $s B $b] {*}$sizes]
-    }
-    if {![llength $ports]} { error "$path: no subcircuit $cell" }
-    if {![dict size $devices]} { error "$path: subcircuit $cell has no transistor" }
-    return [list $ports $dirs $devices]
-}
-
 # um to whole nm, on the grid
 proc ls::nm {um what} {
     set v [expr {round($um * 1000.0)}]
@@ -73,7 +19,10 @@ proc ls::nm {um what} {
 # rows of units from the netlist: {ports sides rows}
 proc ls::units {netlist} {
     variable floorplan
-    lassign [read_netlist $netlist ls] ports dirs devices
+    lassign [lemgen::netlist::read $netlist ls] ports dirs devices
+    dict for {name d} $devices {
+        if {[dict get $d type] ne "mos"} { error "$name of the netlist is no transistor" }
+    }
     set placed [concat [dict get $floorplan top] [dict get $floorplan bottom]]
     foreach name $placed {
         if {![dict exists $devices $name]} { error "floorplan names $name, which the netlist does not hold" }

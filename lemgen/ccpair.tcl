@@ -205,8 +205,13 @@ namespace eval lemgen::ccpair {
             lappend labels [list $net m1 [lindex $left 0] $jy0 [lindex $left 1] $jy1]
         }
 
+        lassign [lemgen::bbox $shapes] bx0 by0
+        set columns [dict create]
+        dict for {net cols} $jumpers {
+            dict set columns $net [lmap x [concat {*}$cols] {expr {$x - $bx0}}]
+        }
         lassign [lemgen::atorigin $shapes $labels] shapes labels
-        return [dict create params $params shapes $shapes labels $labels]
+        return [dict create params $params shapes $shapes labels $labels columns $columns]
     }
 
     proc netline {params} {

@@ -178,7 +178,7 @@ namespace eval lemgen {
         ndiff pdiff mvndiff mvpdiff psd nsd mvpsd mvnsd
         poly xhrpoly
         ndc pdc mvndc mvpdc psc nsc mvpsc mvnsc pc xpc
-        li mcon m1 v1 m2 m3 mimcap mimcc via3 m4}
+        li mcon m1 v1 m2 v2 m3 mimcap mimcc via3 m4}
 
     proc rank {type} {
         variable order

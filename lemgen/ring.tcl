@@ -114,24 +114,29 @@ namespace eval lemgen::ring {
 
     # latch-up distance (LU.2, LU.3)
     proc latchup {shapes hole} {
-        set bb [lemgen::bbox $shapes {ndiff pdiff mvndiff mvpdiff}]
-        if {$bb eq {}} { return 0 }
-        lassign $bb dx0 dy0 dx1 dy1
-        lassign $hole hx0 hy0 hx1 hy1
-        # max over the diffusion of the distance to the nearest hole edge,
-        # taken separately in x and y: the point nearest the hole's centre line
-        set far {}
-        foreach {d0 d1 h0 h1} [list $dx0 $dx1 $hx0 $hx1 $dy0 $dy1 $hy0 $hy1] {
-            set c [expr {($h0 + $h1) / 2.0}]
-            set p [expr {min(max($c, $d0), $d1)}]
-            lappend far [expr {min($p - $h0, $h1 - $p)}]
+        set worst 0
+        foreach {types rule} {{ndiff mvndiff} latchup_ptap_dist {pdiff mvpdiff} latchup_ntap_dist} {
+            set bb [lemgen::bbox $shapes $types]
+            if {$bb eq {}} continue
+            lassign $bb dx0 dy0 dx1 dy1
+            lassign $hole hx0 hy0 hx1 hy1
+            # max over the diffusion of the distance to the nearest hole
+            # edge, taken separately in x and y: the point nearest the
+            # hole's centre line
+            set far {}
+            foreach {d0 d1 h0 h1} [list $dx0 $dx1 $hx0 $hx1 $dy0 $dy1 $hy0 $hy1] {
+                set c [expr {($h0 + $h1) / 2.0}]
+                set p [expr {min(max($c, $d0), $d1)}]
+                lappend far [expr {min($p - $h0, $h1 - $p)}]
+            }
+            set dist [expr {min([lindex $far 0], [lindex $far 1])}]
+            set lim [lemgen::rule $rule]
+            if {$dist >= $lim} {
+                error "lemgen ring: diffusion lies [expr {round($dist)}] nm from the ring, at or beyond the $lim nm of [lemgen::rulename $rule]"
+            }
+            set worst [expr {max($worst, $dist)}]
         }
-        set dist [expr {min([lindex $far 0], [lindex $far 1])}]
-        set lim [lemgen::rule latchup_tap_dist]
-        if {$dist >= $lim} {
-            error "lemgen ring: diffusion lies [expr {round($dist)}] nm from the ring, at or beyond the $lim nm of [lemgen::rulename latchup_tap_dist]"
-        }
-        return $dist
+        return $worst
     }
 
     proc netlist {args} {

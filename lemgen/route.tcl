@@ -148,4 +148,125 @@ namespace eval lemgen::route {
             }
         }
     }
+
+    # metal 3 over a metal 2 strap, joined by via2 patches that Magic fills
+    # with as many cuts as fit; the metal 3 is kept inside the strap by half
+    # the extra spacing of met3, so that two straps at met2.2 stay legal.
+    # Patches and not one field along the strap, because Magic's resistance
+    # extraction takes a via2 area as a single piece of metal 2 and would
+    # leave the metal 3 above it out of the extracted netlist.
+    variable patch 1000
+    variable patchpitch 5000
+    proc stack {box} {
+        variable patch
+        variable patchpitch
+        if {[llength $box] != 4} { error "lemgen route: stack box '$box' is not {x0 y0 x1 y1}" }
+        foreach n {x0 y0 x1 y1} v $box { lemgen::need_coord route "stack box $n" $v }
+        lassign $box x0 y0 x1 y1
+        set in3 [lemgen::ongrid [expr {([lemgen::rule m3_space] - [lemgen::rule m2_space] + 1) / 2}]]
+        set in2 [expr {max($in3 + [lemgen::rule m3_via2_enc] - [lemgen::rule m2_via2_enc],
+                           [lemgen::rule m2_via2_enc1] - [lemgen::rule m2_via2_enc])}]
+        set least [expr {[lemgen::rule via2_size] + 2 * [lemgen::rule m2_via2_enc] + 2 * $in2}]
+        if {$x1 - $x0 < $least || $y1 - $y0 < $least} {
+            error "lemgen route: a strap of [expr {$x1 - $x0}] x [expr {$y1 - $y0}] nm takes no via2; it needs $least nm each way"
+        }
+        set m3 [list [expr {$x0 + $in3}] [expr {$y0 + $in3}] [expr {$x1 - $in3}] [expr {$y1 - $in3}]]
+        lassign $m3 a b c d
+        if {($c - $a) * ($d - $b) < [lemgen::rule m3_area]} {
+            error "lemgen route: the metal 3 of a strap of [expr {$x1 - $x0}] x [expr {$y1 - $y0}] nm is below [lemgen::rulename m3_area]"
+        }
+        set S {}
+        lemgen::rect S m3 {*}$m3
+        set v [list [expr {$x0 + $in2}] [expr {$y0 + $in2}] [expr {$x1 - $in2}] [expr {$y1 - $in2}]]
+        set axis [expr {$x1 - $x0 >= $y1 - $y0 ? 0 : 1}]
+        set from [lindex $v $axis]
+        set to [lindex $v [expr {$axis + 2}]]
+        set length [expr {max($patch, [lemgen::rule via2_size] + 2 * [lemgen::rule m2_via2_enc])}]
+        set count [expr {($to - $from - $length) / $patchpitch + 1}]
+        if {$count < 2} {
+            lemgen::rect S v2 {*}$v
+            return $S
+        }
+        set step [lemgen::floorgrid [expr {($to - $from - $length) / ($count - 1)}]]
+        for {set i 0} {$i < $count} {incr i} {
+            set a [expr {$i == $count - 1 ? $to - $length : $from + $i * $step}]
+            set piece $v
+            lset piece $axis $a
+            lset piece [expr {$axis + 2}] [expr {$a + $length}]
+            lemgen::rect S v2 {*}$piece
+        }
+        return $S
+    }
+
+    # a sheet of metal 4 over the metal 3 of a stacked strap, joined to it by
+    # via3 patches set between the via2 patches; the sheet reaches beyond the
+    # strap on one side (down or up) by the given length and keeps its other
+    # edge back by the spacing of wide met4 from the strap's own edge, so that
+    # the sheet of a strap beside it may reach the other way
+    proc sheet {box side reach} {
+        variable patch
+        variable patchpitch
+        if {[llength $box] != 4} { error "lemgen route: sheet box '$box' is not {x0 y0 x1 y1}" }
+        foreach n {x0 y0 x1 y1} v $box { lemgen::need_coord route "sheet box $n" $v }
+        if {$side ni {down up}} { error "lemgen route: sheet side '$side' is neither down nor up" }
+        lemgen::need_count route "sheet reach" $reach 0
+        lassign $box x0 y0 x1 y1
+        if {$x1 - $x0 < 2 * $patchpitch} {
+            error "lemgen route: a strap of [expr {$x1 - $x0}] nm is too short for a sheet; it needs [expr {2 * $patchpitch}] nm"
+        }
+        set in3 [lemgen::ongrid [expr {([lemgen::rule m3_space] - [lemgen::rule m2_space] + 1) / 2}]]
+        set back [expr {[lemgen::rule m4_wide_space] - [lemgen::rule m2_space] / 2}]
+        set v3 [expr {[lemgen::rule via3_size] + 2 * [lemgen::rule m3_via3_enc]}]
+        set e3 [expr {[lemgen::rule m3_via3_enc1] - [lemgen::rule m3_via3_enc]}]
+        set e4 [expr {[lemgen::rule m4_via3_enc] - [lemgen::rule m3_via3_enc]}]
+        if {$side eq "down"} {
+            set m4 [list [expr {$x0 + $in3}] [expr {$y0 - $reach}] [expr {$x1 - $in3}] [expr {$y1 - $back}]]
+        } else {
+            set m4 [list [expr {$x0 + $in3}] [expr {$y0 + $back}] [expr {$x1 - $in3}] [expr {$y1 + $reach}]]
+        }
+        set vy0 [expr {max($y0 + $in3 + $e3, [lindex $m4 1] + $e4)}]
+        set vy1 [expr {min($y1 - $in3 - $e3, [lindex $m4 3] - $e4)}]
+        if {$vy1 - $vy0 < $v3} {
+            error "lemgen route: a strap of [expr {$y1 - $y0}] nm leaves no room for via3 under its sheet"
+        }
+        set S {}
+        lemgen::rect S m4 {*}$m4
+        set from [expr {$x0 + $in3 + $e3 + $patchpitch / 2}]
+        set to [expr {$x1 - $in3 - $e3 - $patchpitch / 2}]
+        set length [expr {max($patch, $v3)}]
+        set count [expr {($to - $from - $length) / $patchpitch + 1}]
+        set step [lemgen::floorgrid [expr {$count > 1 ? ($to - $from - $length) / ($count - 1) : 0}]]
+        for {set i 0} {$i < $count} {incr i} {
+            set a [expr {$from + $i * $step}]
+            lemgen::rect S via3 $a $vy0 [expr {$a + $length}] $vy1
+        }
+        return $S
+    }
+
+    # via2 and via3 stacked on a metal 3 pad, centred on x y: metal 2 below,
+    # metal 4 above
+    proc stack23 {x y} {
+        need_point "via stack centre" [list $x $y]
+        set v2 [expr {[lemgen::rule via2_size] + 2 * [lemgen::rule m2_via2_enc]}]
+        set v3 [expr {[lemgen::rule via3_size] + 2 * [lemgen::rule m3_via3_enc]}]
+        set e2 [expr {[lemgen::rule m2_via2_enc1] - [lemgen::rule m2_via2_enc]}]
+        set e3 [expr {[lemgen::rule m3_via3_enc1] - [lemgen::rule m3_via3_enc]}]
+        set e4 [expr {[lemgen::rule m4_via3_enc] - [lemgen::rule m3_via3_enc]}]
+        set h2 [expr {$v2 / 2}]
+        set h3 [expr {$v3 / 2}]
+        # metal 3 and metal 4 pads of the least area, square
+        set side [expr {max($v3 + 2 * $e3, $v2 + 2 * ([lemgen::rule m3_via2_enc] - [lemgen::rule m2_via2_enc]))}]
+        while {$side * $side < [lemgen::rule m3_area]} { incr side [expr {2 * [lemgen::rule grid]}] }
+        set hp [expr {$side / 2}]
+        set side [expr {$v3 + 2 * $e4}]
+        while {$side * $side < [lemgen::rule m4_area]} { incr side [expr {2 * [lemgen::rule grid]}] }
+        set h4 [expr {$side / 2}]
+        set S {}
+        lemgen::rect S v2 [expr {$x - $h2}] [expr {$y - $h2}] [expr {$x + $h2}] [expr {$y + $h2}]
+        lemgen::rect S m2 [expr {$x - $h2 - $e2}] [expr {$y - $h2}] [expr {$x + $h2 + $e2}] [expr {$y + $h2}]
+        lemgen::rect S m3 [expr {$x - $hp}] [expr {$y - $hp}] [expr {$x + $hp}] [expr {$y + $hp}]
+        lemgen::rect S via3 [expr {$x - $h3}] [expr {$y - $h3}] [expr {$x + $h3}] [expr {$y + $h3}]
+        lemgen::rect S m4 [expr {$x - $h4}] [expr {$y - $h4}] [expr {$x + $h4}] [expr {$y + $h4}]
+        return $S
+    }
 }

@@ -28,7 +28,8 @@ namespace eval lemgen {
     defrule hv_ndiff_ptap_space 370 nm difftap.15b "spacing of n+ diff inside hvi to p+ tap"
 
     # latch-up (Magic's full rules; not in the periphery document)
-    defrule latchup_tap_dist 15000 nm LU.2 "distance of any diff to a tap of the opposite type (LU.2, LU.3)"
+    defrule latchup_ptap_dist 15000 nm LU.2 "distance of n+ diff to a p+ tap"
+    defrule latchup_ntap_dist 15000 nm LU.3 "distance of p+ diff to an n+ tap"
 
     # poly
     defrule poly_width      150 nm  poly.1a "width of poly; minimum gate length (1.8 V)"
@@ -78,6 +79,16 @@ namespace eval lemgen {
     defrule m2_via_enc1      85 nm  met2.5 "enclosure of via by met2 on two opposite sides"
     defrule m2_area       67600 nm2 met2.6 "area of met2"
 
+    defrule m2_wide        3000 nm  met2.3b "widest met2 that keeps the plain spacing met2.2"
+
+    # via2 and metal 3
+    defrule via2_size       200 nm  via2.1a "width of via2"
+    defrule m2_via2_enc      40 nm  via2.4  "enclosure of via2 by met2"
+    defrule m2_via2_enc1     85 nm  via2.4a "enclosure of via2 by met2 on two opposite sides"
+    defrule m3_via2_enc      65 nm  met3.4  "enclosure of via2 by met3"
+    defrule m3_area      240000 nm2 met3.6  "area of met3"
+    defrule m3_wide        3000 nm  met3.3d "widest met3 that keeps the plain spacing met3.2"
+
     # precision poly resistor (res_high_po)
     defrule res_width       350 nm  poly.1a  "width of a poly resistor body, along it as well as across (P+ poly.1a)"
     defrule xpc_length     2160 nm  licon.1c "length of the contact end of a poly resistor (licon.1c + li.5)"
@@ -98,6 +109,11 @@ namespace eval lemgen {
     defrule m3_capm_enc     140 nm  capm.3 "enclosure of capm by met3"
     defrule capm_via3_enc   140 nm  capm.4 "enclosure of via3 by capm"
     defrule capm_via3_space 140 nm  capm.5 "spacing of capm to via3"
+    defrule capm_via2_space 140 nm  capm.8 "spacing of capm to via2"
+    defrule capm_m3_space  1340 nm  capm.11 "spacing of capm to met3 that does not enclose it"
+    defrule m3_via3_enc1     90 nm  via3.5 "enclosure of via3 by met3 on two opposite sides"
+    defrule m4_area      240000 nm2 met4.4a "area of met4"
+    defrule m4_wide_space   400 nm  met4.5b "spacing of met4 wider than 3 um to other met4"
 
     proc rule {key} {
         variable rules

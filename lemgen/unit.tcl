@@ -1,5 +1,5 @@
 namespace eval lemgen::unit {
-    variable defaults {mos {} nets {} width 300}
+    variable defaults {mos {} nets {} width 300 stack 0}
 
     proc check {args} {
         variable defaults
@@ -31,6 +31,10 @@ namespace eval lemgen::unit {
             }
         }
         lemgen::route::need_trackwidth unit $width
+        lemgen::need_choice unit stack $stack {0 1}
+        if {$stack && [dict get $p mos strap] > [lemgen::rule m2_wide]} {
+            error "lemgen unit: a stacked strap of [dict get $p mos strap] nm is wider than the [lemgen::rule m2_wide] nm that keeps [lemgen::rulename m2_space] ([lemgen::rulename m2_wide])"
+        }
         return $p
     }
 
@@ -50,6 +54,9 @@ namespace eval lemgen::unit {
         set S [dict get $g shapes]
         set terms [dict create]
         foreach lb [dict get $g labels] { dict set terms [lindex $lb 0] [lrange $lb 2 end] }
+        if {$stack} {
+            foreach t {S D} { lappend S {*}[lemgen::route::stack [dict get $terms $t]] }
+        }
 
         # gate via inside the ring, counted in its hole
         lassign [dict get $terms G] gx0 gy0 gx1 gy1
@@ -104,7 +111,11 @@ namespace eval lemgen::unit {
         set dx [expr {-[lindex $body 0]}]
         set S [lemgen::move $S $dx [expr {-$edge}]]
         set pins [lmap pin $pins {list [lindex $pin 0] [expr {[lindex $pin 1] + $dx}]}]
-        return [dict create params $p shapes $S pins $pins bbox [lemgen::bbox $S] \
+        set straps [dict create]
+        foreach t {S D} {
+            dict set straps $t [lrange [lindex [lemgen::move [list [concat m2 [dict get $terms $t]]] $dx [expr {-$edge}]] 0] 1 end]
+        }
+        return [dict create params $p shapes $S pins $pins bbox [lemgen::bbox $S] straps $straps \
                     kind $kind ring $ringkind netline [lemgen::mos::netline $mos \
                     [lmap t {D G S B} {dict get $nets $t}]]]
     }

@@ -3,10 +3,11 @@ namespace eval sketch {
     variable root [file dirname $here]
     variable loads {0 1e-4 1e-3 0.02}
     variable usage {usage: tclsh sizing/loop_sketch.tcl op NETLIST ?-corner C? ?-vin V? ?-vddl V? ?-loads LIST? ?-dir DIR?
-       tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
+       tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}? ?-add {NAME VALUE ...}?
 op writes the sketch's element values at each load (PARAMS); loop prints its
-phase margin, gain margin, unity-gain frequency, poles and zeros. Exit 0 when
-it ran, 2 when it cannot run.}
+phase margin, gain margin, unity-gain frequency, poles and zeros, with -set
+replacing and -add adding to an element's value. Exit 0 when it ran, 2 when
+it cannot run.}
 
     # element values of the sketch; units are siemens, ohms and farads
     variable elements {
@@ -66,10 +67,10 @@ it ran, 2 when it cannot run.}
         m4 xdut.xota.xm4 pfet_g5v0d10v5
         mc1 xdut.xota.xmc1 nfet_g5v0d10v5
         mc2 xdut.xota.xmc2 nfet_g5v0d10v5
-        mz xdut.xota.xmz pfet_g5v0d10v5
+        mz xdut.xcomp.xmz pfet_g5v0d10v5
         m6 xdut.xota.xm6 pfet_g5v0d10v5
         m7 xdut.xota.xm7 nfet_g5v0d10v5
-        mp xdut.xmp      pfet_g5v0d10v5
+        mp xdut.xpass.xmp pfet_g5v0d10v5
     }
     variable quantities {gm gds cgg cgs cgd cdd capbd cgdo cgso id}
 
@@ -377,6 +378,7 @@ it ran, 2 when it cannot run.}
         set vddl 1.8
         set dir build/sketch
         set changes {}
+        set additions {}
         foreach {key value} $args {
             switch -- $key {
                 -corner { set corner $value }
@@ -389,9 +391,10 @@ it ran, 2 when it cannot run.}
                     set loads $value
                 }
                 -dir { set dir $value }
-                -set {
-                    if {[catch {dict size $value}]} { fail "-set wants name and value pairs" }
-                    set changes $value
+                -set - -add {
+                    if {[catch {dict size $value}]} { fail "$key wants name and value pairs" }
+                    foreach {name v} $value { if {![number $v]} { fail "$key: $name '$v' is not a number" } }
+                    if {$key eq "-set"} { set changes $value } else { set additions $value }
                 }
                 default { fail "unknown option '$key'\n$usage" }
             }
@@ -408,6 +411,10 @@ it ran, 2 when it cannot run.}
                     foreach {name value} $changes {
                         if {![dict exists $e $name]} { fail "-set: no element '$name'" }
                         dict set e $name $value
+                    }
+                    foreach {name value} $additions {
+                        if {![dict exists $e $name]} { fail "-add: no element '$name'" }
+                        dict set e $name [expr {[dict get $e $name] + $value}]
                     }
                     report [format "%s, VIN %s V, VDDL %s V, %g A" $corner $vin $vddl $iload] \
                         [loop $e $dir sketch[incr i]]

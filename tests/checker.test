@@ -30,14 +30,16 @@ proc checker_last {out} {
     return [lindex [split $out \n] end]
 }
 
-set checker_kinds {^(ring open|ring well|ring oxide|dummy missing): }
+set checker_kinds {^(ring open|ring well|ring oxide|dummy missing|mim straddle): }
 
-# finding lines, gate and strip locations left out, each kind once
+# finding lines, locations and the numbers of unlabelled nets left out,
+# each kind once
 proc checker_findings {out} {
     set found {}
     foreach line [split $out \n] {
         if {[regexp $::checker_kinds $line]} {
             regsub -all {at \([-0-9.]+, [-0-9.]+\) um} $line at line
+            regsub -all {\$[0-9]+} $line {$n} line
             lappend found $line
         }
     }
@@ -61,11 +63,12 @@ test checker-gds-unwritable "gds.tcl into a folder that takes no file: exit 1, s
     list $status [regexp -inline -line {^gds: writing .* failed$} $out]
 } -match glob -result {1 {{gds: writing /proc/*.gds failed}}}
 
-# one Magic run for every case; damage.tcl and rings.tcl hold shared procs
+# one Magic run for every case; damage.tcl, rings.tcl, mim.tcl and res.tcl
+# hold shared procs
 set script ""
 foreach recipe [lsort [glob -directory $checker_cases *.tcl]] {
     set case [file rootname [file tail $recipe]]
-    if {$case in {damage rings}} continue
+    if {$case in {damage rings mim res}} continue
     append script [string map [list CASE $case RECIPE $recipe] {
         if {[catch {source RECIPE} err]} { puts "CASE failed: $err" }
     }]
@@ -84,6 +87,20 @@ proc checker_case {case} {
 
 proc checker_end {case} {
     if {[regexp -line "^checker case $case: end gate at (.*)\$" [lindex $::checker_magic 1] -> at]} {
+        return $at
+    }
+    return "no location from the recipe"
+}
+
+proc checker_capm {case} {
+    if {[regexp -line "^checker case $case: first capm at (.*)\$" [lindex $::checker_magic 1] -> at]} {
+        return $at
+    }
+    return "no location from the recipe"
+}
+
+proc checker_bar {case} {
+    if {[regexp -line "^checker case $case: end bar at (.*)\$" [lindex $::checker_magic 1] -> at]} {
         return $at
     }
     return "no location from the recipe"
@@ -186,6 +203,32 @@ foreach {case status last found} {
     piece1065nm 1 {checked 4 gates in 1 rings, 1 strips: 4 findings}
         {{ring oxide: checker_piece1065nm: thick-oxide n gate at: the p+ tap ring outside nwell at round it is thin-oxide at (no hvi 75/20 on its tap there)}}
     piece1060nm 0 {checked 4 gates in 1 rings, 1 strips: 0 findings} {}
+    mimdiff 1 {checked 0 gates in 0 rings, 0 strips, 2 capm plates: 1 findings}
+        {{mim straddle: checker_mimdiff: capm at straddles diff 65/20 at (the capm must lie wholly inside or wholly outside diff)}}
+    mimpoly 1 {checked 0 gates in 0 rings, 0 strips, 2 capm plates: 1 findings}
+        {{mim straddle: checker_mimpoly: capm at straddles poly 66/20 at (the capm must lie wholly inside or wholly outside poly)}}
+    mimmet1 1 {checked 0 gates in 0 rings, 0 strips, 2 capm plates: 2 findings}
+        {{mim straddle: checker_mimmet1: capm at straddles met1 68/20 at (the capm must lie wholly inside or wholly outside met1)}}
+    miminside 1 {checked 0 gates in 0 rings, 0 strips, 2 capm plates: 1 findings}
+        {{mim straddle: checker_miminside: capm at straddles li1 67/20 at (the capm must lie wholly inside or wholly outside li1)}}
+    mimplane 0 {checked 0 gates in 0 rings, 0 strips, 4 capm plates: 0 findings} {}
+    mimclean 0 {checked 0 gates in 0 rings, 0 strips, 16 capm plates: 0 findings} {}
+    mimmos 1 {checked 4 gates in 1 rings, 1 strips, 1 capm plates: 5 findings}
+        {{mim straddle: checker_mimmos: capm at straddles diff 65/20 at (the capm must lie wholly inside or wholly outside diff)}
+         {mim straddle: checker_mimmos: capm at straddles li1 67/20 at (the capm must lie wholly inside or wholly outside li1)}
+         {mim straddle: checker_mimmos: capm at straddles met1 68/20 at (the capm must lie wholly inside or wholly outside met1)}
+         {mim straddle: checker_mimmos: capm at straddles poly 66/20 at (the capm must lie wholly inside or wholly outside poly)}
+         {mim straddle: checker_mimmos: capm at straddles tap 65/44 at (the capm must lie wholly inside or wholly outside tap)}}
+    resclean 0 {checked 0 gates in 1 rings, 0 strips, 6 resistor bars: 0 findings} {}
+    resfirst 1 {checked 0 gates in 1 rings, 0 strips, 6 resistor bars: 1 findings}
+        {{dummy missing: checker_resfirst: resistor row at: first bar at is a signal bar (its ends on nets $n and $n)}}
+    reslast 1 {checked 0 gates in 1 rings, 0 strips, 6 resistor bars: 1 findings}
+        {{dummy missing: checker_reslast: resistor row at: last bar at is a signal bar (its ends on nets $n and $n)}}
+    resturned 1 {checked 0 gates in 1 rings, 0 strips, 6 resistor bars: 1 findings}
+        {{dummy missing: checker_resturned: resistor row at: last bar at is a signal bar (its ends on nets $n and $n)}}
+    reslone 0 {checked 0 gates in 1 rings, 0 strips, 1 resistor bars: 0 findings} {}
+    resonedummy 1 {checked 0 gates in 1 rings, 0 strips, 2 resistor bars: 1 findings}
+        {{dummy missing: checker_resonedummy: resistor row at: first bar at is a signal bar (its ends on nets R1A and R1B)}}
 } {
     test checker-case-$case "case $case: exit $status, [expr {$status ? "its findings" : "no finding"}]" -body {
         lassign [checker_run [checker_case $case]] code out
@@ -211,6 +254,48 @@ test checker-where-piece1065nm "case piece1065nm: the finding names the thin pie
     list $code [expr {$px < $gx}] [expr {$py == $ry}]
 } -result {1 1 1}
 
+# the straddled unit, from the recipe's own shapes
+foreach case {mimdiff mimpoly miminside} {
+    test checker-where-$case "case $case: the finding names the first unit's capm" -body {
+        lassign [checker_run [checker_case $case]] code out
+        set at [checker_capm $case]
+        list $code [string match "*: capm at $at straddles *" $out] $at
+    } -match glob -result {1 1 {(*) um}}
+}
+
+# the end bar, from the recipe's own shapes
+foreach case {resfirst reslast resturned} {
+    test checker-where-$case "case $case: the finding names the end bar's location" -body {
+        lassign [checker_run [checker_case $case]] code out
+        set at [checker_bar $case]
+        list $code [string match "*bar at $at is a signal bar*" $out] $at
+    } -match glob -result {1 1 {(*) um}}
+}
+
+# caparray samples: one capm plate a unit, dummies included
+foreach row [sampletable tests/cases/prims/caparray.txt] {
+    set name [dict get $row name]
+    set dummies [dict get $row dummies]
+    set plates [expr {([dict get $row rows] + 2 * $dummies) * ([dict get $row cols] + 2 * $dummies)}]
+    test checker-sample-prim_caparray_$name "prim_caparray_$name: no finding, exit 0, $plates capm plates" -body {
+        lassign [checker_run [file join $checker_out gds prim_caparray_$name.gds]] status out
+        list $status $out
+    } -result [list 0 "checked 0 gates in 0 rings, 0 strips, $plates capm plates: 0 findings"]
+}
+
+# resarray samples: one row of the segments with the dummies at both ends
+foreach row [sampletable tests/cases/prims/resarray.txt] {
+    set name [dict get $row name]
+    set dummies [lrepeat [dict get $row dummies] dummy]
+    set roles [concat $dummies [lrepeat [tcl::mathop::+ {*}[dict get $row counts]] signal] $dummies]
+    set bars [llength $roles]
+    test checker-sample-prim_resarray_$name "prim_resarray_$name: no finding, exit 0, $bars resistor bars" -body {
+        lassign [checker_run [file join $checker_out gds prim_resarray_$name.gds] --list] status out
+        list $status {*}[split $out \n]
+    } -match glob -result [list 0 "resistor row at * $bars bars: $roles" \
+                               "checked 0 gates in 1 rings, 0 strips, $bars resistor bars: 0 findings"]
+}
+
 # cannot run
 set checker_made [checker_exec $checker_python -c {
 import sys
@@ -220,15 +305,19 @@ layout = db.Layout()
 layout.create_cell("first")
 layout.create_cell("second")
 layout.write(sys.argv[2])
-} [checker_case empty] [checker_case two]]
-test checker-made "a layout with no cell and one with two top cells are written" -body {
+layout = db.Layout()
+bare = layout.create_cell("bare")
+bare.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+bare.shapes(layout.layer(66, 13)).insert(db.Box(0, 2000, 350, 3000))
+layout.write(sys.argv[3])
+} [checker_case empty] [checker_case two] [checker_case bare]]
+test checker-made "a layout with no cell, one with two top cells and one with no device are written" -body {
     set checker_made
 } -result {0 {}}
 foreach {case arguments want} [list \
     missing  [list [checker_case missing]]                          {*: no such file} \
     garbled  [list [file join $checker_cases garbled.txt]]          {*: not a GDS file} \
-    caparray [list [file join $checker_out gds prim_caparray_min.gds]] {prim_caparray_min: no MOS gate *} \
-    resarray [list [file join $checker_out gds prim_resarray_min.gds]] {prim_resarray_min: no MOS gate *} \
+    bare     [list [checker_case bare]]                             {bare: no MOS gate (poly over diff) (no diff 65/20 or poly 66/20), no MiM (capm 89/44) and no resistor bar (poly under res 66/13)} \
     implants [list [checker_case implants]]                         {*lies under both nsdm and psdm alike*} \
     notop    [list [checker_case single] nocell]                    {*: no cell nocell} \
     empty    [list [checker_case empty]]                            {*: no top cell} \
@@ -247,6 +336,12 @@ foreach {case options status want} [list \
         {{strip at * 18 gates: dummy signal * signal dummy} {checked 18 gates in 1 rings, 1 strips: 0 findings}} \
     damage [list input=[checker_case noleft]] 1 \
         {{dummy missing: checker_noleft: *} {checked 4 gates in 1 rings, 1 strips: 1 findings}} \
+    mim    [list input=[checker_case mimdiff] list=1] 1 \
+        {{capm at * 5.000 x 5.000 um} {capm at * 5.000 x 5.000 um} {mim straddle: checker_mimdiff: *}
+         {checked 0 gates in 0 rings, 0 strips, 2 capm plates: 1 findings}} \
+    res    [list input=[checker_case reslast] list=1] 1 \
+        {{resistor row at * 6 bars: dummy signal signal signal signal signal} {dummy missing: checker_reslast: *}
+         {checked 0 gates in 1 rings, 0 strips, 6 resistor bars: 1 findings}} \
 ] {
     test checker-klayout-$case "klayout -b -r, $case: exit $status" -body {
         set defines {}

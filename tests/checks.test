@@ -87,6 +87,17 @@ test checks-latchup-limit "latch-up distance at exactly 15 um fails, 5 nm less p
          [lemgen::ring::latchup {{ndiff 0 0 29990 29990}} {0 0 29990 29990}]
 } -match glob -result {*LU.2* 14995.0}
 
+test checks-latchup-p "a p diffusion too far from its ring names LU.3, the n-tap rule" -body {
+    list [errof {lemgen::ring::latchup {{mvpdiff 0 0 30000 30000}} {0 0 30000 30000}}] \
+         [errof {lemgen::sample::plan prim_x {kind pfet_g5v0d10v5 w 35000 l 500 nf 80}}]
+} -match glob -result {{*15000 nm of LU.3} {*15000 nm of LU.3}}
+test checks-latchup-both "n and p diffusion in one hole: the farther of the two, in both orders" -body {
+    set hole {0 0 40000 40000}
+    set n {mvndiff 0 0 40000 2000}
+    set p {mvpdiff 0 0 40000 6000}
+    list [lemgen::ring::latchup [list $n $p] $hole] [lemgen::ring::latchup [list $p $n] $hole]
+} -result {6000 6000}
+
 # picking least and greatest: both orders
 test checks-bbox-order "bbox is the same whichever shape comes first" -body {
     set a {m1 0 0 10 10}

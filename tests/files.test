@@ -18,8 +18,8 @@ test files-cells "signoff/prims.toml lists exactly the 51 sample cells of the ta
 
 proc pcheck {args} { runcmd python3 tools/pending_check.py {*}$args }
 set pc tests/cases/pending
-test files-pending-project "every stretch row of prims, ldo and ls is built or pending" -body {
-    lindex [pcheck signoff/pending signoff/prims.toml signoff/ldo.toml signoff/ls.toml] 0
+test files-pending-project "every stretch row of prims, ldo, its parts and ls is built or pending" -body {
+    lindex [pcheck signoff/pending signoff/prims.toml signoff/ldo_parts.toml signoff/ldo.toml signoff/ls.toml] 0
 } -result 0
 test files-pending-missing "a stretch row with no bench and no pending row fails" -body {
     pcheck $pc/pending_empty $pc/stretch.toml

@@ -99,7 +99,7 @@ proc plainop {corner vin} {
     lappend lines {*}[corners::includes $corner] ".include [file normalize $::ldonet]" \
         "VIN vin 0 $vin" "VREF vref 0 0.9" "VDDL vddl 0 1.8" "Xdut vin vout vout 0 vref vddl vddl ldo" \
         "ILOAD vout 0 0.02" ".control" "op" "print all" \
-        "print @r.xdut.xdiv.xr2_1.x0.rbody\[i\] @r.xdut.xrl1.x0.rbody\[i\]" ".endc" ".end"
+        "print @r.xdut.xdiv.xr2_1.x0.rbody\[i\] @r.xdut.xdiv.xrl1.x0.rbody\[i\]" ".endc" ".end"
     set f [open $dir/plain.sp w]
     puts $f [join $lines \n]
     close $f
@@ -127,9 +127,9 @@ test ldo-op-kcl "the tool's currents keep Kirchhoff's law at tt 27 C: tail, seco
     set plain [plainop tt_27 3.7]
     set tool [toolop tt_27 3.7]
     foreach name {xm1 xm2 xmcd xm5 xm6 xm7} { set i($name) [expr {abs([lindex [dict get $tool xdut.xota.$name] 0])}] }
-    set pass [expr {abs([lindex [dict get $tool xdut.xmp] 0])}]
+    set pass [expr {abs([lindex [dict get $tool xdut.xpass.xmp] 0])}]
     set divider [expr {abs([dict get $plain {@r.xdut.xdiv.xr2_1.x0.rbody[i]}])}]
-    set minimum [expr {abs([dict get $plain {@r.xdut.xrl1.x0.rbody[i]}])}]
+    set minimum [expr {abs([dict get $plain {@r.xdut.xdiv.xrl1.x0.rbody[i]}])}]
     set tail [expr {$i(xm1) + $i(xm2) + $i(xmcd)}]
     set load [expr {0.02 + $divider + $minimum}]
     puts [format "ldo: tail %.4g / %.4g A, M6 %.4g / M7 %.4g A, pass %.6g / %.6g A" $tail $i(xm5) $i(xm6) $i(xm7) $pass $load]
@@ -139,7 +139,7 @@ test ldo-op-kcl "the tool's currents keep Kirchhoff's law at tt 27 C: tail, seco
 
 # vout at the crossings, against the locked limits
 foreach {case arguments want} {
-    tight     {-limits tests/cases/ldo/limits_tight.toml}  {1 {*vout_v 1.7995 NOT MET*}}
+    tight     {-limits tests/cases/ldo/limits_tight.toml}  {1 {*vout_v 1.7997 NOT MET*}}
     nomax     {-limits tests/cases/ldo/limits_nomax.toml}  {2 {ldo_op: limits file tests/cases/ldo/limits_nomax.toml: row vout has no numeric min and max}}
     nolimits  {-limits tests/cases/ldo/no_such.toml}       {2 {ldo_op: limits file tests/cases/ldo/no_such.toml: cannot be read}}
     novout    {-bench tests/cases/ldo/bench_novout.sp}     {2 {ldo_op: no vout_v at ss_m40, res and cap low, VIN 3.0 V, VDDL 1.62 V}}

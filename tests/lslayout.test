@@ -77,11 +77,11 @@ test lslayout-nosize "a transistor line with no plain W fails" -body {
     errof {ls::units $path}
 } -match glob -result {*: MLNA has no plain W= in: XMLNA *}
 
-test lslayout-resistor "a line that is no kit transistor fails" -body {
+test lslayout-resistor "a line that is no kit device fails" -body {
     set path [lsnetlist resistor {XMLK {RX OUT y 1k
 XMLK}}]
     errof {ls::units $path}
-} -match glob -result {*: no transistor of the kit in: RX OUT y 1k}
+} -match glob -result {*: no device of the kit in: RX OUT y 1k}
 
 test lslayout-twice "a transistor the floorplan places twice fails" -body {
     set saved $ls::floorplan
@@ -114,13 +114,13 @@ XMLK OUT y GND GND}}]
     errof {ls::units $path}
 } -match glob -result {*: MLK is given twice}
 
-test lslayout-empty "a subcircuit with no transistor fails" -body {
+test lslayout-empty "a subcircuit with no device fails" -body {
     set path [file join $::lsdir empty.spice]
     set f [open $path w]
     puts $f ".subckt ls VIN VDDL EN OUT OUTB GND\n.ends"
     close $f
     errof {ls::units $path}
-} -match glob -result {*: subcircuit ls has no transistor}
+} -match glob -result {*: subcircuit ls has no device}
 
 test lslayout-nocell "a netlist without the subcircuit fails" -body {
     set path [lsnetlist nocell {{.subckt ls } {.subckt other }}]

@@ -148,3 +148,32 @@ test stb-netlist-junctions "every MOS line of the regulator's netlist carries ad
     }
     list [expr {$mos > 0}] $bad
 } -result {1 {}}
+
+# the sketch's -add option (make sketch-parts adds the parts' wiring with it):
+# adding X to an element gives what -set of its value plus X gives
+set addparams [file join [tcltest::temporaryDirectory] stb_add.txt]
+set addrc [catch {exec tclsh sizing/loop_sketch.tcl op build/netlist/ldo.spice -loads 0.02 -dir build/tests/stb_add > $addparams 2>@1}]
+proc addrun {args} {
+    lassign [runcmd tclsh sizing/loop_sketch.tcl loop $::addparams -dir build/tests/stb_add {*}$args] status out
+    list $status [lindex [split $out \n] 0]
+}
+test stb-add-same-as-set "-add {cg 1e-12} prints what -set of cg plus 1 pF prints" -body {
+    if {$addrc} { return "op did not run" }
+    set cg [dict get [lindex [sketch::readparams $addparams] 0 4] cg]
+    set added [addrun -add {cg 1e-12}]
+    set set [addrun -set [list cg [expr {$cg + 1e-12}]]]
+    set plain [addrun]
+    list [expr {$added eq $set}] [expr {$added ne $plain}] [lindex $added 0]
+} -result {1 1 0}
+test stb-add-zero "-add {ca 0} changes nothing" -body {
+    expr {[addrun -add {ca 0}] eq [addrun]}
+} -result 1
+foreach {case add want} {
+    name   {cx 1e-15}     {loop_sketch: -add: no element 'cx'}
+    number {ca abc}       {loop_sketch: -add: ca 'abc' is not a number}
+    odd    {ca 1e-15 cg}  {loop_sketch: -add wants name and value pairs}
+} {
+    test stb-add-bad-$case "-add with a bad $case: exit 2" -body {
+        addrun -add $add
+    } -result [list 2 $want]
+}

@@ -20,11 +20,11 @@ proc caps {path} {
 
 # the worst relative difference between a capacitance and its counterpart
 # with A and B exchanged, and the pair it belongs to.
-proc asymmetry {capmap} {
+proc asymmetry {capmap {swap {DA DB DB DA GA GB GB GA}}} {
     set worst 0.0
     set where none
     dict for {key value} $capmap {
-        set other [lsort [string map {DA DB DB DA GA GB GB GA} $key]]
+        set other [lsort [lmap net $key { expr {[dict exists $swap $net] ? [dict get $swap $net] : $net} }]]
         if {$other eq $key} continue
         set twin [expr {[dict exists $capmap $other] ? [dict get $capmap $other] : 0.0}]
         set diff [expr {abs($value - $twin) / max($value, $twin)}]
@@ -36,8 +36,8 @@ proc asymmetry {capmap} {
     return [list $worst $where]
 }
 
-proc symmetric {capmap} {
-    lassign [asymmetry $capmap] worst where
+proc symmetric {capmap {swap {DA DB DB DA GA GB GB GA}}} {
+    lassign [asymmetry $capmap $swap] worst where
     return [format "%s %.4f %s" [expr {$worst <= 0.01 ? "same" : "differ"}] $worst $where]
 }
 
@@ -77,3 +77,42 @@ foreach cell $ccells {
         lindex [symmetric [caps build/extracted/$cell.spice]] 0
     } -result same
 }
+
+# the input pair of the regulator's amplifier, in its part: gates on INP and
+# INN, drains on d1 and d2. With R+C extraction a net comes in pieces
+# (NET__...), which are summed here.
+proc netcaps {path} {
+    set out {}
+    dict for {key value} [caps $path] {
+        set nets [lsort [lmap net $key { regsub {__.*$} $net {} }]]
+        if {[llength [lsort -unique $nets]] < 2} continue
+        dict set out $nets [expr {([dict exists $out $nets] ? [dict get $out $nets] : 0.0) + $value}]
+    }
+    return $out
+}
+test symmetry-netcaps "pieces of one net are summed and a net's own pieces dropped" -body {
+    set path [tcltest::makeFile "C1 d1__a GND 1e-15\nC2 d1__b GND 2e-15\nC3 d1__a d1__b 5e-15\n" pieces.spice]
+    set out [netcaps $path]
+    list [dict keys $out] [format %.3g [dict get $out {GND d1}]]
+} -result {{{GND d1}} 3e-15}
+set pairswap {d1 d2 d2 d1 INP INN INN INP}
+test symmetry-pair-swap "the pair's check with d1 3 % above d2 differs, and with d2 3 % above d1" -body {
+    list [symmetric {{GND d1} 1.03e-15 {GND d2} 1e-15} $pairswap] \
+         [symmetric {{GND d1} 1e-15 {GND d2} 1.03e-15} $pairswap]
+} -result {{differ 0.0291 GND d1 ~ GND d2} {differ 0.0291 GND d1 ~ GND d2}}
+set otarc [catch {exec signoff extract signoff/ldo_parts.toml ldo_ota 2>@1} otamsg]
+test symmetry-ldo-ota-extract "signoff extract writes the amplifier part's netlist and GDS" -body {
+    list $otarc [file exists build/extracted/ldo_ota.gds]
+} -result {0 1}
+test symmetry-ldo-ota-centroid "ldo_ota: the gates on INP and on INN share one centroid" -body {
+    set python /opt/eda/bin/python
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python $::env(PYTHON_EXE) }
+    lassign [runcmd $python tools/centroid.py build/extracted/ldo_ota.gds INP INN] status out
+    puts "symmetry: ldo_ota: [lindex [split $out \n] end]"
+    list $status [lindex [split $out \n] end]
+} -match glob -result {0 {centroid distance * nm (limit 5 nm): pass}}
+test symmetry-ldo-ota-wiring "ldo_ota: the wiring capacitances of d1, INP and of d2, INN agree within 1 %" -body {
+    set result [symmetric [netcaps build/extracted/ldo_ota.spice] $pairswap]
+    puts "symmetry: ldo_ota: $result"
+    lindex $result 0
+} -result same

@@ -1,7 +1,7 @@
 source [file join $::root xschem gen_ldo.tcl]
 
 set ldonet build/netlist/ldo.spice
-set ldocells {ldo ldo_bias ldo_ota ldo_zero ldo_div ldo_por ls}
+set ldocells {ldo ldo_bias ldo_ota ldo_comp ldo_ss ldo_zero ldo_div ldo_pass ldo_por ls}
 
 proc readtext {path} {
     set f [open $path]
@@ -92,7 +92,9 @@ test xschem-subckts "ldo.spice: the subcircuits and port orders of the reference
     list [lsort [dict keys $net]] $out
 } -result [list [lsort $ldocells] [list \
     ldo {VIN VOUT VSNS GND VREF EN VDDL} ldo_bias {VDDL EN OFF NB GND RT} \
-    ldo_ota {VIN GND INP INN OUT NB ZG BOOST} ldo_zero {VIN G ZG GND} ldo_div {VSNS FB GND} \
+    ldo_ota {VIN GND INP INN OUT A NB BOOST} ldo_comp {VIN GND A ZG G} \
+    ldo_ss {VIN GND VREF FB NB ON RST RSTB G SREF SFB BOOST} ldo_zero {VIN G ZG GND} \
+    ldo_div {VSNS VOUT FB GND} ldo_pass {VIN G ON VOUT} \
     ldo_por {VIN VDDL VREF NB OFF ON RT RST RSTB GND} ls {VIN VDDL EN OUT OUTB GND}]]
 
 # device counts from the size table

@@ -13,18 +13,18 @@ Exit 0 when every held device keeps the limit (or every crossing meets the vout 
     # devices that are not held to the saturation margin, by hierarchical path
     # (a pattern for a whole cell), and why
     variable exempt {
-        xdut.xmp         "pass device: in triode at the dropout point by design; the dropout row holds it"
+        xdut.xpass.xmp   "pass device: in triode at the dropout point by design; the dropout row holds it"
         xdut.xbias.xmen  "switch: on in triode while EN is high"
         xdut.xbias.xmip  "inverter: a logic gate"
         xdut.xbias.xmin  "inverter: a logic gate"
         xdut.xbias.xmoff "switch: off while EN is high"
-        xdut.xota.xmz    "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
+        xdut.xcomp.xmz   "zero resistor: a MOS in triode with no DC current; the stb bench holds the loop"
         xdut.xzero.xmr   "replica of the pass device: in the pass device's state, triode at the dropout point"
-        xdut.xmpu        "switch: the pass gate's pull-up, off while EN is high"
+        xdut.xpass.xmpu  "switch: the pass gate's pull-up, off while EN is high"
         xdut.xls.*       "level shifter: logic gates and a latch, each in one state or the other"
         xdut.xzero.xmrs  "zero drive: below VIN of about 2.9 V its sink leaves saturation by design and MZ turns off; the loop there is held by the low-VIN study of the design document"
-        xdut.xms?        "soft start: switches of the reset, off while released"
-        xdut.xmb?        "boost control: logic levels; the boost is off at DC"
+        xdut.xss.xms?    "soft start: switches of the reset, off while released"
+        xdut.xss.xmb?    "boost control: logic levels; the boost is off at DC"
         xdut.xota.xmb?   "boost: off at DC, where sref is at VREF"
         xdut.xpor.xmqd   "detector: switch of the VIN divider, on while EN is high"
         xdut.xpor.xmqah  "detector: hysteresis switch, off while released"

@@ -43,7 +43,7 @@ def read_pending(path):
 ANALOG_CHECKS = {"lock", "drc", "lvs", "pex", "lef", "spec", "rebuilt", "goals", "faults"}
 
 # pending rows of the project's own, outside any configuration
-OWN = {"cace", "views", "mc200", "next"}
+OWN = {"cace", "views", "mc200", "next", "deck"}
 
 
 def check(pending, configs):

@@ -13,15 +13,15 @@ namespace eval ldo {
         {MCD       nfet_g5v0d10v5    1.75  1    1  1}
         {MNB       nfet_g5v0d10v5    10    2    1  1}
         {{MPB1 MPB2} pfet_g5v0d10v5  4     2    1  1}
-        {{M3 M4}   pfet_g5v0d10v5    8     4    1  1}
+        {{M3 M4}   pfet_g5v0d10v5    8     4    2  1}
         {M5        nfet_g5v0d10v5    50    2    1  1}
         {M6        pfet_g5v0d10v5    40    1    1  1}
         {M7        nfet_g5v0d10v5    400   2    8  1}
         {MZ        pfet_g5v0d10v5    1     8    1  1}
         {MR        pfet_g5v0d10v5    1     0.5  1  1}
-        {{MRD MRS} nfet_g5v0d10v5    2     2    1  1}
+        {{MRD MRS} nfet_g5v0d10v5    2     2    2  1}
         {{MD1 MD2} pfet_g5v0d10v5    4     1    1  1}
-        {MP        pfet_g5v0d10v5    2000  0.5  40 1}
+        {MP        pfet_g5v0d10v5    2000  0.5  100 1}
         {MPU       pfet_g5v0d10v5    4     0.5  1  1}
         {MLIN      nfet_01v8         1     0.15 1  1}
         {MLIP      pfet_01v8         2     0.15 1  1}
@@ -45,12 +45,12 @@ namespace eval ldo {
         {MQAH      nfet_g5v0d10v5    2     0.5  1  1}
         {{MQA1 MQA2 MQE1 MQE2} nfet_g5v0d10v5 100 0.5 4 1}
         {{MQAT MQET} nfet_g5v0d10v5  20    4    1  1}
-        {{MQAV MQAW} pfet_01v8       8     4    1  1}
-        {{MQEV MQEW} pfet_g5v0d10v5  8     4    1  1}
+        {{MQAV MQAW} pfet_01v8       8     4    2  1}
+        {{MQEV MQEW} pfet_g5v0d10v5  8     4    2  1}
         {{MQAS MQES} nfet_g5v0d10v5  14    4    1  1}
         {{MQAZ MQEZ} nfet_g5v0d10v5  1     1    1  1}
         {MQRN      nfet_g5v0d10v5    3     2    1  1}
-        {{MQRD MQRW} pfet_g5v0d10v5  1     2    1  1}
+        {{MQRD MQRW} pfet_g5v0d10v5  1     2    2  1}
         {MQRU      pfet_g5v0d10v5    1     0.5  1  1}
         {{MQRA MQRE MQRK MQIN} nfet_g5v0d10v5 1 0.5 1 1}
         {MQIP      pfet_g5v0d10v5    2     0.5  1  1}
@@ -126,26 +126,53 @@ namespace eval ldo {
         }
         ldo_ota {
             ports {VIN inout left  GND inout left  INP in left  INN in left
-                   OUT out right  NB in left  ZG in left  BOOST in left}
+                   OUT out right  A out right  NB in left  BOOST in left}
             parts {
                 M1   {d1 INP s GND}
                 M2   {d2 INN s GND}
                 MC1  {a1 vc d1 GND}
-                MC2  {a vc d2 GND}
+                MC2  {A vc d2 GND}
                 MCD  {vc vc s GND}
                 MNB  {pb NB GND GND}
                 MPB1 {pb pb VIN VIN}
                 MPB2 {vc pb VIN VIN}
                 M3   {a1 a1 VIN VIN}
-                M4   {a a1 VIN VIN}
+                M4   {A a1 VIN VIN}
                 M5   {s NB GND GND}
-                M6   {OUT a VIN VIN}
+                M6   {OUT A VIN VIN}
                 M7   {OUT NB GND GND}
-                RZ   {a c GND}
-                MZ   {a ZG c VIN}
-                CC   {OUT c}
                 MBS  {s BOOST bs GND}
                 MBC  {bs NB GND GND}
+            }
+        }
+        ldo_comp {
+            ports {VIN inout left  GND inout left  A inout left  ZG in left  G inout right}
+            parts {
+                RZ   {A c GND}
+                MZ   {A ZG c VIN}
+                CC   {G c}
+            }
+        }
+        ldo_ss {
+            ports {VIN inout left  GND inout left  VREF in left  FB inout left  NB in left
+                   ON in left  RST in left  RSTB in left  G inout right  SREF out right
+                   SFB out right  BOOST out right}
+            parts {
+                RSS  {VREF SREF GND}
+                CSS  {SREF GND}
+                RSF  {SFB FB GND}
+                CSF  {SFB FB}
+                MSV  {SREF RSTB VIN VIN}
+                MSF  {SFB RSTB VIN VIN}
+                MSG  {G RSTB VIN VIN}
+                MSZ  {FB RST GND GND}
+                MBQ  {bq SREF VREF GND}
+                MBN  {bqn NB GND GND}
+                MBD  {bqn bqn VIN VIN}
+                MBP  {bq bqn VIN VIN}
+                MBR  {bq ON VIN VIN}
+                MBI  {BOOST bq GND GND}
+                MBJ  {BOOST bq VIN VIN}
             }
         }
         ldo_por {
@@ -197,10 +224,18 @@ namespace eval ldo {
             }
         }
         ldo_div {
-            ports {VSNS in left  FB out right  GND inout left}
+            ports {VSNS in left  VOUT inout left  FB out right  GND inout left}
             parts {
                 R2 {VSNS FB GND}
                 R1 {FB GND GND}
+                RL {VOUT GND GND}
+            }
+        }
+        ldo_pass {
+            ports {VIN inout left  G in left  ON in left  VOUT out right}
+            parts {
+                MPU  {G ON VIN VIN}
+                MP   {VOUT G VIN VIN}
             }
         }
         ldo {
@@ -209,28 +244,13 @@ namespace eval ldo {
             parts {
                 xls   {ls VIN VDDL EN on off GND}
                 xbias {ldo_bias VDDL EN off nb GND rt}
-                MPU   {g on VIN VIN}
                 xpor  {ldo_por VIN VDDL VREF nb off on rt rst rstb GND}
-                RSS   {VREF sref GND}
-                CSS   {sref GND}
-                RSF   {sfb fb GND}
-                CSF   {sfb fb}
-                MSV   {sref rstb VIN VIN}
-                MSF   {sfb rstb VIN VIN}
-                MSG   {g rstb VIN VIN}
-                MSZ   {fb rst GND GND}
-                MBQ   {bq sref VREF GND}
-                MBN   {bqn nb GND GND}
-                MBD   {bqn bqn VIN VIN}
-                MBP   {bq bqn VIN VIN}
-                MBR   {bq on VIN VIN}
-                MBI   {boost bq GND GND}
-                MBJ   {boost bq VIN VIN}
-                xota  {ldo_ota VIN GND sref sfb g nb zg boost}
+                xss   {ldo_ss VIN GND VREF fb nb on rst rstb g sref sfb boost}
+                xota  {ldo_ota VIN GND sref sfb g a nb boost}
+                xcomp {ldo_comp VIN GND a zg g}
                 xzero {ldo_zero VIN g zg GND}
-                xdiv  {ldo_div VSNS fb GND}
-                MP    {VOUT g VIN VIN}
-                RL    {VOUT GND GND}
+                xdiv  {ldo_div VSNS VOUT fb GND}
+                xpass {ldo_pass VIN g on VOUT}
             }
         }
     }

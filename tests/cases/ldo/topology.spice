@@ -13,29 +13,60 @@ XM8 NB NB GND GND [fet M8]
 XMOFF NB OFF GND GND [fet MOFF]
 .ends ldo_bias
 
-.subckt ldo_ota VIN GND INP INN OUT NB ZG BOOST
+.subckt ldo_ota VIN GND INP INN OUT A NB BOOST
 XM1 d1 INP s GND [fet M1]
 XM2 d2 INN s GND [fet M2]
 * cascodes on the pair, their gate one diode above the tail, fed from VIN
 XMC1 a1 vc d1 GND [fet MC1]
-XMC2 a vc d2 GND [fet MC2]
+XMC2 A vc d2 GND [fet MC2]
 XMCD vc vc s GND [fet MCD]
 XMNB pb NB GND GND [fet MNB]
 XMPB1 pb pb VIN VIN [fet MPB1]
 XMPB2 vc pb VIN VIN [fet MPB2]
 XM3 a1 a1 VIN VIN [fet M3]
-XM4 a a1 VIN VIN [fet M4]
+XM4 A a1 VIN VIN [fet M4]
 XM5 s NB GND GND [fet M5]
 * more tail while the soft start runs
 XMBS s BOOST bs GND [fet MBS]
 XMBC bs NB GND GND [fet MBC]
-XM6 OUT a VIN VIN [fet M6]
+XM6 OUT A VIN VIN [fet M6]
 XM7 OUT NB GND GND [fet M7]
-* Miller compensation across the second stage: Rz then Cc
-[chain RZ a c GND]
-XMZ a ZG c VIN [fet MZ]
-[units CC OUT c]
 .ends ldo_ota
+
+* Miller compensation across the second stage, from node a to the pass
+* gate: Rz then Cc, with MZ across Rz
+.subckt ldo_comp VIN GND A ZG G
+[chain RZ A c GND]
+XMZ A ZG c VIN [fet MZ]
+[units CC G c]
+.ends ldo_comp
+
+* soft start: an RC section on each input of the pair, both charged to VIN
+* and fb held at 0 while reset is held; the pass gate held at VIN while
+* reset is held; tail boost while sref is a threshold above VREF
+.subckt ldo_ss VIN GND VREF FB NB ON RST RSTB G SREF SFB BOOST
+XMSG G RSTB VIN VIN [fet MSG]
+[chain RSS VREF SREF GND]
+[units CSS SREF GND]
+[chain RSF SFB FB GND]
+[units CSF SFB FB]
+XMSV SREF RSTB VIN VIN [fet MSV]
+XMSF SFB RSTB VIN VIN [fet MSF]
+XMSZ FB RST GND GND [fet MSZ]
+XMBQ bq SREF VREF GND [fet MBQ]
+XMBN bqn NB GND GND [fet MBN]
+XMBD bqn bqn VIN VIN [fet MBD]
+XMBP bq bqn VIN VIN [fet MBP]
+XMBR bq ON VIN VIN [fet MBR]
+XMBI BOOST bq GND GND [fet MBI]
+XMBJ BOOST bq VIN VIN [fet MBJ]
+.ends ldo_ss
+
+* the pass device and its pull-up, which holds the gate at VIN while EN is low
+.subckt ldo_pass VIN G ON VOUT
+XMPU G ON VIN VIN [fet MPU]
+XMP VOUT G VIN VIN [fet MP]
+.ends ldo_pass
 
 * the enable level shifter: EN from VDDL to VIN, OUT held low while EN is low
 .subckt ls VIN VDDL EN OUT OUTB GND
@@ -61,9 +92,11 @@ XMD1 zd zd VIN VIN [fet MD1]
 XMD2 ZG ZG zd VIN [fet MD2]
 .ends ldo_zero
 
-.subckt ldo_div VSNS FB GND
+* the divider, and the minimum load on VOUT
+.subckt ldo_div VSNS VOUT FB GND
 [chain R2 VSNS FB GND]
 [chain R1 FB GND GND]
+[chain RL VOUT GND GND]
 .ends ldo_div
 
 * power-on detector: a fault on a low VIN (with hysteresis) or a low VDDL,
@@ -112,30 +145,10 @@ XMQIP RST RSTB VIN VIN [fet MQIP]
 xls VIN VDDL EN on off GND ls
 xbias VDDL EN off nb GND rt ldo_bias
 xpor VIN VDDL VREF nb off on rt rst rstb GND ldo_por
-* the pass gate held at VIN while EN is low or reset is held
-XMPU g on VIN VIN [fet MPU]
-XMSG g rstb VIN VIN [fet MSG]
-* soft start: an RC section on each input of the pair, both charged to VIN
-* and fb held at 0 while reset is held
-[chain RSS VREF sref GND]
-[units CSS sref GND]
-[chain RSF sfb fb GND]
-[units CSF sfb fb]
-XMSV sref rstb VIN VIN [fet MSV]
-XMSF sfb rstb VIN VIN [fet MSF]
-XMSZ fb rst GND GND [fet MSZ]
-* tail boost while sref is a threshold above VREF
-XMBQ bq sref VREF GND [fet MBQ]
-XMBN bqn nb GND GND [fet MBN]
-XMBD bqn bqn VIN VIN [fet MBD]
-XMBP bq bqn VIN VIN [fet MBP]
-XMBR bq on VIN VIN [fet MBR]
-XMBI boost bq GND GND [fet MBI]
-XMBJ boost bq VIN VIN [fet MBJ]
-xota VIN GND sref sfb g nb zg boost ldo_ota
+xss VIN GND VREF fb nb on rst rstb g sref sfb boost ldo_ss
+xota VIN GND sref sfb g a nb boost ldo_ota
+xcomp VIN GND a zg g ldo_comp
 xzero VIN g zg GND ldo_zero
-xdiv VSNS fb GND ldo_div
-XMP VOUT g VIN VIN [fet MP]
-* minimum load on VOUT
-[chain RL VOUT GND GND]
+xdiv VSNS VOUT fb GND ldo_div
+xpass VIN g on VOUT ldo_pass
 .ends ldo

@@ -20,8 +20,10 @@ shifter.
 | `ccpair`, `mirror` | built; 9 samples of each over the four device kinds pass DRC and LVS in the same run |
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
-| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies; the load step's undershoot is missed and pending with three recorded attempts, and the recovery from a sag of VIN into dropout (row `sag_peak`) is missed and pending until an anti-windup of the pass gate is built; the layout is not built yet |
-| routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel |
+| `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies; the load step's undershoot is missed and pending with three recorded attempts, and the recovery from a sag of VIN into dropout (row `sag_peak`) is missed and pending until an anti-windup of the pass gate is built |
+| `ldo` parts | `layout/ldo.tcl` draws the eight parts of the regulator (`ldo_pass`, `ldo_ota`, `ldo_comp`, `ldo_zero`, `ldo_bias`, `ldo_div`, `ldo_ss`, `ldo_por`) from the netlist's sizes, each the layout of the schematic subcircuit of the same name; `signoff run signoff/ldo_parts.toml` ends SIGNOFF PASS (DRC, LVS, extraction, and the rows `pass_wiring` and `div_ratio` on the extracted parts at all fifteen corners); `signoff/pending` holds `ldo_parts:spec:pass_wiring` (the extraction gives the wiring no temperature coefficient: about 23.9 mV at 125 C by hand against the project's 20 mV) and, in `ldo:pex:ldo`, the cost of a regulator run with the parts extracted (about 94 CPU s against the plan's 1.9); the top cell is not built yet |
+| routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel; met3 over a met2 strap joined by via2 patches, a met4 sheet over it, and a via2 and via3 stack |
+| blocks: `block`, `netlist` | built; a resistor array, a MiM array, a `ccpair` and a `mirror` as channel blocks in their rings, and the reader of xschem's netlist that both layout scripts use |
 | `ls` | schematic and layout; `layout/ls.tcl` draws it from the netlist's sizes with `unit` and `channel`, and `signoff run signoff/ls.toml` holds the extracted netlist to every row at all fifteen corners and 40 samples, with the fault `ls_pmos_4x` caught |
 
 Everything not built or not met is a row of `signoff/pending`, which CI prints.
@@ -47,10 +49,10 @@ Everything not built or not met is a row of `signoff/pending`, which CI prints.
     make test    # all tests; the last line is "N passed, N failed"
 
 Both do all the set-up they need on a fresh machine. Other targets: `make setup`,
-`make build`, `make check-layout` (the layout checker on every built layout with
-MOS gates), `make signoff`, `make studies` (the small ngspice studies behind the
+`make build`, `make check-layout` (the layout checker on every built layout),
+`make signoff`, `make studies` (the small ngspice studies behind the
 design review record), `make sweep` (a wider size sweep, a score and not a
-gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner, outside CI; report in `build/cace/runs/RUN_*/summary.md` and, committed with the run it names, in the report "cace datasheet of ldo on the schematic" in `doc/`; log in `build/cace/cace.log`; one parameter at a time), `make cace-typical` (the rows that `make test` compares with signoff, at tt 27 C alone, in `build/cace-typical`), `make clean`.
+gate), `make crossings` (the vout bench at the corner crossings), `make sketch` (the loop's small-signal sketch at tt 27 C), `make sketch-parts` (the sketch with the extracted parts' wiring capacitance at tt 27 C and the corners where the margins are least, outside CI), `make parts-runs` (the regulator's benches at tt 27 C with the extracted parts in place of their subcircuits, and their CPU seconds, from the run folders of the last `signoff run signoff/ldo.toml`, outside CI; minutes a run), `make cace` (the cace datasheet `cace/ldo.yaml` on the schematic at every corner, outside CI; report in `build/cace/runs/RUN_*/summary.md` and, committed with the run it names, in the report "cace datasheet of ldo on the schematic" in `doc/`; log in `build/cace/cace.log`; one parameter at a time), `make cace-typical` (the rows that `make test` compares with signoff, at tt 27 C alone, in `build/cace-typical`), `make clean`.
 
 ## Using the primitives
 
@@ -128,16 +130,16 @@ its label is, numbered in the order given.
 
 | folder | holds |
 |---|---|
-| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `route.tcl`, `unit.tcl`, `channel.tcl`, `sample.tcl` |
-| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
+| `lemgen/` | the Tcl package: `rules.tcl` (every rule number, with its name in the SkyWater SKY130 periphery rules), `kinds.tcl`, `geom.tcl`, `strip.tcl`, `mos.tcl`, `ccpair.tcl`, `mirror.tcl`, `resarray.tcl`, `caparray.tcl`, `ring.tcl`, `route.tcl`, `unit.tcl`, `channel.tcl`, `block.tcl`, `netlist.tcl`, `sample.tcl` |
+| `layout/` | Magic scripts that draw cells: `prims.tcl` draws the primitive samples, `ls.tcl` the level shifter into `build/mag/ls.mag`, `ldo.tcl` the regulator's parts into `build/mag/ldo_*.mag`, `sweep.tcl` a wider sweep; `benches.tcl` (tclsh) writes the `res` and `cap` decks from the samples' netlists |
 | `signoff/` | sign-off configurations, the locked limits files, and `pending` |
 | `tests/` | `all.tcl` (tcltest runner) and `*.test`; `cases/` holds inputs written here (sample tables, bad tables, pending-check cases, shifted-pair recipes for the centroid check, mirror netlists for the ratio check, netlists for the bench writer); `faults/` holds planted faults as patches; `misses` lists known failing cases |
-| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner, and the loop over the corner crossings that `ldo_op.tcl` and `ls_crossings.tcl` share), `run_cost.py` (the runs and seconds a run of each bench, from a sign-off's run folders), `op_fallback.py` (the bench runs whose operating point came from ngspice's transient fallback, from a sign-off's run logs) |
-| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_zero`, `ldo_div`, the power-on detector `ldo_por`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
-| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
+| `tools/` | the project's own checks: `pending_check.py` (the pending list against the configurations), `centroid.py` (gate-area centroids of a pair, from a GDS), `mirror_ratio.tcl` (a mirror's current ratio in ngspice at tt 27 C), `ldo_op.tcl` (the regulator's operating points: the headroom at VIN 2.0 V, the device table, the crossings), `corners.tcl` (the model files of each corner, and the loop over the corner crossings that `ldo_op.tcl` and `ls_crossings.tcl` share), `run_cost.py` (the runs and seconds a run of each bench, from a sign-off's run folders), `op_fallback.py` (the bench runs whose operating point came from ngspice's transient fallback, from a sign-off's run logs), `pass_wiring.py` (the wiring resistance of the extracted pass part and the drop it gives), `wiring_caps.py` (the extracted parts' wiring capacitance on the loop sketch's nodes), `parts_runs.py` (the regulator's benches at tt 27 C with the extracted parts in place of their subcircuits, and their CPU seconds) |
+| `xschem/` | `gen_ldo.tcl`, the size table and topology of the regulator, and the schematics and symbols it writes (`ldo`, `ldo_bias`, `ldo_ota`, `ldo_comp`, `ldo_ss`, `ldo_zero`, `ldo_div`, `ldo_pass`, the power-on detector `ldo_por`, and the level shifter `ls`), which `make build` writes again when the table changes; `tb/`, the testbenches from which `make build` writes the signoff decks; `xschemrc` |
+| `sizing/` | `kit_params.sp` (kit parameters into `build/sizing/kit_params.txt`), `size_ldo.tcl` and `targets.txt` (the first sizing cut into `build/sizing/`); `loop_sketch.tcl`, the loop's small-signal sketch (`op NETLIST` writes its element values from ngspice's operating point at each load, `loop PARAMS ?-set {NAME VALUE ...}? ?-add {NAME VALUE ...}?` prints its phase margin, gain margin, poles and zeros); `studies/`, small ngspice decks behind the design review record |
 | `doc/` | `design_review.rst`, the review table: every finding with its severity, fix and the test or run that covers it; `sizing.md`, the first sizing cut; `design.md`, the regulator's design; `cace_ldo.md`, the summary of the last `make cace`; `soft_start_study.md`, the design study that chose the soft start |
 | `cace/` | the cace datasheet `ldo.yaml` (the ldo rows of the locked limits at all fifteen corners) and four small scripts: `benches.py` copies each bench of `xschem/tb` with the models, the ldo netlist and the temperature that signoff would add in its own deck header, and writes a corner library with the project's resistor and capacitor corners; `figures.py` hands the benches' printed figures to cace in SI units. `run.py` starts cace's command line so that it writes its threads' stacks on SIGTERM or SIGUSR1, and `watch.py` runs it with its output in `build/cace/cace.log`, stops a run that has run no process and written nothing for 5 minutes (cace stopped that way when two parameters ran their user script at once, so `make cace` runs one parameter at a time) and starts it once more; a second such run fails `make cace`. With `--typical PARAMETER ...`, `benches.py` also writes a datasheet of those rows at tt 27 C alone. `make test` holds cace's figures at tt 27 C to signoff's within 1 % and runs `make cace-typical` first when its report is missing or older than the benches |
-| `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, and end dummies, read from a GDS); `gds.tcl` writes the GDS of every built layout |
+| `checker/` | `check_layout.py`, the layout checker (closed tap rings of the gate's kind, the ring's nwell under a p gate and the ring's oxide, end dummies of transistor strips and resistor rows, and capm.10: no MiM across an edge of nwell, diff, tap, poly, li1 or met1, read from a GDS); `gds.tcl` writes the GDS of every built layout |
 | `build/` | everything generated (not committed) |
 
 ## The project's own tools
@@ -154,7 +156,10 @@ cannot finish.
     python3 tools/pending_check.py PENDING CONFIG.toml [CONFIG.toml ...]
     python3 tools/run_cost.py FOLDER [FOLDER ...]
     tclsh sizing/loop_sketch.tcl op NETLIST ?-corner C? ?-vin V? ?-vddl V? ?-loads LIST? ?-dir DIR?
-    tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}?
+    tclsh sizing/loop_sketch.tcl loop PARAMS ?-dir DIR? ?-set {NAME VALUE ...}? ?-add {NAME VALUE ...}?
+    python3 tools/pass_wiring.py NETLIST [CURRENT]
+    python3 tools/wiring_caps.py FOLDER
+    python3 tools/parts_runs.py RUNS EXTRACTED OUT [--point BENCH/RUN ...]
     tclsh xschem/gen_ldo.tcl ?DIR?
     tclsh tools/ls_crossings.tcl NETLIST ?-bench DECK? ?-dir RUNDIR?
     tclsh tools/ls_wiring.tcl EXTRACTED ?-nets NETS? ?-schematic NETLIST? ?-corner C? ?-vin V? ?-bench DECK? ?-dir RUNDIR?

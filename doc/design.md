@@ -163,65 +163,65 @@ and the test `ldo-doc` holds this copy to the tool's output.
 | xbias.xmen | pfet_01v8 | 10 | 0.5 | 1 | 6.840 | 1.800 | 0.006 | 0.693 | 7.32 |
 | xbias.xm8 | nfet_g5v0d10v5 | 100 | 2 | 2 | 5.046 | 0.770 | 0.770 | 0.053 | 93.46 |
 | xbias.xmoff | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.770 | 0.037 | 0.00 |
-| xmpu | pfet_g5v0d10v5 | 4 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.042 | 0.00 |
 | xpor.xmqd | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.836 | 3.700 | 0.003 | 1.623 | 0.18 |
 | xpor.xmqah | nfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 0.336 | 0.042 | 0.00 |
 | xpor.xmqa1 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.519 | 0.733 | 2.668 | 0.045 | 10.67 |
-| xpor.xmqa2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.000 | 0.132 | 0.274 | 0.045 | 0.00 |
+| xpor.xmqa2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.000 | 0.132 | 0.296 | 0.045 | 0.00 |
 | xpor.xmqat | nfet_g5v0d10v5 | 20 | 4 | 1 | 0.519 | 0.770 | 1.032 | 0.058 | 9.48 |
-| xpor.xmqav | pfet_01v8 | 8 | 4 | 1 | 0.000 | 0.494 | 0.494 | 0.040 | 0.00 |
-| xpor.xmqaw | pfet_01v8 | 8 | 4 | 1 | 0.000 | 0.494 | 1.800 | 0.040 | 0.00 |
+| xpor.xmqav | pfet_01v8 | 8 | 4 | 2 | 0.000 | 0.473 | 0.473 | 0.040 | 0.00 |
+| xpor.xmqaw | pfet_01v8 | 8 | 4 | 2 | 0.000 | 0.473 | 1.800 | 0.040 | 0.00 |
 | xpor.xmqas | nfet_g5v0d10v5 | 14 | 4 | 1 | 0.000 | 0.770 | 0.000 | 0.058 | 0.00 |
 | xpor.xmqaz | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.000 | 0.037 | 0.00 |
-| xpor.xmqe1 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.501 | 0.610 | 3.234 | 0.044 | 9.87 |
-| xpor.xmqe2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.011 | 0.434 | 2.332 | 0.044 | 0.22 |
+| xpor.xmqe1 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.501 | 0.610 | 3.234 | 0.044 | 9.86 |
+| xpor.xmqe2 | nfet_g5v0d10v5 | 100 | 0.5 | 4 | 0.011 | 0.434 | 2.346 | 0.044 | 0.23 |
 | xpor.xmqet | nfet_g5v0d10v5 | 20 | 4 | 1 | 0.513 | 0.770 | 0.466 | 0.058 | 9.37 |
-| xpor.xmqev | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.011 | 0.902 | 0.902 | 0.044 | 0.22 |
-| xpor.xmqew | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.013 | 0.902 | 3.698 | 0.044 | 0.25 |
+| xpor.xmqev | pfet_g5v0d10v5 | 8 | 4 | 2 | 0.011 | 0.888 | 0.888 | 0.044 | 0.22 |
+| xpor.xmqew | pfet_g5v0d10v5 | 8 | 4 | 2 | 0.013 | 0.888 | 3.698 | 0.044 | 0.26 |
 | xpor.xmqes | nfet_g5v0d10v5 | 14 | 4 | 1 | 0.013 | 0.770 | 0.002 | 0.058 | 0.20 |
 | xpor.xmqez | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.002 | 0.037 | 0.00 |
-| xpor.xmqrn | nfet_g5v0d10v5 | 3 | 2 | 1 | 0.155 | 0.770 | 2.656 | 0.054 | 2.84 |
-| xpor.xmqrd | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.155 | 1.044 | 1.044 | 0.122 | 2.07 |
-| xpor.xmqrw | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.000 | 1.044 | 0.000 | 0.122 | 0.00 |
+| xpor.xmqrn | nfet_g5v0d10v5 | 3 | 2 | 1 | 0.155 | 0.770 | 2.680 | 0.054 | 2.84 |
+| xpor.xmqrd | pfet_g5v0d10v5 | 1 | 2 | 2 | 0.155 | 1.020 | 1.020 | 0.125 | 1.95 |
+| xpor.xmqrw | pfet_g5v0d10v5 | 1 | 2 | 2 | 0.000 | 1.020 | 0.000 | 0.126 | 0.00 |
 | xpor.xmqru | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 0.000 | 0.044 | 0.00 |
 | xpor.xmqra | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
 | xpor.xmqre | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.002 | 3.700 | 0.042 | 0.00 |
 | xpor.xmqrk | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 1.907 | 0.046 | 0.00 |
 | xpor.xmqin | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 3.700 | 0.000 | 1.042 | 0.00 |
 | xpor.xmqip | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.042 | 0.00 |
-| xmsv | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
-| xmsf | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
-| xmsg | pfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.041 | 0.00 |
-| xmsz | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.900 | 0.037 | 0.00 |
-| xmbq | nfet_g5v0d10v5 | 2 | 1 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
-| xmbn | nfet_g5v0d10v5 | 0.42 | 8 | 1 | 0.006 | 0.770 | 2.841 | 0.061 | 0.11 |
-| xmbd | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.006 | 0.859 | 0.859 | 0.048 | 0.12 |
-| xmbp | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.000 | 0.859 | 0.000 | 0.048 | 0.00 |
-| xmbr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 0.000 | 0.044 | 0.00 |
-| xmbi | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 3.700 | 0.000 | 1.042 | 0.00 |
-| xmbj | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.044 | 0.00 |
+| xss.xmsv | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xss.xmsf | pfet_g5v0d10v5 | 2 | 0.5 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xss.xmsg | pfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.041 | 0.00 |
+| xss.xmsz | nfet_g5v0d10v5 | 1 | 1 | 1 | 0.000 | 0.000 | 0.900 | 0.037 | 0.00 |
+| xss.xmbq | nfet_g5v0d10v5 | 2 | 1 | 1 | 0.000 | 0.000 | 2.800 | 0.042 | 0.00 |
+| xss.xmbn | nfet_g5v0d10v5 | 0.42 | 8 | 1 | 0.006 | 0.770 | 2.841 | 0.061 | 0.11 |
+| xss.xmbd | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.006 | 0.859 | 0.859 | 0.048 | 0.12 |
+| xss.xmbp | pfet_g5v0d10v5 | 1 | 2 | 1 | 0.000 | 0.859 | 0.000 | 0.048 | 0.00 |
+| xss.xmbr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 0.000 | 0.044 | 0.00 |
+| xss.xmbi | nfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 3.700 | 0.000 | 1.042 | 0.00 |
+| xss.xmbj | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 0.000 | 0.000 | 3.700 | 0.044 | 0.00 |
 | xota.xm1 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.957 | 0.592 | 0.197 | 0.043 | 18.54 |
-| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.957 | 0.592 | 0.197 | 0.043 | 18.53 |
-| xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.957 | 0.755 | 2.030 | 0.045 | 18.79 |
+| xota.xm2 | nfet_g5v0d10v5 | 800 | 0.5 | 16 | 0.957 | 0.592 | 0.197 | 0.043 | 18.54 |
+| xota.xmc1 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.957 | 0.755 | 2.042 | 0.045 | 18.79 |
 | xota.xmc2 | nfet_g5v0d10v5 | 20 | 0.5 | 1 | 0.957 | 0.755 | 2.049 | 0.045 | 18.78 |
 | xota.xmcd | nfet_g5v0d10v5 | 1.75 | 1 | 1 | 0.564 | 0.952 | 0.952 | 0.077 | 9.76 |
 | xota.xmnb | nfet_g5v0d10v5 | 10 | 2 | 1 | 0.520 | 0.770 | 2.612 | 0.053 | 9.60 |
 | xota.xmpb1 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.520 | 1.088 | 1.088 | 0.113 | 6.89 |
 | xota.xmpb2 | pfet_g5v0d10v5 | 4 | 2 | 1 | 0.564 | 1.088 | 2.440 | 0.113 | 7.30 |
-| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.957 | 1.166 | 1.166 | 0.152 | 10.91 |
-| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 1 | 0.957 | 1.166 | 1.146 | 0.152 | 10.91 |
+| xota.xm3 | pfet_g5v0d10v5 | 8 | 4 | 2 | 0.957 | 1.153 | 1.153 | 0.154 | 10.80 |
+| xota.xm4 | pfet_g5v0d10v5 | 8 | 4 | 2 | 0.957 | 1.153 | 1.146 | 0.154 | 10.80 |
 | xota.xm5 | nfet_g5v0d10v5 | 50 | 2 | 1 | 2.479 | 0.770 | 0.308 | 0.053 | 45.90 |
-| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.579 | 1.146 | 1.348 | 0.140 | 256.48 |
+| xota.xm6 | pfet_g5v0d10v5 | 40 | 1 | 1 | 20.579 | 1.146 | 1.347 | 0.140 | 256.48 |
 | xota.xm7 | nfet_g5v0d10v5 | 400 | 2 | 8 | 20.578 | 0.770 | 2.352 | 0.053 | 380.25 |
-| xota.xmz | pfet_g5v0d10v5 | 1 | 8 | 1 | 0.000 | 1.898 | 0.000 | 0.575 | 0.00 |
 | xota.xmbs | nfet_g5v0d10v5 | 2 | 1 | 1 | 0.000 | 0.000 | 0.308 | 0.038 | 0.00 |
 | xota.xmbc | nfet_g5v0d10v5 | 100 | 2 | 4 | 0.000 | 0.770 | 0.000 | 0.053 | 0.00 |
-| xzero.xmr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 12.744 | 1.341 | 2.374 | 0.438 | 42.09 |
-| xzero.xmrd | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.744 | 1.311 | 1.310 | 0.374 | 46.21 |
-| xzero.xmrs | nfet_g5v0d10v5 | 2 | 2 | 1 | 12.293 | 1.311 | 0.653 | 0.374 | 44.03 |
-| xzero.xmd1 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.293 | 1.350 | 1.349 | 0.322 | 60.72 |
-| xzero.xmd2 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.293 | 1.692 | 1.691 | 0.363 | 61.46 |
-| xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 40 | 20048.300 | 1.344 | 1.891 | 0.313 | 84256.30 |
+| xcomp.xmz | pfet_g5v0d10v5 | 1 | 8 | 1 | 0.000 | 1.896 | 0.000 | 0.573 | 0.00 |
+| xzero.xmr | pfet_g5v0d10v5 | 1 | 0.5 | 1 | 12.705 | 1.341 | 2.363 | 0.438 | 42.02 |
+| xzero.xmrd | nfet_g5v0d10v5 | 2 | 2 | 2 | 12.705 | 1.323 | 1.322 | 0.381 | 45.35 |
+| xzero.xmrs | nfet_g5v0d10v5 | 2 | 2 | 2 | 12.228 | 1.323 | 0.656 | 0.381 | 43.09 |
+| xzero.xmd1 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.228 | 1.349 | 1.348 | 0.321 | 60.59 |
+| xzero.xmd2 | pfet_g5v0d10v5 | 4 | 1 | 1 | 12.228 | 1.691 | 1.689 | 0.362 | 61.32 |
+| xpass.xmpu | pfet_g5v0d10v5 | 4 | 0.5 | 1 | 0.000 | 0.000 | 1.348 | 0.042 | 0.00 |
+| xpass.xmp | pfet_g5v0d10v5 | 2000 | 0.5 | 100 | 20048.300 | 1.343 | 1.891 | 0.313 | 84235.70 |
 
 ## Headroom at VIN = 2.0 V
 
@@ -804,3 +804,283 @@ sum). Its `signoff run signoff/ls.toml` of 2026-12-25, before this floorplan
 was committed, gave delay_up 8.50 ns at fs 125 C, and putting the latch
 beside the output ports cut that to 7.08 ns. Both delays are stretch rows
 with a 100 ns limit.
+
+## Layout of the regulator's parts
+
+The regulator is laid out in eight parts before its top cell is drawn, each
+the layout of the schematic subcircuit of the same name and ports, so that an
+LVS error at the top points at wiring. `layout/ldo.tcl` draws them in Magic
+from `build/netlist/ldo.spice`, the netlist that the size table writes, and
+reads it through `lemgen::netlist::read`, as `layout/ls.tcl` does. The
+schematic was regrouped to match: Rz, MZ and Cc left the amplifier for
+`ldo_comp`, the soft start, the gate's reset switch and the tail boost became
+`ldo_ss`, MP and MPU became `ldo_pass`, and RL joined the divider. The
+flattened netlists before and after the regrouping matched uniquely in
+netgen.
+
+Each part is two rows of blocks about one routing channel, as in `ls`. A
+block is a `lemgen::unit` (one transistor with a dummy at each end in its own
+tap ring), a `mirror`, a `ccpair`, the resistors of one `resarray` in a
+p-tap ring, or a `caparray`. The floorplan in `layout/ldo.tcl` names the
+blocks of each row.
+
+| part | upper row | lower row | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| ldo_pass | MP, 100 fingers of 20 um | MPU | 82.16 x 47.91 | 3936.3 | 765.9 |
+| ldo_ota | mirror M3/M4, MPB1, MPB2, M6, MC1, MC2, MCD | ccpair M1/M2, M5, MBS, MBC, M7, MNB | 104.15 x 158.46 | 16526.0 | 817.8 |
+| ldo_comp | Cc, 17 MiM units in blocks of 3 x 3 and 2 x 4 | Rz (28 segments), MZ | 220.14 x 201.65 | 44442.9 | 478.2 |
+| ldo_zero | MR, MD1, MD2 | mirror MRD/MRS | 21.78 x 15.23 | 336.5 | 50.6 |
+| ldo_bias | RB, M8 | MIP, MIN, MEN, MOFF | 36.59 x 72.85 | 2679.3 | 77.8 |
+| ldo_div | R1 and R2 interleaved, 1 2 2 1 ..., one dummy at each end | RL | 29.52 x 38.04 | 1139.9 | 45.7 |
+| ldo_ss | CSS and CSF (8 units each), RSS and RSF in one array | the eleven switches and the boost control | 274.20 x 137.03 | 37625.0 | 586.5 |
+| ldo_por | RQA1/RQA2/RQAH, RQE1/RQE2, RQK, CQK, the three mirrors | the comparators' ccpairs, sinks, switches and reset line | 205.22 x 274.65 | 56467.8 | 866.4 |
+
+Sizes are from `make build` and areas and wiring capacitance from `signoff
+run signoff/ldo_parts.toml`, both of 2026-12-26, which ended SIGNOFF PASS:
+every part is clean on the kit's full DRC deck, matches its subcircuit in LVS
+with pins and sizes, and is extracted with R and C. `make check-layout` finds
+no open ring, no ring of the wrong kind or oxide, no missing end dummy (of a
+transistor strip or of a resistor row) and no MiM that straddles an edge in
+any part. Drawing all eight takes 1.41 s inside Magic and 1.85 s with
+Magic's start-up (three runs of `layout/ldo.tcl`, 2026-12-26, after MPB1/MPB2
+became two units).
+
+The parts add up to 0.163 mm2 against the area stretch row's 0.02 mm2
+without COUT. The MiM units alone (17 of Cc, 16 of the soft start, 2 of the
+one-shot, each 30 x 30 um at a pitch of about 31 um) take about 0.034 mm2,
+and each channel holds one met1 track a net, so the row is out of reach with
+this floorplan. The top cell (build step 9b) will add the wiring between the
+parts.
+
+Where the size table changes the netlist (a planted fault), the floorplan
+follows: a block whose devices are gone is left out, a MiM of another unit
+count is drawn in blocks of its own, a device that no block names goes at the
+end of a row, and a port that no device reaches gets a lone pin. Each change
+is printed, so `make build` of `no_miller`, `kick_on` and `pass_quarter`
+draws every part.
+
+### Latch-up and the MiM
+
+Every diffusion lies within 15 um of a tap of the other type (LU.2 for n
+diffusion and a p tap, LU.3 for p diffusion and an n tap, in Magic's full
+rules), which lemgen's ring check enforces for every block and names the rule
+of the diffusion's type. The size table keeps every W and raises the finger
+count where a finger was too long: MP has 100 fingers of 20 um in place of 40
+of 50 um, and M3/M4, MRD/MRS and the detector's mirrors have two fingers,
+because lemgen's `mirror` draws each unit as finger pairs about its drain.
+MP fits one ring on VIN, because a 20 um finger puts no point more than about
+12 um from the ring, so the plan's tap rows inside the array are not needed.
+`pass_quarter` now cuts MP to 500 um in 25 fingers.
+
+MPB1 and MPB2 were drawn as a `mirror` of two fingers of 2 um at first. On
+the schematic that cost 2 to 4 degrees of phase margin (`signoff run
+signoff/ldo.toml` of 2026-12-26: pm 55.3, pm_no_load 49.8 and pm_vddl 46.6
+degrees at their worst corners, against 59.3, 51.9 and 48.7 before), and the
+loop sketch at fs 125 C and fs -40 C, VIN 4.3 V, put all of it on MPB1/MPB2
+alone (51.5 against 53.6 degrees with no load, 58.4 against 62.5 at 20 mA,
+each of the four changes of finger count tried on its own). MPB2's current
+flows through MCD into the tail node, so what it carries is taken from the
+pair; with the 2 um fingers the sketch's operating point has gm1 11 % lower
+at fs 125 C, VIN 4.3 V, no load. The mechanism in MPB2 was not looked into
+further. They are now one finger each again, drawn as two units side by
+side.
+
+The MiM must not straddle nwell, diff, tap, poly, li1 or met1 (capm.10,
+SkyWater periphery rules, MiM section), so the MiM arrays stand in the upper
+row of `ldo_comp`, `ldo_ss` and `ldo_por`, over nothing, beside the
+transistors and resistors of the lower row. No metal 2 shield is drawn under
+them. The deck that signoff runs holds no capm.10, so `make check-layout`
+checks it on every layout with a MiM (finding "mim straddle"), and the case
+that puts a diffusion edge under a capm fails there; `signoff/pending` holds
+the `tool:` row `deck:capm.10`.
+
+### Current in the pass device
+
+The pass device's source and drain straps run along the top of its fingers,
+VIN's below VOUT's, and leave at opposite edges of the part as its VIN (left)
+and VOUT (right) pins, labelled on the strap itself; a channel track would
+carry no 20 mA. Each strap is 3.0 um of met2, as wide as met2 may be without
+the wide-metal spacing to its neighbour (met2.3b), with 2.84 um of met3 over
+it and a sheet of met4 above that reaches 10 um down over the fingers (VIN)
+or up beyond the ring (VOUT). The layers are joined by via2 and via3 patches
+every 5 um, because Magic's resistance extraction takes a via area as one
+piece of its lower metal and would leave the metal above a continuous via
+field out of the extracted netlist.
+
+The kit's current-density rating is read from the DC current-density figures
+of its technology LEF (`sky130_fd_sc_hd` technology LEF, LAYER sections,
+DCCURRENTDENSITY, at 90 C): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
+via 0.29 mA, via2 and via3 0.48 mA a cut. At the pins all 20 mA pass through
+met2 and met3, rated 8.4 and 19.3 mA, so 27.7 mA together; along the array
+the met4 sheets (about 12.6 um, 86 mA) carry most of it. Each of the 50 drain and
+51 source columns of met1 carries about 0.4 mA against 0.81 mA for its 0.29 um.
+
+| figure | value | run |
+|---|---|---|
+| wiring resistance, VIN pin to the sources | 0.542 ohm | `python3 tools/pass_wiring.py build/extracted/ldo_pass.spice`, 2026-12-26 |
+| wiring resistance, drains to the VOUT pin | 0.563 ohm | the same |
+| drop at 20 mA by hand, 20 mA x 1.105 ohm | 22.1 mV | the same |
+| drop at 20 mA on the extracted part, tt 27 C | 17.9 mV | bench `pass`, `signoff run signoff/ldo_parts.toml`, 2026-12-26 |
+| the same, worst corner | 18.1 mV (sf 125 C) | the same |
+
+The resistances are the mean over the fingers of the drop from the VIN pin to
+each source and from each drain to the VOUT pin, with the 20 mA shared
+equally (the tool replaces each finger by a current source). The bench
+simulates the extracted part with its gate at 0 V, VIN at 3.0 V and 20 mA
+out of VOUT, against one kit device of MP's size in the same deck; the
+fingers nearest the pins take more than their share there, which is why it
+reads 19 % below the equal-share figure. The straps alone would give about
+2.9 mV by their sheet resistance (0.125 ohm/sq for met2, 0.047 for met3 and
+met4, two thirds of 20 mA times 0.22 ohm for straps fed from opposite ends);
+the rest is the path from each strap to its fingers, where Magic's extraction
+puts 31 to 65 ohm between a strap and each finger's terminal. The project row
+`pass_wiring` holds the added drop to 20 mV. Against the dropout row it adds
+about 18 mV to the schematic's worst 180.6 mV, well under 300 mV.
+
+The extraction writes each wire as a plain resistor with no temperature
+coefficient, so the bench reads 17.8 to 18.1 mV at every temperature. Scaled
+by the kit's first-order coefficient of met3 and met4 (3.424e-3 per K from
+30 C, the greatest of the metals on the path, in the kit's resistor models),
+the drop at sf 125 C would be about 23.9 mV, over the project's 20 mV. The
+test `passwiring-hot` makes that estimate and is a listed miss, and
+`signoff/pending` holds the `tool:` row `ldo_parts:spec:pass_wiring`. It is
+not mended yet: the path from each strap to its fingers holds most of the
+resistance, and a strap at both ends of the fingers would shorten it. The
+current-density ratings above are the LEF's at 90 C and were not read at
+125 C, and the currents in li1, licon, mcon and via1 of the fingers nearest
+the pins were not checked.
+
+### Matching
+
+R1 and R2 share one array of 34 bars in the order 1 2 2 1 1 2 2 1 ... with a
+dummy at each end. On the extracted part FB / VSNS is 0.500044 at tt 27 C, an
+error of +0.0089 % (bench `div`, `signoff run signoff/ldo_parts.toml` of
+2026-12-26; from +0.0074 % at sf 125 C to +0.0107 % at fs -40 C), which
+lowers VOUT by 0.0089 %, 0.16 mV at 1.8 V. The project row `div_ratio` holds
+it within 0.1 %.
+
+M1 and M2 form one `ccpair`: the gates on INP and on INN share one centroid
+(0.00 nm apart, `tools/centroid.py` on the extracted part's GDS, test
+`symmetry-ldo-ota-centroid`). Their wiring is not the same in the part: the
+channel tracks of d1 and d2, INP and INN differ in length and neighbours, so
+d1 has 189.7 fF and d2 194.2 fF of wiring, INP 80.3 fF and INN 77.7 fF, and
+INP alone couples to NB (1.38 fF) and to node a (0.34 fF), from `signoff
+extract signoff/ldo_parts.toml` of 2026-12-26. The wiring-symmetry test
+`symmetry-ldo-ota-wiring` fails and is a listed miss. These are capacitances
+on the cascode's source and on the inputs, so they move no DC figure; INP's
+0.34 fF to node a is a path around the amplifier that the loop sketch does
+not hold.
+
+### The loop with the parts' wiring
+
+`make sketch-parts` adds the wiring capacitance of the extracted parts to the
+loop sketch's elements (`tools/wiring_caps.py`): 58.6 fF on node a, 273.0 fF
+from the pass gate to ground, 74.3 fF from the pass gate to VOUT (inside
+`ldo_pass`), 108.8 fF across Cc between its plates' wiring, and 239.4 fF on
+Rz's node, of which 232.5 fF is the MiM's bottom plate and its met3 to the
+substrate. Capacitance to a net other than these is taken to ground.
+
+| point | no load | 0.1 mA | 20 mA |
+|---|---|---|---|
+| tt 27 C, VIN 3.7 V | 64.3 / 64.7 | 75.9 / 76.1 | 69.4 / 69.6 |
+| fs -40 C, VIN 4.3 V (least pm) | 61.1 / 61.5 | 67.6 / 67.9 | 62.5 / 62.9 |
+| fs 125 C, VIN 4.3 V (least pm_no_load) | 53.6 / 54.0 | 70.0 / 70.3 | 68.3 / 68.6 |
+| fs 125 C, VIN 4.3 V, VDDL 1.62 V (least pm_vddl) | 50.4 / 50.8 | 66.9 / 67.3 | 64.6 / 64.9 |
+
+Phase margin in degrees by the sketch, schematic / with the parts' wiring
+(`make sketch-parts`, 2026-12-26, after MPB1/MPB2 went back to one finger).
+The wiring raises every margin by 0.2 to 0.4 degrees. With each addition
+alone at tt 27 C, the capacitance on Rz's node gives 0.2 to 0.3 degrees of
+it and the added Cc 0.1; node a's 58.6 fF moves no phase margin but takes 2
+to 4 dB of gain margin, and the pass gate's under 0.5 dB. The gain margin
+falls by 3 to 5 dB in all (39.6 to 37.2 dB at tt 27 C, no load); at sf
+-40 C, VIN 3.0 V and 20 mA, where the gain_margin stretch row is least on
+the bench, the sketch gives 24.5 dB before and 20.0 dB after, against the
+row's 10 dB. At the worst corners the sketch reads 1.7 to 3.1 degrees above
+the bench on the schematic (bench: pm 59.4 degrees at fs -40 C, 20 mA, VIN
+4.3 V; pm_no_load 51.9 at fs 125 C, VIN 4.3 V; pm_vddl 48.7 at fs 125 C, VIN
+4.3 V, VDDL 1.62 V; `signoff run signoff/ldo.toml` of 2026-12-26).
+
+Node a and the pass gate will also run between the parts in the top cell.
+From the sketch at the points where they weigh most: 200 fF more on node a
+leaves 13.2 dB of gain margin at sf -40 C, VIN 3.0 V, 20 mA, and 500 fF
+leaves 8.5 dB, under the row's 10 dB; 10 pF more on the pass gate lowers no
+margin at fs 125 C, VDDL 1.62 V by more than 0.6 degrees. The top cell's
+wiring of node a is to stay under 200 fF.
+
+The only margin under 50 degrees is pm_vddl's at fs 125 C with no load, under
+50 degrees on the schematic too (48.7 degrees on the bench, against the
+project row's 45); the parts' wiring raises it in the sketch, and the bench
+with the parts' extracted netlists reads 48.7 degrees there as well (below),
+so no floorplan was changed for it. The floorplan was changed for MPB1 and
+MPB2 (Latch-up and the MiM, above), whose two-finger mirror had cost 2 to 4
+degrees at every one of these points.
+
+### The regulator's benches with the parts extracted
+
+`tools/parts_runs.py` takes a bench's run folder from `signoff run
+signoff/ldo.toml` (the schematic run of 2026-12-26, after MPB1/MPB2 went back
+to one finger), runs its deck as it stands and once more with each part's
+extracted netlist (`signoff extract signoff/ldo_parts.toml`, Magic's R and C)
+in place of its subcircuit, and reads the CPU seconds of each ngspice run.
+One run of each bench at tt 27 C, and the `stb` bench at the points where a
+margin row is least; up to eight runs at a time on the machine's eight
+cores, each ngspice on one thread, 2026-12-26.
+
+| bench | run | schematic (CPU s) | parts extracted (CPU s) | ratio | runs in the sign-off |
+|---|---|---|---|---|---|
+| batt | 20 mA, VIN 0 to 3.0 V in 1 ms | 1.47 | 92.06 | 63 | 120 |
+| dropout | 20 mA | 3.14 | 436.63 | 139 | 45 |
+| iq | VIN 3.0 V | 0.98 | 74.64 | 76 | 135 |
+| iq_off | VIN 4.3 V | 0.82 | 4.75 | 6 | 15 |
+| late | 20 mA, 1 ms edges, VIN 3.0 V | 2.83 | 211.08 | 75 | 120 |
+| line | 20 mA | 1.45 | 141.43 | 98 | 45 |
+| load | VIN 3.7 V | 0.99 | 116.35 | 117 | 45 |
+| off | VIN 4.3 V | 3.22 | 47.03 | 15 | 15 |
+| psrr | 0.1 mA, VIN 3.7 V | 0.78 | 49.43 | 63 | 30 |
+| sag | no load | 5.65 | 109.18 | 19 | 30 |
+| startup | 1 ms edge, VIN 3.7 V | 1.57 | 136.86 | 87 | 30 |
+| stb | 0.1 mA, VIN 3.0 V | 1.72 | 116.56 | 68 | 540 |
+| step | VIN 3.7 V | 1.58 | 141.65 | 90 | 15 |
+| vinstep | no load | 1.33 | 81.07 | 61 | 30 |
+| vout | 20 mA, VIN 3.0 V, sample 1 | 1.04 | 43.64 | 42 | 790 |
+
+Each bench's count of runs times its cost here gives 2,005 runs of 1.5 CPU s
+on the schematic and 94 CPU s with the parts extracted: about 190,000 CPU s,
+26 hours on 2 cores, against the plan's budget of about 1.9 CPU s a run
+(plan, section 9) and CI's 60 minutes. The operating point with the parts
+needs ngspice's gmin stepping, and the networks are large: `ldo_pass` alone
+has 4,450 resistors (1,317 of them between 100 kohm and 1 Gohm, through the
+well and the taps), and the eight parts hold 14,221 resistors and 3,345
+capacitors. With capacitance only (`parasitics = "c"` in a copy of the
+configuration, 2026-12-26) the same runs of `iq`, `stb`, `late` and `vout`
+cost 2.57, 5.66, 9.26 and 3.00 CPU s, 1.9 to 5.5 times the schematic's. The
+wall-clock seconds of each run, read beside the CPU seconds, agree with them
+within 1 %.
+
+What the extracted parts change, at the same points (schematic, then parts):
+
+| figure | point | schematic | parts extracted |
+|---|---|---|---|
+| dropout | tt 27 C, 20 mA | 145.4 mV | 162.2 mV |
+| pm | tt 27 C, VIN 3.7 V, 20 mA | 66.8 deg | 64.5 deg |
+| pm (least on the schematic) | fs -40 C, VIN 4.3 V, 20 mA | 59.4 deg | 56.7 deg |
+| pm_no_load (least) | fs 125 C, VIN 4.3 V | 51.9 deg | 51.9 deg |
+| pm_vddl (least) | fs 125 C, VIN 4.3 V, VDDL 1.62 V, no load | 48.7 deg | 48.7 deg |
+| gain_margin (least) | sf -40 C, VIN 3.0 V, 20 mA | 27.2 dB | 24.1 dB |
+| loop gain at DC | the five points above | 100 to 121 dB | 85 to 88 dB |
+| line_reg, load_reg | tt 27 C | 0.023 mV/V, 0.0015 mV/mA | the same |
+| VOUT | tt 27 C, VIN 3.0 V, 20 mA | 1.79994 V | 1.79978 V |
+| undershoot | tt 27 C, VIN 3.7 V | 88.5 mV | 92.6 mV |
+| t_start of the startup bench | tt 27 C, VIN 3.7 V, EN's edge 1 ms (the row's edge is the other) | 132.8 us | 139.3 us |
+
+The dropout grows by 16.8 mV, the pass device's wiring (17.9 mV on its own
+bench, Current in the pass device). The phase margin at 20 mA falls by 2.3
+to 2.7 degrees, where the sketch, which takes capacitance only, gave a rise
+of 0.4: with one part extracted at a time (tt 27 C, VIN 3.7 V, 20 mA),
+`ldo_pass` alone gives 65.3 degrees (its wiring resistance), `ldo_comp` alone
+67.1 (its capacitance on Rz's node, as in the sketch), and every part but
+`ldo_pass` 65.9. The margins with no load do not move. The vout bench's
+sample 1 read 1.79816 V and 1.80859 V, but the two are not the same sample:
+the mismatch is drawn per device instance, and the extracted parts name their
+devices otherwise. Every figure here is within its row of the specification.
