@@ -12,7 +12,7 @@ LEMGEN   := $(wildcard lemgen/*.tcl)
 SAMPLES  := $(wildcard tests/cases/prims/*.txt)
 
 # every layout: gates, MiM plates and resistor bars are checked
-CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_ prim_resarray_ prim_caparray_ ls ldo_
+CHECKED  := prim_mos_ prim_ccpair_ prim_mirror_ prim_resarray_ prim_caparray_ ls ldo
 
 timed = start=$$(date +%s); $(1); rc=$$?; \
         echo "make: step $(2) took $$(( $$(date +%s) - start )) s"; exit $$rc

@@ -514,8 +514,8 @@ the other was lost. A row of resistor bars (poly under the resistor marker,
 bodies sharing their lower and upper edges) is held to the same rule, a bar
 being a dummy when both its ends are on one net. A MiM plate must lie wholly
 inside or wholly outside nwell, diff, tap, poly, li1 and met1 (capm.10).
-``make check-layout`` runs it on every built layout: the 51 samples, ``ls``
-and the eight parts of the regulator. A layout with no gate, no MiM and no
+``make check-layout`` runs it on every built layout: the 51 samples, ``ls``,
+the eight parts of the regulator and its top cell. A layout with no gate, no MiM and no
 resistor bar is refused (exit 2).
 
 The cases are Magic Tcl recipes in ``tests/cases/checker/`` that plan a
@@ -1145,6 +1145,38 @@ run, the estimate for the extracted regulator of build step 9a (L1) doubles
 as well; the slower runs of ``make cace`` on the other cores may have added
 to these figures, which were not timed apart.
 
+The regulator's parts (build step 9a) add ``signoff run
+signoff/ldo_parts.toml`` to CI. CI of commit b317fe0 (the parts, with the
+fix of the partsruns cases' folder) on a clean clone with an empty HOME,
+pinned to cores 0 and 1, on 2026-12-26: 3,415 s (56.9 minutes), green, but
+with other work on cores 2 to 7 for most of it (the whole test suite, three
+sign-off runs and up to eight ngspice runs of the parts' study), which
+slowed the pinned runs: ``ls`` took 1,393 s against 810 s in the quiet CI of
+c26acea.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Step
+     - Commit b317fe0
+   * - tools, ``make setup``, ``make build``, ``make check-layout``
+     - 54 s
+   * - ``make test``
+     - 310 s
+   * - ``signoff run signoff/prims.toml``
+     - 57 s
+   * - ``signoff run signoff/ls.toml``
+     - 1,393 s (spec 548 s, faults 844 s)
+   * - ``signoff run signoff/ldo_parts.toml``
+     - 80 s
+   * - ``signoff run signoff/ldo.toml``
+     - 1,520 s (spec 1,299 s, faults 220 s)
+   * - ``op fallback``
+     - 1 s
+   * - whole run
+     - 3,415 s
+
 Review of the regulator's parts
 -------------------------------
 
@@ -1264,3 +1296,60 @@ last column says what covers each now, or what is open.
        top is drawn.
      - ``signoff run signoff/ldo_parts.toml`` (each part's area); open:
        build step 9b.
+
+The regulator's top cell
+------------------------
+
+The first part of build step 9b: the top cell drawn, clean in DRC and LVS
+and extracted. Its floorplan departs from the plan's (section 7) and is
+defended here; the findings are the project's own, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The plan puts the pass array along a VIN/VOUT edge with the
+       amplifier, bias and MiM grouped away from it; the top cell puts the
+       parts in one row, joined by lanes and a bus, 0.443 mm2.
+     - low
+     - One row lets every part keep its channel at one height and every
+       port leave at an edge, so the top needs no router: the pass device
+       stands at the row's right end with VOUT at the cell's edge, node a
+       and the pass gate cross one gap between the amplifier and the
+       compensation, and the MiM stays inside its parts beside Rz and MZ.
+       The area stretch row was out of reach with the parts alone (0.163
+       mm2).
+     - ``signoff run signoff/ldo_parts.toml`` (DRC, LVS with pins and
+       sizes, extraction of ``ldo``); tests ``ldolayout-topnets*``, ``ldolayout-topplan*``,
+       ``ldolayout-magcell*``
+   * - The bus ran the feedback node fb beside the pass gate: 80.3 fF
+       between them in the extracted top, and the gain margin at sf -40 C,
+       VIN 3.0 V, 20 mA fell from 27.2 to 6.3 dB, under the stretch row's
+       10 dB.
+     - high
+     - A ground track between every two tracks of the bus and lanes two
+       pitches apart: 0.22 fF, 23.0 dB.
+     - The ``stb`` bench on the extracted top at that point
+       (``tools/parts_runs.py --point``, outside CI; design document, The
+       regulator's top cell). No test holds the coupling itself; every
+       corner on the extracted top is open (``ldo:pex:ldo``).
+   * - No VIN shield under the MiM, as in the parts.
+     - medium
+     - Not drawn; the top adds no metal over or under a MiM (``make
+       check-layout`` finds no straddle in ``ldo``).
+     - Open, as P8.
+   * - The rows are not judged on the extracted top: a run costs 132 to
+       197 CPU s at the points run, so ``signoff/ldo.toml`` does not declare
+       the layout.
+     - high
+     - Not mended: the benches must become about 50 times cheaper first
+       (L1). KLU in place of ngspice's default solver made one operating
+       point of ``iq`` with the parts extracted 6.5 times faster (74.6 to
+       11.5 CPU s, the same figure); the rest is the operating point's
+       1,475 iterations of gmin stepping, which the schematic needs as well
+       (3,078).
+     - Open: ``ldo:pex:ldo`` on ``signoff/pending``.

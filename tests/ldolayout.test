@@ -117,3 +117,68 @@ test ldolayout-script-bad "the layout script fails on a bad netlist and writes n
     unset ::env(LDO_NETLIST) ::env(LDO_OUT)
     list $status [regexp {ldo layout failed: couldn.t open} $text] [file exists $out]
 } -result {1 1 0}
+
+# the top cell: the reader of a cell's ports, the top subcircuit's
+# instances, and the plan of the row, lanes and bus
+set topcases tests/cases/ldotop
+test ldolayout-magcell "a cell's ports and box from its .mag file, in nm" -body {
+    set c [ldo::magcell $topcases/good.mag]
+    list [dict get $c bbox] [dict get $c ports]
+} -result {{0 0 10000 5000} {A {m1 0 0 300 300 1} B {m1 9700 4500 10000 5000 2}}}
+foreach {case want} {
+    garbled  {ldo top: tests/cases/ldotop/garbled.mag:9: unparsed rect 'rect 0 900 2000 ten'}
+    scale    {ldo top: tests/cases/ldotop/scale.mag:3: magscale 1 1, not 1 2}
+    portonly {ldo top: tests/cases/ldotop/portonly.mag:11: a port with no rlabel before it}
+    noport   {ldo top: tests/cases/ldotop/noport.mag holds no port}
+    missing  {ldo top: cannot read tests/cases/ldotop/missing.mag}
+} {
+    test ldolayout-magcell-$case "a .mag file with a fault ($case) fails" -body {
+        errof [list ldo::magcell $topcases/$case.mag]
+    } -result $want
+}
+test ldolayout-magcell-ls "the level shifter's layout has its six ports" -body {
+    lsort [dict keys [dict get [ldo::magcell build/mag/ls.mag] ports]]
+} -result {EN GND OUT OUTB VDDL VIN}
+
+test ldolayout-topnets "the top subcircuit's seven ports and nine instances" -body {
+    lassign [ldo::topnets build/netlist/ldo.spice ldo] ports insts order
+    list $ports [lmap inst $insts {lindex $inst 0}] [dict get $order ldo_pass]
+} -result {{VIN VOUT VSNS GND VREF EN VDDL} {xls xbias xpor xss xota xcomp xzero xdiv xpass} {VIN G ON VOUT}}
+test ldolayout-topnets-bad "an instance with a port too few, of an unknown cell, or no top, fails" -body {
+    list [errof {ldo::topnets [ldonetlist topfew {{^xpass }} {xdiv "xpass VIN g VOUT ldo_pass"}] ldo}] \
+         [errof {ldo::topnets [ldonetlist topcell {{^xpass }} {xdiv "xpass VIN g on VOUT ldo_nokit"}] ldo}] \
+         [errof {ldo::topnets build/netlist/ldo.spice nokit}]
+} -match glob -result {{ldo top: xpass joins 3 nets to the 4 ports of ldo_pass} {ldo top: xpass is a ldo_nokit, which * does not define} {ldo top: build/netlist/ldo.spice has no subcircuit nokit}}
+
+proc topcells {} {
+    set cells {}
+    foreach cell {ls ldo_bias ldo_por ldo_ss ldo_ota ldo_comp ldo_zero ldo_div ldo_pass} {
+        dict set cells $cell [ldo::magcell build/mag/$cell.mag]
+    }
+    return $cells
+}
+test ldolayout-topplan "every port of the top has one pin of its number; VIN and VOUT on the pass device's straps, ground wide" -body {
+    lassign [ldo::topnets build/netlist/ldo.spice ldo] ports insts order
+    set plan [ldo::topplan $ports $insts $order [topcells]]
+    set out {}
+    foreach pin [dict get $plan pins] {
+        lassign $pin net layer x0 y0 x1 y1 port
+        lappend out [list $net $layer $port [expr {$y1 - $y0}]]
+    }
+    list [lsort -index 2 -integer $out] [dict get $plan tracks GND]
+} -match glob -result {{{VIN m2 1 3000} {VOUT m2 2 3000} {VSNS m1 3 300} {GND m1 4 8000} {VREF m1 5 300} {EN m1 6 300} {VDDL m1 7 300}} {* 8000}}
+test ldolayout-topplan-edge "a port that lies at neither edge of its cell fails" -body {
+    lassign [ldo::topnets build/netlist/ldo.spice ldo] ports insts order
+    set cells [topcells]
+    dict set cells ldo_div ports FB {m1 10000 140 10300 440 3}
+    errof {ldo::topplan $ports $insts $order $cells}
+} -result {ldo top: port FB of ldo_div lies at neither edge of it}
+test ldolayout-topplan-row "an instance that the row does not place, or a row name the netlist lacks, fails" -body {
+    lassign [ldo::topnets build/netlist/ldo.spice ldo] ports insts order
+    list [errof {ldo::topplan $ports [concat $insts [list {xextra ldo_zero {VIN g zg GND}}]] $order [topcells]}] \
+         [errof {ldo::topplan $ports [lrange $insts 1 end] $order [topcells]}]
+} -result {{ldo top: instance xextra has no place in the row} {ldo top: the netlist has no instance xls}}
+test ldolayout-topplan-nolayout "a cell with no layout fails" -body {
+    lassign [ldo::topnets build/netlist/ldo.spice ldo] ports insts order
+    errof {ldo::topplan $ports $insts $order [dict remove [topcells] ldo_zero]}
+} -result {ldo top: no layout of ldo_zero}

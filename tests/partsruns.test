@@ -63,3 +63,12 @@ test partsruns-noargs "no arguments: the usage, exit 2" -body {
     lassign [partsrun] status out
     list $status [lindex [split $out \n] 0]
 } -match glob -result {2 {usage: python3 tools/parts_runs.py*}}
+test partsruns-top "the top cell's ldo.spice is taken, another name that is not ldo_* is not" -body {
+    set dir [file join $pout names]
+    file delete -force $dir
+    file mkdir $dir/top $dir/other
+    file copy $pcases/extracted/ldo_half.spice $dir/top/ldo.spice
+    file copy $pcases/extracted/ldo_half.spice $dir/other/ldox.spice
+    list [lindex [partsrun $pcases/spec $dir/top $dir/out --point bench/tt_27_a] 0] \
+         [lindex [split [lindex [partsrun $pcases/spec $dir/other $dir/out] 1] \n] end]
+} -match glob -result {0 {parts_runs: cannot run: */other: no extracted part of ldo}}

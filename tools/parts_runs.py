@@ -13,7 +13,8 @@ build/signoff/ldo/spec), takes its first run at tt 27 C (or only the runs
 named by --point) and runs its deck
 twice in OUT/BENCH: once on the schematic's cells and once with each part of
 the regulator that EXTRACTED holds (signoff extract writes
-build/extracted/ldo_*.spice) in place of its subcircuit. Prints the CPU
+build/extracted/ldo_*.spice, and the top cell's build/extracted/ldo.spice) in
+place of its subcircuit. Prints the CPU
 seconds of both runs (and their wall-clock seconds, a second measure of the
 same runs) and the figures that each printed, and, without --point, an
 estimate of every run of RUNS: each bench's count of runs times the cost of
@@ -106,7 +107,7 @@ def main(argv):
         cannot(f"{runs}: no such folder")
     parts = {}
     for name in sorted(os.listdir(extracted)) if os.path.isdir(extracted) else []:
-        if name.startswith("ldo_") and name.endswith(".spice"):
+        if (name == "ldo.spice" or name.startswith("ldo_")) and name.endswith(".spice"):
             with open(os.path.join(extracted, name)) as stream:
                 parts.update(blocks(stream.read()))
     if not parts:

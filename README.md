@@ -21,7 +21,7 @@ shifter.
 | `resarray`, `caparray` | built; 7 samples of each pass DRC and LVS, and their values meet the rows `res_value` and `cap_value` at every corner; `signoff run signoff/prims.toml` ends SIGNOFF PASS |
 | sizing | `sizing/kit_params.sp` measures the kit's device parameters with ngspice and `sizing/size_ldo.tcl` runs the reference design's sizing chain on them; ngspice's operating point of the sized circuit agrees within 4 % (the currents the deck does not force) and 11 % (gm); for M8 and MP, whose currents the deck forces, VGS and VSG agree within 0.3 % and 4 % (`make test`, 2026-12-25) |
 | `ldo` schematic | xschem schematics of the regulator (bias, amplifier, divider, pass device, level shifter, soft start with its power-on detector) with fifteen benches; `signoff run signoff/ldo.toml` holds the schematic to every row at all fifteen corners and both VDDL ends; every start-up peak row is met in every order of the supplies; the load step's undershoot is missed and pending with three recorded attempts, and the recovery from a sag of VIN into dropout (row `sag_peak`) is missed and pending until an anti-windup of the pass gate is built |
-| `ldo` parts | `layout/ldo.tcl` draws the eight parts of the regulator (`ldo_pass`, `ldo_ota`, `ldo_comp`, `ldo_zero`, `ldo_bias`, `ldo_div`, `ldo_ss`, `ldo_por`) from the netlist's sizes, each the layout of the schematic subcircuit of the same name; `signoff run signoff/ldo_parts.toml` ends SIGNOFF PASS (DRC, LVS, extraction, and the rows `pass_wiring` and `div_ratio` on the extracted parts at all fifteen corners); `signoff/pending` holds `ldo_parts:spec:pass_wiring` (the extraction gives the wiring no temperature coefficient: about 23.9 mV at 125 C by hand against the project's 20 mV) and, in `ldo:pex:ldo`, the cost of a regulator run with the parts extracted (about 94 CPU s against the plan's 1.9); the top cell is not built yet |
+| `ldo` layout | `layout/ldo.tcl` draws the eight parts of the regulator (`ldo_pass`, `ldo_ota`, `ldo_comp`, `ldo_zero`, `ldo_bias`, `ldo_div`, `ldo_ss`, `ldo_por`) from the netlist's sizes, each the layout of the schematic subcircuit of the same name; `signoff run signoff/ldo_parts.toml` ends SIGNOFF PASS (DRC, LVS, extraction, and the rows `pass_wiring` and `div_ratio` on the extracted parts at all fifteen corners); `signoff/pending` holds `ldo_parts:spec:pass_wiring` (the extraction gives the wiring no temperature coefficient: about 23.9 mV at 125 C by hand against the project's 20 mV) and, in `ldo:pex:ldo`, the cost of a regulator run with the parts extracted (about 94 CPU s against the plan's 1.9); it then draws the top cell `ldo`, the parts and `ls` in one row joined by lanes and a bus below them, which `signoff run signoff/ldo_parts.toml` also holds to DRC, LVS against the xschem netlist and extraction; `signoff/ldo.toml` does not judge the rows on its extracted netlist yet |
 | routing: `route`, `unit`, `channel` | built; a via stack, a wire between two points and a pin label on met1 and met2, a transistor in its own ring with every terminal brought to one edge, and two rows of such units about one routing channel; met3 over a met2 strap joined by via2 patches, a met4 sheet over it, and a via2 and via3 stack |
 | blocks: `block`, `netlist` | built; a resistor array, a MiM array, a `ccpair` and a `mirror` as channel blocks in their rings, and the reader of xschem's netlist that both layout scripts use |
 | `ls` | schematic and layout; `layout/ls.tcl` draws it from the netlist's sizes with `unit` and `channel`, and `signoff run signoff/ls.toml` holds the extracted netlist to every row at all fifteen corners and 40 samples, with the fault `ls_pmos_4x` caught |

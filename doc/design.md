@@ -1084,3 +1084,68 @@ of 0.4: with one part extracted at a time (tt 27 C, VIN 3.7 V, 20 mA),
 sample 1 read 1.79816 V and 1.80859 V, but the two are not the same sample:
 the mismatch is drawn per device instance, and the extracted parts name their
 devices otherwise. Every figure here is within its row of the specification.
+
+## The regulator's top cell
+
+`layout/ldo.tcl` draws the top cell `ldo` after its parts, from the top
+subcircuit of the same netlist: the eight parts and the signed-off `ls`
+stand in one row, left to right `ls`, `ldo_bias`, `ldo_por`, `ldo_ss`,
+`ldo_ota`, `ldo_comp`, `ldo_zero`, `ldo_div`, `ldo_pass`, each with its
+routing channel at the same height. Every port of a part leaves at its left
+or right edge on a channel track; in the top cell it runs on into the gap
+beside the part on met1, drops on a met2 lane to a bus below the row, and
+meets the met1 track of its net there. A gap holds the lanes of the two
+parts that face it, those of the part on the left in its left half. The
+order puts the nets that must be short across one gap: the amplifier's A
+and OUT face the compensation's A and G (node a and the pass gate), and the
+soft start's SREF, SFB and BOOST face the amplifier's inputs. The pass
+device stands at the right end: its VOUT strap is carried out of the cell's
+right edge and its VIN strap into the gap on its left, each as met2 and
+met3 3 um wide (27.7 mA by the ratings in Current in the pass device), and
+the pins VIN and VOUT are labelled on them. The other five pins are on their
+bus tracks at the cell's left edge. GND's trunk is 8 um of met1, 22 mA by
+met1's 2.8 mA/um, although only the quiescent current flows in it; VSNS
+reaches only the divider's VSNS port.
+
+Lanes are two track pitches apart, and a ground track runs between every two
+tracks of the bus. The first top cell had neither: the extracted top put
+80.3 fF between the feedback node fb and the pass gate, whose tracks ran
+side by side for most of the bus, and the stb bench on it read a gain
+margin of 6.3 dB at sf -40 C, VIN 3.0 V, 20 mA, under the gain_margin
+stretch row's 10 dB (27.2 dB on the schematic). With the ground tracks the
+two nets share 0.22 fF and the same point reads 23.0 dB.
+
+| figure | value | run |
+|---|---|---|
+| size | 1256.89 x 352.65 um | `make build`, 2026-12-26 |
+| area | 0.443 mm2 (443,400 um2), against the area stretch row's 0.02 mm2 | `signoff run signoff/ldo_parts.toml`, `ldo.area_um2` |
+| DRC, full deck; LVS against the xschem netlist's `ldo`, pins and sizes | clean, matched | the same, `--only drc,lvs`, 2026-12-26 |
+| extraction, Magic's R and C | 15,647 resistors, 3,351 capacitors | `signoff extract signoff/ldo_parts.toml ldo` |
+| wiring capacitance of node a, the pass gate, fb, zg (all of each net, the parts' included) | 90.0, 708.5, 439.8, 117.1 fF | the same |
+| time to draw the top cell | 0.41 to 0.43 s in Magic, after 1.43 to 1.48 s for the parts | three runs of `layout/ldo.tcl`, 2026-12-26 |
+| layout checker | no finding (377 gates in 75 rings, 35 MiM plates, 164 resistor bars) | `make check-layout`, 2026-12-26 |
+
+Node a carries 90 fF in all, inside the 200 fF more than the parts' own
+58.6 fF that the loop sketch allows it (The loop with the parts' wiring).
+
+The stb bench on the extracted top cell, by `tools/parts_runs.py` with
+`build/extracted/ldo.spice` in place of the subcircuit `ldo` (one run each,
+2026-12-26):
+
+| point | schematic pm / gain margin | extracted top pm / gain margin |
+|---|---|---|
+| tt 27 C, VIN 3.7 V, 20 mA | 66.8 deg / 40.9 dB | 64.1 deg / 37.0 dB |
+| fs -40 C, VIN 4.3 V, 20 mA (least pm) | 59.4 deg / 42.1 dB | 56.2 deg / 38.4 dB |
+| fs 125 C, VIN 4.3 V, VDDL 1.62 V, no load (least pm_vddl) | 48.7 deg / 58.3 dB | 48.3 deg / 55.4 dB |
+| sf -40 C, VIN 3.0 V, 20 mA (least gain_margin) | 83.6 deg / 27.2 dB | 80.3 deg / 23.0 dB |
+
+Each is within its row there. The dropout bench, a bisection of VIN by
+operating points, did not end in 27 CPU minutes on the extracted top at tt
+27 C (against 436.6 s with the parts extracted and 3.1 s on the schematic)
+and was stopped. These are single points: the rows are not yet
+judged on the extracted top at every corner, because a run on it costs
+132 to 197 CPU s here against 2 to 3 s on the schematic, and
+`signoff/ldo.toml` does not declare the layout until the runs fit CI (the
+pending rows `ldo:drc:ldo`, `ldo:lvs:ldo` and `ldo:pex:ldo`). The top cell's
+DRC, LVS and extraction run in CI in `signoff run signoff/ldo_parts.toml`,
+beside its parts'.
