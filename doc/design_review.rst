@@ -1177,6 +1177,36 @@ c26acea.
    * - whole run
      - 3,415 s
 
+The top cell (build step 9b, first part) adds its DRC, LVS and extraction to
+``signoff run signoff/ldo_parts.toml``. CI of commit fac0a92 on a clean
+clone with an empty HOME, pinned to cores 0 and 1, with nothing else on the
+machine, 2026-12-26: 3,121 s (52.0 minutes), green, 8 minutes inside the 60.
+``ls`` took 1,142 s (spec 534 s, faults 607 s) with no change to ``ls``
+since the CI of c26acea, where it took 810 s; the cause was not looked into.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Step
+     - Commit fac0a92
+   * - tools, ``make setup``, ``make build``, ``make check-layout``
+     - 51 s
+   * - ``make test``
+     - 307 s
+   * - ``signoff run signoff/prims.toml``
+     - 57 s
+   * - ``signoff run signoff/ls.toml``
+     - 1,142 s (spec 534 s, faults 607 s)
+   * - ``signoff run signoff/ldo_parts.toml``
+     - 110 s (the top cell's DRC, LVS and extraction among them)
+   * - ``signoff run signoff/ldo.toml``
+     - 1,453 s (spec 1,232 s, faults 220 s)
+   * - ``op fallback``
+     - 1 s
+   * - whole run
+     - 3,121 s
+
 Review of the regulator's parts
 -------------------------------
 
