@@ -406,6 +406,7 @@ proc ldo::magcell {path} {
     set box {}
     set ports [dict create]
     set label {}
+    set section {}
     set n 0
     foreach line $lines {
         incr n
@@ -520,7 +521,8 @@ proc ldo::topplan {ports insts order cells} {
         if {$name ni $toprow} { error "ldo top: instance $name has no place in the row" }
     }
 
-    # exits of each instance: {net side layer y0 y1 edge} at its place
+    # exits of each instance: {net side layer x0 y0 x1 y1}, in the cell's
+    # own coordinates
     set exits {}
     foreach inst $row {
         lassign $inst name cell nets
@@ -553,7 +555,6 @@ proc ldo::topplan {ports insts order cells} {
     set shapes {}
     set x 0
     set previous {}
-    set stack {}
     for {set i 0} {$i <= [llength $row]} {incr i} {
         set leftside {}
         if {$previous ne ""} {
@@ -567,7 +568,6 @@ proc ldo::topplan {ports insts order cells} {
         set leftside [lsort -command [list ldo::m2first] $leftside]
         set rightside [lsort -command [list ldo::m2first] $rightside]
         # left half, from the left cell's edge outward
-        set edge $x
         set lx [expr {$x + $margin}]
         set leftlanes {}
         foreach e $leftside { lappend leftlanes [list $e $lx]; set lx [expr {$lx + $lanepitch}] }
@@ -582,7 +582,7 @@ proc ldo::topplan {ports insts order cells} {
             lassign [dict get $places $previous] cell px py
             foreach pair $leftlanes {
                 lassign $pair e lane
-                lappend lanes [concat [list $lane] [ldo::exitwire $e $px $py $lane right $width shapes]]
+                lappend lanes [concat [list $lane] [ldo::exitwire $e $px $py $lane $width shapes]]
             }
         }
         if {$inst ne ""} {
@@ -592,7 +592,7 @@ proc ldo::topplan {ports insts order cells} {
             dict set places $name [list $cell $px 0]
             foreach pair $rightlanes {
                 lassign $pair e lane
-                lappend lanes [concat [list $lane] [ldo::exitwire $e $px 0 $lane left $width shapes]]
+                lappend lanes [concat [list $lane] [ldo::exitwire $e $px 0 $lane $width shapes]]
             }
             set x [expr {$px + $bx1}]
             set previous $name
@@ -704,7 +704,7 @@ proc ldo::m2first {a b} {
 
 # an exit carried across the gap to its lane: a met1 stub and a via, or
 # for a met2 exit the strap's own metal to the lane; returns {net y}
-proc ldo::exitwire {e px py lane toward width var} {
+proc ldo::exitwire {e px py lane width var} {
     upvar 1 $var shapes
     lassign $e net side layer x0 y0 x1 y1
     set y0 [expr {$y0 + $py}]
