@@ -407,6 +407,12 @@ acting on them:
        reset is held. A version that turned NB off gave no lower peak and
        needed a bias of its own for the detector (soft start study document).
      - Rows ``startup_peak``, ``batt_peak`` and ``late_peak``.
+   * - Documents said VOUT follows the exponential from release; for the
+       first microseconds the pass gate is driven near ground and the
+       current peaks at several times the exponential's.
+     - low
+     - Documents corrected.
+     - Nothing: no bench prints the cell's current.
 
 Checked and found sound by the reviewer: every DC row at 15 corners, both
 VIN ends and both VDDL ends, ``sref`` and ``sfb`` within 0.2 mV of VREF and

@@ -217,8 +217,9 @@ test ldo-startup-hand "start-up at tt 27 C: from 90 % into the 2 % band in ln 5 
     # fb = VREF (1 - exp(-t/RC)): VOUT takes RC ln(0.1/0.02) from 90 % to 98 %
     set printed [expr {[dict get $v t_start_us] - [dict get $v startup_t90_us]}]
     set hand [expr {$tau * log(5) * 1e6}]
-    # the pass device delivers COUT 2 VREF / RC and the load at the start of the
-    # ramp; the loop follows the exponential, so the peak is the final value
+    # along the exponential COUT takes 2 VREF / RC and the load at its start;
+    # after the first microseconds the loop follows it from below, so the peak
+    # is the final value
     set peak [dict get $v vout_peak_v]
     set final [dict get $v startup_vout_final_v]
     set current [expr {1e-6 * $final / $tau + $final / 90.0}]

@@ -74,9 +74,11 @@ namespace eval ldo {
     # ports are given as name, direction and side of the symbol. A part is a
     # device of the size table or an instance of a cell, with its nets.
     # The soft start puts matched RC sections on both inputs of the pair
-    # (sref from VREF, sfb from fb), charged to VIN while ldo_por holds reset,
-    # so that the pair starts balanced and VOUT follows 1.8 V (1 - exp(-t/RC))
-    # from whatever it was. MBS adds MBC to the tail while sref is a threshold
+    # (sref from VREF, sfb from fb), charged to VIN while ldo_por holds reset.
+    # After release sfb decays toward fb, still at 0 until the pass gate has
+    # left VIN, so for the first microseconds the pair is switched fully and
+    # VOUT jumps ahead of 1.8 V (1 - exp(-t/RC)); from then on it follows
+    # that exponential. MBS adds MBC to the tail while sref is a threshold
     # above VREF, so the first stage slews faster early in the ramp; at DC
     # sref is VREF and the boost is off.
     # In ldo_por, each fault node is pulled up by a mirror of the pair's VREF

@@ -62,19 +62,23 @@ off while EN is low (section Level shifter and power-down).
 
 Each input of the pair has one RC section. M1's gate (`sref`) is fed from
 VREF through RSS, with CSS to ground, and M2's gate (`sfb`) from the divider
-tap `fb` through RSF, with CSF from `sfb` to `fb`. Each section is 11 segments
-of `res_high_po_0p35` 0.35 x 100 um (1.1 MOhm) and 8 `cap_mim_m3_1` units of
-30 x 30 um (14.5 pF), about 16 us at tt 27 C. While reset is held, MSV and MSF
-charge both gates to VIN, MSZ holds `fb` at 0 and MSG (20/0.5 um) pulls the
-pass gate to VIN against M7's 20 uA. After release both sections decay with
-the same time constant, one toward VREF and one toward `fb`, so the loop sets
-`fb` = VREF (1 - exp(-t/RC)) and VOUT rises along that exponential whatever
-VIN is. The pair starts balanced near VIN, so it is never cut off, and at DC
-no current flows in either section. While `sref` is more than a threshold
-above VREF, MBQ (gate on `sref`, source on VREF) and the inverter behind it
-switch MBC (100/2 um from NB, five times M5's current) onto the tail through
-MBS, so that the first stage can slew the pass gate at fs -40 C within the
-start-up row; at DC MBQ has VGS = 0 and the boost is off.
+tap `fb` through RSF, with CSF from `sfb` to `fb`. Each section is 11
+segments of `res_high_po_0p35` 0.35 x 100 um (1.1 MOhm) and 8 `cap_mim_m3_1`
+units of 30 x 30 um (14.5 pF), about 16 us at tt 27 C. While reset is held,
+MSV and MSF charge both gates to VIN, MSZ holds `fb` at 0 and MSG (20/0.5
+um) pulls the pass gate to VIN against M7's 20 uA. After release both
+sections decay with the same time constant, one toward VREF and one toward
+`fb`, so the loop sets `fb` = VREF (1 - exp(-t/RC)) once it holds `fb`.
+Until the pass gate has left VIN, VOUT and `fb` stay at 0 while `sfb` decays
+toward `fb`, so for the first microseconds after release the pair is
+switched fully and the pass gate is driven close to ground. VOUT jumps ahead
+of the exponential and follows it from a few microseconds on (section
+Start-up). At DC no current flows in either section. While `sref` is more
+than a threshold above VREF, MBQ (gate on `sref`, source on VREF) and the
+inverter behind it switch MBC (100/2 um from NB, five times M5's current)
+onto the tail through MBS, so that the first stage can slew the pass gate at
+fs -40 C within the start-up row; at DC MBQ has VGS = 0 and the boost is
+off.
 
 The power-on detector `ldo_por` holds the reset:
 
@@ -579,25 +583,30 @@ millivolts are not pulled back: only RL's 47 uA and the divider discharge
 COUT (about 0.15 V/ms from 1 uF), so the settle time printed after such a
 peak is measured against a value that is still falling.
 
-VOUT follows the exponential of the soft start. At tt 27 C the one-shot
-holds the reset from 0.2 to 3.3 us after EN's mid-edge (2.9 to 3.7 us long
-over five corners, in runs of the bench's deck with RSTB written out), the
-pass gate then falls from VIN, and VOUT takes 36.8 us to 90 % and 61.7 us
-into the 2 % band. From 90 % to the band the loop follows `fb` = VREF (1 -
-exp(-t/RC)), which takes RC ln 5. The hand time constant from the kit's
-nominal sheet resistance of `res_high_po` (325 ohm a square, 0.35 um wide)
-and MiM density (2 fF/um2 and 0.19 fF/um of edge), with the size table's 11
-segments and 8 units, is 14.9 us, so the hand figure is 24.0 us against the
-bench's 24.9 us. The kit's models give 100.5
-kOhm a segment and 1.818 pF a unit, 16.1 us, because the model narrows the
-0.35 um body. At the start of the ramp COUT takes 2 VREF / RC x 1 uF, about
-121 mA by hand, and the 90 Ohm load 20 mA more. The pass device delivers that
-from a gate near ground (VOUT's steepest slope in the run, 0.35 V/us at
-release, is about 355 mA, in a run of the bench's deck with VOUT written out
-before the one-shot was fed from OFF), so the loop is never slew limited after the first
-microseconds and VOUT approaches its final value from below: the hand peak is
-the final value, and the bench reads 1.79987 V against a final 1.79986 V. The
-test `ldo-startup-hand` holds the band time within 20 % of the hand figure and
+At tt 27 C the one-shot holds the reset from 0.2 to 3.3 us after EN's
+mid-edge (2.9 to 3.7 us long over five corners, in runs of the bench's deck
+with RSTB written out), the pass gate then falls from VIN, and VOUT takes
+36.8 us to 90 % and 61.7 us into the 2 % band. For the first microseconds
+after release VOUT runs ahead of the soft start's exponential (section Soft
+start); from 90 % to the band the loop follows `fb` = VREF (1 - exp(-t/RC)),
+which takes RC ln 5. The hand time constant from the kit's nominal sheet
+resistance of `res_high_po` (325 ohm a square, 0.35 um wide) and MiM density
+(2 fF/um2 and 0.19 fF/um of edge), with the size table's 11 segments and 8
+units, is 14.9 us, so the hand figure is 24.0 us against the bench's 24.9
+us. The kit's models give 100.5 kOhm a segment and 1.818 pF a unit, 16.1 us,
+because the model narrows the 0.35 um body. Along the exponential COUT takes
+2 VREF / RC x 1 uF at its start, about 121 mA by hand, and the 90 Ohm load
+20 mA more. At release the cell's current peaks at several times COUT 2 VREF
+/ RC, because the pair is switched fully and the pass gate is driven close
+to ground: VOUT's steepest slope, 0.35 V/us at release, is about 355 mA at
+tt 27 C and VIN 3.7 V, in a run of the bench's deck with VOUT written out
+before the one-shot was fed from OFF. The peak is higher with a full cell
+and at the fast corners. No row of the specification limits it, and the
+start-up benches print VOUT's peak and settling time, not the cell's
+current. After the first microseconds the loop is never slew limited and
+VOUT approaches its final value from below: the hand peak is the final
+value, and the bench reads 1.79987 V against a final 1.79986 V. The test
+`ldo-startup-hand` holds the band time within 20 % of the hand figure and
 the peak within 1 mV of the final value.
 
 The bench `vinstep` steps VIN from 3.0 to 4.3 V in 1 us while the regulator

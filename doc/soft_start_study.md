@@ -6,7 +6,7 @@ The soft start holds VOUT's peak to 1.8189 V or less in every power-up case of t
 
 ### Soft start on both inputs of the pair
 
-The pair's inputs each get one RC section. M1's gate (`sref`) is fed from VREF through RSS, with CSS to GND. M2's gate (`sfb`) is fed from the divider tap `fb` through RSF, with CSF from `sfb` to `fb`, so CSF carries the feedback to M2 at high frequency. Both sections have 11 segments of `res_high_po_0p35` 0.35 x 100 um and 8 `cap_mim_m3_1` units of 30 x 30 um. The RC time constant is about 17 us at tt 27 C and 12 to 22 us over the corners. These values are scaled from an RC decay run on 26 x 4 sections, which gave 14.0 us at fs -40 C, 19.6 us at tt 27 C and 25.9 us at sf 125 C. While reset is held, MSV and MSF charge both gates to VIN and MSZ holds `fb` at 0. After release both sections decay with the same time constant, one toward VREF and one toward `fb`, so the loop sets `fb` = VREF (1 - exp(-t/RC)). VOUT therefore rises from 0 to 1.8 V along an exponential whatever VIN is. The pair starts balanced at a common-mode level near VIN, so it is never dead. At DC no current flows in either section, so `sref` = VREF and `sfb` = `fb` exactly.
+The pair's inputs each get one RC section. M1's gate (`sref`) is fed from VREF through RSS, with CSS to GND. M2's gate (`sfb`) is fed from the divider tap `fb` through RSF, with CSF from `sfb` to `fb`, so CSF carries the feedback to M2 at high frequency. Both sections have 11 segments of `res_high_po_0p35` 0.35 x 100 um and 8 `cap_mim_m3_1` units of 30 x 30 um. The RC time constant is about 17 us at tt 27 C and 12 to 22 us over the corners. These values are scaled from an RC decay run on 26 x 4 sections, which gave 14.0 us at fs -40 C, 19.6 us at tt 27 C and 25.9 us at sf 125 C. While reset is held, MSV and MSF charge both gates to VIN and MSZ holds `fb` at 0. After release both sections decay with the same time constant, one toward VREF and one toward `fb`, so the loop sets `fb` = VREF (1 - exp(-t/RC)) once it holds `fb`. Until the pass gate has left VIN, VOUT and `fb` stay at 0 while `sfb` decays toward `fb`, faster than `sref` toward VREF, so for the first microseconds after release the pair is switched fully and the pass gate is driven close to ground. VOUT jumps ahead of the exponential and follows it from a few microseconds on, up to 1.8 V. At DC no current flows in either section, so `sref` = VREF and `sfb` = `fb` exactly.
 
 MSG (`pfet_g5v0d10v5` 20/0.5 um, gate `rstb`) pulls the pass gate to VIN while reset is held. M7 and the rest of the bias stay on during reset, because the detector's comparators run from NB. The pull-up is 20 um wide because it must overcome M7's 20 uA.
 
