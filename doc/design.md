@@ -596,18 +596,17 @@ units, is 14.9 us, so the hand figure is 24.0 us against the bench's 24.9
 us. The kit's models give 100.5 kOhm a segment and 1.818 pF a unit, 16.1 us,
 because the model narrows the 0.35 um body. Along the exponential COUT takes
 2 VREF / RC x 1 uF at its start, about 121 mA by hand, and the 90 Ohm load
-20 mA more. At release the cell's current peaks at several times COUT 2 VREF
-/ RC, because the pair is switched fully and the pass gate is driven close
-to ground: VOUT's steepest slope, 0.35 V/us at release, is about 355 mA at
-tt 27 C and VIN 3.7 V, in a run of the bench's deck with VOUT written out
-before the one-shot was fed from OFF. The peak is higher with a full cell
-and at the fast corners. No row of the specification limits it, and the
-start-up benches print VOUT's peak and settling time, not the cell's
-current. After the first microseconds the loop is never slew limited and
-VOUT approaches its final value from below: the hand peak is the final
-value, and the bench reads 1.79987 V against a final 1.79986 V. The test
-`ldo-startup-hand` holds the band time within 20 % of the hand figure and
-the peak within 1 mV of the final value.
+20 mA more. Because VOUT runs ahead at first, the cell's current at release
+peaks at several times COUT 2 VREF / RC: VOUT's steepest slope, 0.35 V/us at
+release, is about 355 mA at tt 27 C and VIN 3.7 V, in a run of the bench's
+deck with VOUT written out before the one-shot was fed from OFF. The peak is
+higher with a full cell and at the fast corners. No row of the specification
+limits it, and the start-up benches print VOUT's peak and settling time, not
+the cell's current. After the first microseconds the loop is never slew
+limited and VOUT approaches its final value from below: the hand peak is the
+final value, and the bench reads 1.79987 V against a final 1.79986 V. The
+test `ldo-startup-hand` holds the band time within 20 % of the hand figure
+and the peak within 1 mV of the final value.
 
 The bench `vinstep` steps VIN from 3.0 to 4.3 V in 1 us while the regulator
 runs, and back 150 us later. With the one-shot fed from ON, the step fired a
